@@ -128,6 +128,11 @@ set status [catch {
         file delete $old
     }
 
+    # Cells are saved from inside the output folder, so that they carry their
+    # bare names into the GDS and LEF.
+    cd $output
+    addpath .
+
     # ------------------------------------------------------------------------------
     # Units and drawing helpers
     # ------------------------------------------------------------------------------
@@ -167,10 +172,10 @@ set status [catch {
     }
 
     proc save_cell {cell} {
-        save [file join [file normalize $::output] $cell]
+        save $cell
     }
 
-proc cell_bounds {} {
+    proc cell_bounds {} {
         select top cell
         set bounds [box values]
         select clear
@@ -836,8 +841,8 @@ proc cell_bounds {} {
      [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}] um"
     select clear
     save_cell ldo
-    gds write $output/ldo.gds
-    lef write $output/ldo.lef
+    gds write ldo.gds
+    lef write ldo.lef
 
 } message]
 if {$status == 1} {
