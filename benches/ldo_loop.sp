@@ -19,6 +19,10 @@ Iprobe 0    vout dc 0 ac 0
 
 .nodeset v(vout)=1.2 v(vsns)=1.2
 
+* Gmin stepping can land on the negative-body solution of the extracted
+* resistor segments, so the operating point uses source stepping alone.
+.options gminsteps=0
+
 .control
 ac dec 20 1 1g
 alter vprobe acmag=0

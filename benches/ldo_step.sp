@@ -16,6 +16,10 @@ Xdut  vin vout vsns vref en 0 ldo
 
 .nodeset v(vout)=1.2 v(vsns)=1.2
 
+* Gmin stepping can land on the negative-body solution of the extracted
+* resistor segments, so the operating point uses source stepping alone.
+.options gminsteps=0
+
 .control
 tran 5n 110u
 
