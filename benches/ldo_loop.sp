@@ -17,21 +17,78 @@ Xdut  vin vout vsns vref en 0 ldo
 Vprobe vsns vout dc 0 ac 1
 Iprobe 0    vout dc 0 ac 0
 
-.nodeset v(vout)=1.2 v(vsns)=1.2
-
-* Gmin stepping can land on the negative-body solution of the extracted
-* resistor segments, so the operating point uses source stepping alone.
-.options gminsteps=0
+* Nodeset
+* VOUT and VSNS against the false operating point, the rest of the bias
+* nodes so that the first Newton iteration starts next to the live point.
+.nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.fb)=0.6
+.nodeset v(xdut.nbias)=0.75 v(xdut.rbs)=0.05 v(xdut.tail)=0.4 v(xdut.ds)=0.56
+.nodeset v(xdut.pbias)={vdd-1.1} v(xdut.pa)={vdd-1.1} v(xdut.da)={vdd-1.15}
+.nodeset v(xdut.gate)={vdd-0.8} v(xdut.rcc)={vdd-0.8}
+.nodeset v(xdut.enb)=0 v(xdut.xst)=0 v(xdut.pc)=0
+.nodeset v(xdut.rel)={vdd} v(xdut.rl1)={vdd} v(xdut.rl2)={vdd}
 
 .control
+* operating point
+* The extracted res_xhigh_po segments have false DC solutions with inner
+* segment nodes hundreds of volts off the rails, which the first Newton
+* iteration and gmin stepping can reach. Such a point shows as VOUT or the
+* feedback node outside the rails, or as a feedback node more than 50 mV from
+* half of VSNS (the divider's equal halves), and is found again by source
+* stepping alone, which the later analyses keep. Where the steppings fail,
+* ngspice ends with a short transient that can stop before the
+* differentiator has settled, so a transient of 20 us from a true point must
+* move VOUT and the differentiator node by less than 1 mV together. The pass
+* gate is left out because at no load the slow loop lets it creep by about
+* 1 mV while VOUT holds. A node that can't be read counts as bad.
+op
+let bad = 1
+let rails = v(vin) + 0.1
+let bad = (v(vout) lt -0.1) | (v(vout) gt rails) | (v(xdut.fb) lt -0.1) | (v(xdut.fb) gt rails) | (abs(v(xdut.fb) - v(vsns) / 2) gt 0.05)
+set op_plot = $curplot
+if bad eq 0
+  tran 100n 20u
+  let moved = abs(v(vout)[length(v(vout)) - 1] - v(vout)[0]) + abs(v(xdut.ds)[length(v(xdut.ds)) - 1] - v(xdut.ds)[0])
+  set rest_plot = $curplot
+  setplot $op_plot
+  let bad = 1
+  let bad = {$rest_plot}.moved gt 1m
+end
+if bad
+  echo "note: operating point rejected, found again by source stepping"
+  option noopiter
+  option gminsteps=0
+  op
+  let bad = 1
+  let rails = v(vin) + 0.1
+  let bad = (v(vout) lt -0.1) | (v(vout) gt rails) | (v(xdut.fb) lt -0.1) | (v(xdut.fb) gt rails) | (abs(v(xdut.fb) - v(vsns) / 2) gt 0.05)
+  set op_plot = $curplot
+  if bad eq 0
+    tran 100n 20u
+    let moved = abs(v(vout)[length(v(vout)) - 1] - v(vout)[0]) + abs(v(xdut.ds)[length(v(xdut.ds)) - 1] - v(xdut.ds)[0])
+    set rest_plot = $curplot
+    setplot $op_plot
+    let bad = 1
+    let bad = {$rest_plot}.moved gt 1m
+  end
+end
+if bad
+  echo "error: no operating point within the rails and at rest"
+  quit 1
+end
+
+* voltage injection, then current injection
+* Plot names shift with the operating points solved before, so the first
+* sweep's plot is kept by name.
 ac dec 20 1 1g
+let tv = -v(vout) / v(vsns)
+set voltage_plot = $curplot
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 1 1g
 
 * return ratios of the two injections
-let tv = -ac1.v(vout) / ac1.v(vsns)
-let ti = (1 + ac2.vprobe#branch) / (-ac2.vprobe#branch)
+let tv = {$voltage_plot}.tv
+let ti = (1 + vprobe#branch) / (-vprobe#branch)
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loopdb = db(loop)
 let loopph = 180 / pi * cph(loop)

@@ -239,7 +239,7 @@ foreach name $runs {
                 lappend failures "$name: [string trim $line]"
             }
         }
-        if {[regexp {^\s*([a-z_]+) = (\S+)\s*$} $line -> key value]} {
+        if {[regexp {^\s*([a-z][a-z0-9_]*) = (\S+)\s*$} $line -> key value]} {
             set figure($name,$key) $value
         }
     }

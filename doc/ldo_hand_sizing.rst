@@ -1,0 +1,505 @@
+===============
+LDO Hand Sizing
+===============
+
+1 Design
+========
+
+The cell ``ldo`` is a capacitor-less regulator with a single gain stage and
+series Rc-Cc Miller compensation. It turns VIN (1.8 V to 3.3 V) into 1.2 V
+against an ideal 0.6 V reference, and it is sized for the light load of the
+32.768 kHz Pierce oscillator.
+
+The gain stage is a five-transistor OTA. Its input pair is the native
+nfet_05v0_nvt, its mirror load is pfet_g5v0d10v5 and its tail is
+nfet_g5v0d10v5. The OTA output drives the gate of a pfet_g5v0d10v5 pass device
+whose drain is VOUT. A series Rc (res_xhigh_po, 0.35 um wide) and Cc
+(cap_mim_m3_1) run from the pass gate to VOUT. The feedback divider is two
+equal res_xhigh_po halves drawn 1.41 um wide, fed from VSNS.
+
+The tail and every other bias current come from a self-biased beta multiplier
+with a start-up device. EN is a VIN-level input. When EN is low the bias core
+is off and a pfet_g5v0d10v5 switch holds the pass gate at VIN. The same switch
+keeps holding the gate after EN rises until a VIN power-on reset and a
+bias-ready signal release it through a three-input NOR.
+
+A current-mode differentiator forms the transient path. A MiM capacitor from
+VOUT feeds the source of a native common-gate device whose drain is the pass
+gate, so a fast fall of VOUT pulls the gate down by more than VOUT falls. A
+balance sink draws the common-gate device's static current from the mirror's
+diode side as well.
+
+The sized devices are listed below with the subsection that sizes each.
+
+========================  ==================  ==========================  =======
+Instance                  Device              Size (um)                   Section
+========================  ==================  ==========================  =======
+XR1, XR2                  res_xhigh_po_1p41   w 1.41, l 270               2.1
+XMB1, XMB2                pfet_g5v0d10v5      W/L 2/4                     2.2
+XMB3                      nfet_g5v0d10v5      W/L 4/2                     2.2
+XMB4                      nfet_g5v0d10v5      W/L 16/2, nf 4              2.2
+XRB                       res_xhigh_po_0p35   w 0.35, l 40                2.2
+XMT                       nfet_g5v0d10v5      W/L 24/2                    2.2
+XMP                       pfet_g5v0d10v5      W/L 50/0.5, nf 10           2.3
+XMA, XMB                  nfet_05v0_nvt       W/L 10/2                    2.4
+XML1, XML2                pfet_g5v0d10v5      W/L 4/4                     2.4
+XCC1 to XCC3              cap_mim_m3_1        22.2 x 22.2                 2.5
+XRC                       res_xhigh_po_0p35   w 0.35, l 17                2.5
+XCD1 to XCD4              cap_mim_m3_1        22.2 x 22.2                 2.6
+XMX1                      nfet_05v0_nvt       W/L 2/1                     2.6
+XMX2, XMX3                nfet_g5v0d10v5      W/L 4/2                     2.6
+========================  ==================  ==========================  =======
+
+The enable inverter, start-up, release gate and gate hold are not sized by hand
+here, because they carry no static current in regulation. The operating point
+of run O1 gives 1.3 pA in the start-up device XMS1 and 12 pA in the release
+gate. The power-on reset carries two mirrored branch currents, which Section
+2.2 counts.
+
+2 Sizing
+========
+
+Every resistor and MiM capacitor value below is computed from the kit's model
+equations at the tt corner. The runs named in parentheses are listed in Section
+5.
+
+2.1 Feedback divider
+--------------------
+
+VOUT is twice the reference, so the two halves are equal. The kit model of
+res_xhigh_po has a sheet resistance of 2000 ohm per square, an effective width
+of w - 0.056 um, an effective length of l - 0.059 um and a head of 188.2 ohm um
+/ (weff + 1.41 um) at each end. For the drawn halves this gives the figures
+below.
+
+::
+
+    R_half = 2000 * (270 - 0.059) / 1.354 + 2 * 68.1  = 398.9 kOhm
+    I_div  = 1.2 V / (2 * 398.9 kOhm)                  = 1.504 uA
+
+The operating point gives 1.506 uA at VOUT = 1.2014 V (run O1).
+
+The length is set by the divider's share of 2.0 uA at 125 C. The kit's
+temperature coefficients (tc1 = -2.47e-3 /K, tc2 = 2.7e-6 /K2, tnom 25 C) lower
+the resistance to 1 + 100 tc1 + 100^2 tc2 = 1 - 0.247 + 0.027 = 0.780 of its 25
+C value at 125 C. The divider must therefore be at least 1.2 V / (2.0 uA x
+0.780) = 769 kOhm, or 384.6 kOhm a half, which needs l = 260.4 um. The drawn
+270 um leaves 3.7 % of margin and draws 1.93 uA at 125 C in silicon. The
+simulation does not apply this coefficient, and the divider current stays at
+1.506 uA at 27 C and 1.508 uA at 125 C (runs O2 and O4).
+
+The width comes from the accuracy budget (rimtune architecture, Section 3.5,
+and Design review of the architecture plan, finding 7). With the kit's mismatch
+coefficient of 4.64 % um each half varies by 4.64 / sqrt(1.41 x 270) = 0.238 %
+sigma, which moves VOUT by 1.2 V x 0.5 x sqrt(2) x 0.238 % = 2.0 mV sigma. The
+two halves cover 761 um2.
+
+2.2 Bias current and quiescent shares
+-------------------------------------
+
+The beta multiplier mirrors one current I_b into two branches through the 1:1
+PMOS pair XMB1 and XMB2. XMB4 is four times as wide as XMB3 at the same length,
+and XRB sets the current through the difference of their gate-source voltages.
+
+::
+
+    RB    = 2000 * (40 - 0.059) / 0.2712 + 2 * 112.0   = 294.8 kOhm
+    dVGS  = I_b * RB = n * Ut * ln(4)
+
+The effective width 0.2712 um of the 0.35 um strip includes the kit's
+current-crowding term 0.0672 x (0.69 - w). The operating point gives dVGS =
+53.5 mV and I_b = 0.181 uA at tt and 27 C, which corresponds to n = 1.49
+against Ut ln(4) = 35.8 mV (run O1). The ratio of 53.5 mV to 0.1814 uA
+reproduces RB to better than 0.1 %. The current is proportional to absolute
+temperature while the simulated resistor is flat, so I_b rises to 0.181 x 398 K
+/ 300 K = 0.241 uA at 125 C. The operating points give 0.237 uA at tt, 125 C
+and 1.8 V, and 0.242 uA at ff, 125 C and 3.3 V (runs O4 and O3).
+
+Every other bias current is a mirror ratio of I_b, as listed below. The budget
+column is the share of rimtune architecture, Section 3.3.
+
+==================  ==================================  ========  ==========
+Consumer            Devices and ratio                   Current   Budget (uA)
+==================  ==================================  ========  ==========
+OTA tail            XMT 24/2 against XMB3 4/2           6 I_b     1.5
+Transient path      XMX2 and XMX3, 4/2 each             2 I_b     0.5
+Bias core           XMB1 and XMB2 branches              2 I_b     0.5
+Power-on reset      XMP2 2/2 and XMP3 1/4 against 2/4   1 I_b     reserve
+==================  ==================================  ========  ==========
+
+The ratios make the three budgeted shares meet their budgets together at I_b =
+0.25 uA, which the hot corner nearly reaches. The reset branches have no share
+of their own and are drawn from the 1.5 uA reserve.
+
+In silicon XRB loses the same 22 % at 125 C as the divider, which lifts I_b by
+a further 1 / 0.780. Scaling the simulated currents of run O3 by that factor
+gives 4.306 / 0.780 + 0.054 = 5.57 uA at ff, 125 C and 3.3 V. This is an
+estimate, since ngspice-45 does not simulate the coefficient. It stays within 6
+uA, but the tail then draws about 1.9 uA against its 1.5 uA share.
+
+2.3 Pass device
+---------------
+
+The pass width comes from the load-regulation table of rimtune architecture,
+Section 3.1, for a rough design at ss, -40 C and VIN = 1.8 V. Interpolating
+that table on a log scale, load regulation reaches 10 mV at the width below.
+
+::
+
+    W_10mV = 30 + 5 * ln(17.7 / 10) / ln(17.7 / 7.3)   = 33.2 um
+
+The drawn 50 um lies inside the 35 um to 60 um window that headroom needs and
+below twice that width (66.4 um), as the rimtune architecture requires in
+Section 2.4. The half-width fault (25 um) then falls below the 30 um row of the
+table, where the rough design gave 17.7 mV (Design review of the architecture
+plan, finding 6). The length is 0.5 um and the width is split into ten 5 um
+fingers.
+
+At 1 uA of load the device carries 2.51 uA with VSG = 0.882 V, gm = 47.6 uS
+(gm/ID = 19.0 /V) and gds = 1.50 uS (run O1). Load regulation of this cell is
+not simulated here, because the project has no load bench yet.
+
+2.4 Input pair and mirror
+-------------------------
+
+The native pair needs little gate-source voltage, which leaves headroom for the
+tail at the low reference common mode of 0.6 V. Each device carries 0.55 uA at
+VGS = 0.206 V, so the tail node sits at 0.395 V with 0.052 V of saturation
+voltage in XMT (run O1). At ss, -40 C and 1.8 V the tail node falls to 0.324 V
+(saturation voltage 0.040 V) and the pair keeps 0.167 V from drain to source
+(run O5). The length of 2 um raises output resistance and area for matching.
+
+The mirror is 4/4 so that its gm stays low against the pair's and its area is
+large. It runs at VSG = 1.194 V with gm = 6.99 uS and gds = 19.3 nS (run O1).
+The OTA output conductance is 19.27 nS + 14.18 nS = 33.45 nS from XML2 and XMB,
+which gives a stage gain of 14.42 uS x 29.9 MOhm = 431.
+
+The input offset is estimated from the kit's threshold mismatch coefficients
+(6.0 mV um for nfet_05v0_nvt, 12.0 mV um for pfet_g5v0d10v5 and 8.2 mV um for
+nfet_g5v0d10v5). Each pair's difference is sqrt(2) times the single-device
+sigma, and the load and sink pairs are referred to the input by their gm over
+the pair gm. The contributions are listed below.
+
+==================  ==============================  ===============  ===========
+Pair                Difference sigma (mV)           Gain to input    Input sigma
+==================  ==============================  ===============  ===========
+XMA, XMB 10/2       6.0 / sqrt(20) x 1.41 = 1.90    1                1.90 mV
+XML1, XML2 4/4      12.0 / sqrt(16) x 1.41 = 4.24   6.99 / 14.42     2.06 mV
+XMX2, XMX3 4/2      8.2 / sqrt(8) x 1.41 = 4.10     3.32 / 14.42     0.94 mV
+Total                                                                2.95 mV
+==================  ==============================  ===============  ===========
+
+The total stays below the 3.6 mV that rimtune architecture, Section 3.5,
+allows. With the divider's 2.0 mV the VOUT sigma is sqrt((2 x 2.95)^2 + 2.0^2)
+= 6.2 mV, and 3.5 sigma is 21.8 mV against the 27 mV share. The mismatch row
+was not simulated for this document.
+
+2.5 Compensation
+----------------
+
+Each MiM square of 22.2 um holds 2.0 fF/um2 x (22.2 + 0.15 um)^2 = 0.999 pF,
+because the kit adds 0.15 um to each side. Three squares give Cc = 2.997 pF,
+the low end of the 3 pF to 6 pF that rimtune architecture, Section 3.4, expects
+once Rc carries the margin.
+
+Rc is 17 um of the 0.35 um strip, which is 48.6 squares or 97.1 kOhm at the
+nominal 2000 ohm per square. The narrower effective width of 0.2712 um and the
+two heads raise it to 125.2 kOhm, the same equation that reproduces RB in
+Section 2.2. The voltage terms of the model change these values by less than
+0.1 %.
+
+Rc is six times 1/gp = 21.0 kOhm, so it turns the right-half-plane zero of
+plain Miller compensation into a left-half-plane zero.
+
+::
+
+    f_z = 1 / (2 pi Cc (Rc - 1/gp)) = 1 / (2 pi * 2.997 pF * 104.2 kOhm) = 509.8 kHz
+
+Without the 1/gp term the zero would be 1 / (2 pi Rc Cc) = 424 kHz. Either way
+it sits at about three times the light-load crossover of 171 kHz (run L1),
+where it still returns 17 degrees (Section 3).
+
+2.6 Transient path
+------------------
+
+The differentiator capacitor CD is sized by charge (rimtune architecture,
+Section 3.2). During a 1 uA to 200 uA step the pass device's VSG must rise by
+up to 311 mV at tt and 125 C (Design review of the architecture plan, finding
+8). That figure was measured on a 200 um device, and the narrower drawn device
+leaves weak inversion earlier, so the bound below is optimistic. VOUT may fall
+by 150 mV, and the gate follows that fall through Cc. The remaining 161 mV must
+come from charge pumped into the gate node, and CD delivers CD x dVOUT of it.
+
+::
+
+    CD >= (Cc + C1) * 161 mV / 150 mV = (2.997 + 0.042) pF * 1.073 = 3.26 pF
+
+Four squares give CD = 3.996 pF. C1 is the gate capacitance without Cc from
+Section 3.1. A peak sink current of 20 uA needs VOUT to fall at 20 uA / 3.996
+pF = 5.0 V/us. That peak and the undershoot it buys are not simulated here.
+
+The common-gate device is a native 2/1 so that its low VGS keeps the
+differentiator node well above ground. The node sits at 0.560 V with nbias =
+0.765 V (run O1), which keeps the sink XMX2 saturated and leaves room for the
+node to swing down during a step. XMX2 and XMX3 are 4/2 against XMB3, so each
+carries I_b. XMX1 and XMX3 carry 0.1796 uA and 0.1800 uA, and their difference
+of 0.4 nA is 0.03 mV at the input against the pair gm. In small signal XMX1
+presents gx = gm + gmbs = 5.61 uS at the differentiator node, so the path stops
+acting as a capacitance above gx / (2 pi CD) = 223.5 kHz.
+
+3 Phase margin by hand
+======================
+
+The margin is computed at tt, 27 C, VIN = 1.8 V, 1 uA and 50 pF, with Rc as
+drawn and with Rc shorted.
+
+3.1 Operating point
+-------------------
+
+The small-signal values come from ``benches/study/hand_op.sp`` (run O1). They
+are listed below. The capacitances of the pass device are the magnitudes of the
+reported intrinsic cgs and cgb plus its source overlap, because its source and
+bulk are both at VIN.
+
+======  ==================================================  ==========
+Symbol  Source                                              Value
+======  ==================================================  ==========
+G       pair gm, mean of XMA (14.47 uS) and XMB (14.36 uS)  14.42 uS
+g1      gds of XML2 (19.27 nS) and XMB (14.18 nS)           33.45 nS
+Rop     1 / g1                                              29.9 MOhm
+C1      pass 15.57 + 10.31 + 10.80 fF, drains 5.45 fF       42.13 fF
+gp      gm of XMP                                           47.60 uS
+g2      gds of XMP (1.501 uS) and divider 1/797.6 kOhm      2.755 uS
+Rx      1 / g2                                              363.0 kOhm
+C2      load 50 pF, XMP drain 6.4 fF, divider end 19.5 fF   50.03 pF
+gx      gm and gmbs of XMX1 (4.784 and 0.829 uS)            5.61 uS
+beta    v(fb) / v(vout) = 0.6008 / 1.2014                   0.5001
+Cc      Section 2.5                                         2.997 pF
+CD      Section 2.6                                         3.996 pF
+Rc      Section 2.5                                         125.2 kOhm
+======  ==================================================  ==========
+
+The drain terms in C1 are the overlap and junction capacitances of XML2, XMB,
+XMX1 and XMH. The gate-drain overlap of the pass device (10.7 fF) is left out
+of the hand formulas, as it is 0.36 % of Cc.
+
+3.2 Model
+---------
+
+The model is the two-node small-signal model of "Effect of R-C Compensation on
+Switching Regulation of CMOS Low Dropout Regulator", Section 2.1, with Rc and
+Cc between the nodes. The differentiator enters as an extra feedback
+capacitance CD from VOUT to the gate that has no feed-forward path, as the
+rimtune architecture prescribes in Section 3.2. The Miller capacitance is then
+Cm = Cc + CD, and the second-order term of the denominator becomes C1 (C2 + Cm)
++ Cc C2. The output pole therefore rises by about 1 + CD/Cc over the plain
+Miller value gp / (2 pi C2).
+
+::
+
+    A0  = beta G Rop gp Rx
+    p1  = 1 / (2 pi Rop gp Rx Cm)
+    fu  = beta G / (2 pi Cm)
+    p2  = gp Cm / (2 pi (C1 (C2 + Cm) + Cc C2))
+    z   = 1 / (2 pi Cc (Rc - 1/gp))          left half-plane, Rc as drawn
+    z   = gp / (2 pi Cc)                     right half-plane, Rc shorted
+    p3  = 1 / (2 pi Rc C1)                   Rc as drawn only
+
+The output pole lies close to fu, so the crossover fc is solved from abs(T) = 1
+with p2 and z instead of being taken as fu. The zero's magnitude term is the
+same in either half-plane, which gives a quadratic in fc^2.
+
+::
+
+    b    = 1 - (fu / z)^2
+    fc^2 = (p2^2 / 2) (sqrt(b^2 + 4 fu^2 / p2^2) - b)
+    PM   = 90 - atan(fc / p2) + atan(fc / z) - atan(fc / p3)    Rc as drawn
+    PM   = 90 - atan(fc / p2) - atan(fc / z)                    Rc shorted
+
+3.3 Poles, zeros and margin
+---------------------------
+
+The arithmetic is given below, with angles in degrees.
+
+==========  ================================================  ===========  ===========
+Quantity    Arithmetic                                        Rc drawn     Rc shorted
+==========  ================================================  ===========  ===========
+A0          0.5001 x 14.42 uS x 29.9 MOhm x 47.60 uS x        3724         3724
+            363.0 kOhm                                        (71.4 dB)    (71.4 dB)
+Cm          2.997 pF + 3.996 pF                               6.993 pF     6.993 pF
+p1          1 / (2 pi x 29.9 MOhm x 17.28 x 6.993 pF)         44.1 Hz      44.1 Hz
+fu          7.209 uS / (2 pi x 6.993 pF)                      164.1 kHz    164.1 kHz
+p2          47.60 uS x 6.993 pF / (2 pi x (42.13 fF x         347.8 kHz    347.8 kHz
+            57.02 pF + 2.997 pF x 50.03 pF))
+z           1 / (2 pi x 2.997 pF x 104.2 kOhm), or            509.8 kHz    2.528 MHz
+            47.60 uS / (2 pi x 2.997 pF)                      left         right
+p3          1 / (2 pi x 125.2 kOhm x 42.13 fF)                30.2 MHz     none
+fc          quadratic of Section 3.2                          156.5 kHz    150.8 kHz
+p2 term     -atan(fc / p2)                                    -24.2        -23.4
+z term      +atan(fc / z), or -atan(fc / z)                   +17.1        -3.4
+p3 term     -atan(fc / p3)                                    -0.3         none
+PM          90 plus the terms                                 82.5         63.2
+==========  ================================================  ===========  ===========
+
+The hand model puts the margin at 82.5 degrees with Rc and 63.2 degrees with Rc
+shorted. Shorting Rc costs 19 degrees here, but the margin stays well above 45
+degrees, because the differentiator has already lifted the output pole from gp
+/ (2 pi C2) = 151 kHz to 348 kHz. Without CD the same formulas give 56.8
+degrees with Rc and 29.5 degrees shorted (Section 4.1).
+
+4 Comparison with simulation
+============================
+
+4.1 Loop gain
+-------------
+
+The loop was simulated with the Tian probe of the loop bench at the same point.
+Run S1 is the signoff bench on the schematic. Runs L1 to L4 are copies of the
+bench run directly in ngspice on the drawn cell and on three variants, with Rc
+shorted, with CD removed, and with both. The table also gives the same two-node
+model evaluated without the extra-capacitance shortcut, which keeps the
+differentiator as the admittance yd below.
+
+::
+
+    T(jw) = beta G (gp - yc) / (Y11 Y22 + (yc + yd) (gp - yc))
+    Y11   = g1 + jw C1 + yc
+    Y22   = g2 + jw C2 + yc + yd
+    yc    = jw Cc / (1 + jw Rc Cc) + jw Cgd      (Rc = 0 when shorted)
+    yd    = jw CD gx / (gx + jw CD)              (0 without CD)
+
+That expression was evaluated numerically with the values of Section 3.1, and
+fc was found by bisection on abs(T) = 1. The figures are listed below.
+
+================  ============  ============  ============  ============
+Case              Hand poles    Full model    ngspice       signoff
+================  ============  ============  ============  ============
+Rc drawn, PM      82.5 deg      86.9 deg      85.7 deg L1   85.6 deg S1
+Rc drawn, ugf     156.5 kHz     173.4 kHz     171.0 kHz L1  166.7 kHz S1
+Rc shorted, PM    63.2 deg      65.4 deg      64.9 deg L2
+Rc shorted, ugf   150.8 kHz     197.7 kHz     194.0 kHz L2
+No CD, PM         56.8 deg      58.7 deg      57.4 deg L3
+No CD, ugf        229.1 kHz     225.4 kHz     224.0 kHz L3
+No CD, Rc 0, PM   29.5 deg      31.9 deg      30.8 deg L4
+No CD, Rc 0, ugf  217.4 kHz     214.0 kHz     213.0 kHz L4
+================  ============  ============  ============  ============
+
+The low-frequency loop gain is 71.4 dB by hand and 71.3 dB at 1 Hz in runs L1
+and L2. The simulated gain margin is 45.9 dB with Rc and 18.3 dB with Rc
+shorted (runs L1 and L2).
+
+The hand pole estimate is within 3.2 degrees of the simulated margin in every
+case. Its crossover is within 2.3 % without CD, but 8.5 % low with Rc and 22 %
+low with Rc shorted. The difference comes from the differentiator's own pole at
+223.5 kHz, which sits just above the crossover. Above that frequency the path
+passes less current than jw CD, so the effective Miller capacitance falls and
+the crossover rises. The variants without CD, where the hand model's
+assumptions hold, agree to 1.3 degrees and 2.3 %. The full model, which keeps
+yd, comes within 1.3 degrees and 1.9 % of ngspice in all four cases. The
+residue of about 1 degree includes 0.25 degree from the mirror pole and zero at
+19.7 MHz and 39.5 MHz, which the model leaves out. The prediction model should
+therefore carry the differentiator as yd rather than as a plain capacitance.
+
+Runs L1 and S1 differ only in the compatibility mode. Signoff sets
+ngbehavior=hsa, under which the same operating point has I_b = 0.176 uA instead
+of 0.181 uA (run O6), and the crossover is 2.5 % lower.
+
+The rimtune architecture requires in Section 1.1 that the margin with Rc
+shorted fall below 45 degrees at the light-load points. The drawn cell does not
+meet this at tt, as the light-load points below show.
+
+=========  =======  =================  =================
+VIN        Load     Rc drawn, PM       Rc shorted, PM
+=========  =======  =================  =================
+1.8 V      0 pF     117.0 deg (L9)     104.2 deg (L5)
+1.8 V      50 pF    85.7 deg (L1)      64.9 deg (L2)
+3.3 V      0 pF     117.8 deg (L10)    103.9 deg (L6)
+3.3 V      50 pF    84.6 deg (L7)      62.2 deg (L8)
+=========  =======  =================  =================
+
+The differentiator carries much of the margin that Rc was meant to carry, so
+the Rc-shorted fault cannot fail spec:phase_margin at tt. Other corners were
+not run. Design review of the architecture plan, finding 2, saw 35 to 38
+degrees with Rc shorted on a rough design without a transient path, which is
+near run L4 (30.8 degrees) and the hand figure without CD (29.5 degrees).
+
+4.2 Quiescent current
+---------------------
+
+The shares of Section 2.2 are compared below with the branch currents of the
+operating point at no load, at tt, 27 C and 1.8 V (run O2) and at ff, 125 C and
+3.3 V (run O3). The hand column takes I_b from dVGS / RB of the same run
+(0.1814 uA and 0.2421 uA) and the divider from Section 2.1.
+
+================  ==========  ==========  ==========  ==========  ==========
+Share (uA)        Budget      Hand tt     Sim tt      Hand ff     Sim ff
+================  ==========  ==========  ==========  ==========  ==========
+Divider           2.0         1.504       1.506       1.504       1.507
+OTA tail          1.5         1.089       1.103       1.453       1.473
+Transient path    0.5         0.363       0.360       0.484       0.510
+Bias core         0.5         0.363       0.363       0.484       0.494
+Power-on reset    reserve     0.181       0.232       0.242       0.322
+Other             reserve     0           0.000       0           0.054
+Total             6.0         3.500       3.563       4.167       4.360
+dc bench iq_ua                            3.503 (Q1)              4.322 (Q4)
+================  ==========  ==========  ==========  ==========  ==========
+
+The dc bench also gives 3.677 uA at tt and 3.3 V and 4.097 uA at ff, 125 C and
+1.8 V (runs Q2 and Q3). It runs with ngbehavior=hsa as signoff does, which puts
+it 1.7 % below the branch sum of run O2 at tt. Every figure meets the 6 uA row.
+The hand sum is 1.8 % low at tt and 4.4 % low at ff. The largest part of that
+is the reset mirror XMP3, whose 1 um width carries 0.79 I_b at tt and 0.77 I_b
+at ff instead of 0.5 I_b. The transient path exceeds its 0.5 uA share by 2 % at
+ff, 125 C and 3.3 V, where XMX3 has 2.24 V across it and carries 0.259 uA. The
+other 0.054 uA at ff is in none of the listed branches and is taken as the
+difference between iq and the branch sums.
+
+5 Runs
+======
+
+Every simulated figure above names one of the runs below. All run single-
+threaded from the project root, at tt and 27 C unless the change says
+otherwise. The copies in build/hand/ change only the title and the lines
+given. They are written by ``sh benches/study/hand/run_ops.sh``,
+``sh benches/study/hand/run_loops.sh`` and ``sh benches/study/hand/run_dc.sh``.
+The arithmetic of Sections 2 to 4 is ``python3 benches/study/hand/hand_calc.py
+LOG``, where LOG holds the output of run O1.
+The loop and dc copies are made from the benches as committed at a7d25fb, and
+the loop copies also set num_threads=1 and measure the gain at 1 Hz.
+
+=====  =====================================  ==============================================
+Run    Deck and change                        Command
+=====  =====================================  ==============================================
+O1     benches/study/hand_op.sp               ``ngspice -b benches/study/hand_op.sp``
+O2     O1 with iload=0                        ``ngspice -b build/hand/op_tt_27_1v8_0.sp``
+O3     O1 with .lib ff, .temp 125, vdd=3.3,   ``ngspice -b build/hand/op_ff_125_3v3_0.sp``
+       iload=0
+O4     O1 with .temp 125, iload=0             ``ngspice -b build/hand/op_tt_125_1v8_0.sp``
+O5     O1 with .lib ss, .temp -40             ``ngspice -b build/hand/op_ss_m40_1v8_1u.sp``
+O6     O1 with an absolute cell path, beside  ``cd build/hand/hsa && ngspice -b op.sp``
+       a .spiceinit that sets ngbehavior=hsa
+L1     benches/ldo_loop.sp with .lib tt,      ``ngspice -b build/hand/loop_L1.sp``
+       .temp 27, vdd=1.8, iload=1u,
+       cload=50p and cells/ldo.spice
+L2     L1 on a cell copy with XRC replaced    ``ngspice -b build/hand/loop_L2.sp``
+       by a 1 mOhm resistor
+L3     L1 on a cell copy without XCD1 to      ``ngspice -b build/hand/loop_L3.sp``
+       XCD4
+L4     L3 with XRC replaced as in L2          ``ngspice -b build/hand/loop_L4.sp``
+L5     L2 with cload=0                        ``ngspice -b build/hand/loop_L5.sp``
+L6     L2 with vdd=3.3, cload=0               ``ngspice -b build/hand/loop_L6.sp``
+L7     L1 with vdd=3.3                        ``ngspice -b build/hand/loop_L7.sp``
+L8     L2 with vdd=3.3                        ``ngspice -b build/hand/loop_L8.sp``
+L9     L1 with cload=0                        ``ngspice -b build/hand/loop_L9.sp``
+L10    L1 with vdd=3.3, cload=0               ``ngspice -b build/hand/loop_L10.sp``
+S1     benches/ldo_loop.sp at a7d25fb         ``signoff sim signoff/ldo.toml loop
+                                              --schematic --corner tt --at vdd=1.8
+                                              --at iload=1u --at cload=50p -j 1
+                                              --out build/hand/sim_loop_tt``
+Q1     benches/ldo_dc.sp with .lib tt,        ``cd build/hand/hsa_dc && ngspice -b dc_Q1.sp``
+       .temp 27, vdd=1.8, beside a
+       .spiceinit that sets ngbehavior=hsa
+Q2     Q1 with vdd=3.3                        ``cd build/hand/hsa_dc && ngspice -b dc_Q2.sp``
+Q3     Q1 with .lib ff, .temp 125             ``cd build/hand/hsa_dc && ngspice -b dc_Q3.sp``
+Q4     Q3 with vdd=3.3                        ``cd build/hand/hsa_dc && ngspice -b dc_Q4.sp``
+=====  =====================================  ==============================================

@@ -1,0 +1,51 @@
+# rimtune
+
+rimtune sizes, draws and signs off a capacitor-less LDO for the SkyWater SKY130 process. The regulator takes VIN from 1.8 V to 3.3 V and gives 1.2 V at up to 200 uA from a 0.6 V reference, with no external capacitor. It feeds the always-on 32.768 kHz Pierce oscillator of a sensor node, so its quiescent current is held to 6 uA.
+
+## 1. Design
+
+The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A current-mode differentiator (a MiM capacitor from VOUT into a common-gate device whose current pulls the pass gate down) takes the load step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN until the bias has started.
+
+The ports are listed in the table below.
+
+| port | direction | function |
+|---|---|---|
+| VIN  | supply | input supply, 1.8 V to 3.3 V |
+| VOUT | output | regulated 1.2 V |
+| VSNS | input  | sense input of the divider, tied to VOUT at the load |
+| VREF | input  | 0.6 V reference |
+| EN   | input  | enable, VIN domain, active high |
+| VSS  | ground | ground |
+
+The cell is at present sized by hand calculation (LDO Hand Sizing); the sizing code will replace it. The layout is drawn whole by a Magic script from the sizes in the netlist.
+
+## 2. Setting up
+
+The project needs the tools below on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk).
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification benches |
+| magic   | layout, GDS and LEF |
+| netgen  | LVS, called by signoff |
+| ngspice | simulation (ngspice-45) |
+| tclsh, tcllib | tests and study scripts |
+
+Two commands build and test the project:
+
+    make          # builds the LDO's views from cells/ldo.spice: build/ldo/ldo.mag, ldo.gds, ldo.lef
+    make test     # tcltest cases; the last line reads "N passed, N failed"
+
+`make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study). `.ci/run` does all of these from a clean tree and prints signoff/pending.
+
+## 3. Sign-off
+
+The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
+
+## 4. Documents
+
+| document | contents |
+|---|---|
+| doc/ldo_hand_sizing.rst  | LDO Hand Sizing: the hand calculation behind cells/ldo.spice and its phase-margin prediction |
+| doc/transient_path.rst   | Transient Path Study: the two load-step candidates at three corners |
+| doc/design_review.rst    | the project's table of the design-review findings and the cases of the second review |
