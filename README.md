@@ -36,7 +36,7 @@ Two commands build and test the project:
     make          # builds the LDO's views from cells/ldo.spice: build/ldo/ldo.mag, ldo.gds, ldo.lef
     make test     # tcltest cases; the last line reads "N passed, N failed"
 
-`make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study). `.ci/run` does all of these from a clean tree and prints signoff/pending.
+`make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study). `.ci/run` runs the tests, builds the views from a clean tree, runs the sign-off whole and prints signoff/pending. It does not run the study.
 
 ## 3. Sign-off
 
