@@ -1,4 +1,4 @@
-* Hand-sized until the sizing code lands (LDO Hand Sizing, Section 2).
+* Hand-sized until the sizing code lands (LDO Hand Sizing, Sections 2 and 6).
 * ==============================================================================
 * ldo.spice  Capacitor-less LDO, series Rc-Cc Miller compensation
 * ==============================================================================
@@ -20,6 +20,11 @@ XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 XMB4 pbias nbias rbs VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4
 XRB rbs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=40
 
+* nbias bypass
+* The pass gate swings by some 400 mV in a load step and couples into nbias,
+* which starves the transient path, so nbias is held by a MOS capacitor.
+XMC1 VSS nbias VSS VSS sky130_fd_pr__nfet_05v0_nvt w=32 l=10
+
 * start-up and bias ready
 XMS1 pbias xst VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XMSX xst nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
@@ -32,8 +37,8 @@ XMD2 pbias EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
 
 * VIN power-on reset
 XMP1 pa pa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
-XMP2 pa nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-XMP3 pc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+XMP2 pa nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
+XMP3 pc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16
 XMP4 pc pa VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=1
 
 * gate release, NOR of start-up, reset and disable
@@ -64,8 +69,8 @@ XML2 gate da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 * The common-gate device sinks a static current from the pass gate, so the
 * balance sink draws the same current from the mirror's diode side.
 XMX1 gate nbias ds VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1
-XMX2 ds nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XMX3 da nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XMX2 ds nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
+XMX3 da nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
 XCD1 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCD2 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCD3 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

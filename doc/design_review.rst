@@ -58,7 +58,9 @@ The findings are listed below in the order of the review.
      - Pending, as neither the fault nor the sizing code is built. LDO Hand
        Sizing, Section 4.1, records that the hand-sized cell keeps more than
        45 degrees with Rc shorted at tt light load because the differentiator
-       carries much of the margin (read here, not rerun).
+       carries much of the margin (read here, not rerun). For the second
+       sizing, LDO Hand Sizing, Section 6, gives 66.5 to 100.2 degrees with
+       Rc shorted at tt on the schematic, so the fault still would not catch.
    * - 3
      - The sequencer is powered by the rail it enables
      - At power-up the sequencer on VOUT holds ldo_en low, EN low keeps the
@@ -84,7 +86,9 @@ The findings are listed below in the order of the review.
      - The row is in the specification table, and the hold switch XMH with
        its power-on reset and bias-ready is in the cell. The startup bench is
        pending. Section 2.1 finds the 10 us ramp within the row but EN rising
-       at VIN 3.3 V far above it.
+       at VIN 3.3 V far above it. On the second sizing, Section 3.1 finds the
+       same, with 1.31 V to 2.35 V for a 100 ns EN edge and 2.16 V to 3.43 V
+       for a 10 us EN edge.
    * - 5
      - An allowed load step drops power-good and restarts the crystal
      - A load step with the allowed undershoot takes VOUT below a 90 %
@@ -132,8 +136,10 @@ The findings are listed below in the order of the review.
      - the undershoot row, and the transient-path study
      - The undershoot row and the step bench are in the sign-off
        configuration. The study is recorded in Transient Path Study and its
-       differentiator is in the cell. That study finds the row met through the
-       capacitive coupling of the path rather than through a 20 uA sink.
+       differentiator is in the cell. The first sizing missed the row after
+       extraction with 162.6 mV, with a peak sink of about 2 uA rather than
+       20 uA. The second sizing meets it after extraction with 148.2 mV at
+       worst, a margin of 1.8 mV (Transient Path Study, Section 6).
    * - 9
      - Model loading nearly fills the CI budget
      - Every deck that loads the kit library pays a fixed start-up time, and
@@ -144,7 +150,10 @@ The findings are listed below in the order of the review.
        stored measurements reused while the netlist is unchanged, fault reruns
        counted, and the budget corrected from a timed full run.
      - the timed first CI run on 2 cores
-     - Pending. The timed run is in progress and no time is recorded here.
+     - Partly done. The first CI run on a clean clone, on 2 cores with an
+       empty HOME at commit 6272398, took 8 min 51 s in all, with one whole
+       signoff run. The prediction step and the fault reruns are not built,
+       so the budget has not been corrected from a run that holds them.
    * - 10
      - The Pierce bias misses the gain margin at 125 C
      - nfet_01v8 at the planned bias loses transconductance at 125 C, so the
@@ -160,13 +169,15 @@ The findings are listed below in the order of the review.
 ===========================
 
 A second review of the plan raised four cases. Each was simulated on the
-schematic, with cells/ldo.spice as it stands, in ngspice-45 with the kit's
+schematic of the first sizing (cells/ldo.spice at commit 29c220d) in ngspice-45 with the kit's
 combined library at one thread a run and three runs at once. Every figure in
 this section was printed by the command below, run from the project root. The
 script writes one deck a case to build/review/CASE/run.sp from the study decks
 review_startup.sp, review_vin_step.sp, review_probe.sp and review_iq.sp in
 benches/study, and each table names the deck of each figure within
-build/review. A deck that starts
+build/review, as the script wrote it for the first sizing. Section 3 repeats
+the runs on the second sizing, and the script now writes the decks of that
+sizing to the same places. A deck that starts
 from an operating point is refused when VOUT is more than 50 mV from 1.2 V or
 the feedback node is outside the rails, and none was refused.
 
@@ -482,3 +493,229 @@ The items below were left out of these runs.
   low or high passives.
 * The quiescent split was run only at ff, 125 C and VIN 3.3 V, and the
   correction was applied only there.
+
+3 Second review on the second sizing
+====================================
+
+The runs of Section 2 were repeated on the second sizing (LDO Hand Sizing,
+Section 6) with the same command and the same decks, on the schematic in
+ngspice-45, at one thread a run and three runs at once. The script took
+2 min 37 s on 8 cores. Every figure of this section was printed by that run,
+and every deck named below is in build/review. As before, no deck that starts
+from an operating point was refused.
+
+::
+
+    tclsh benches/study/review.tcl
+
+The status of each case on the second sizing is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Case
+     - Status
+     - In brief
+   * - 1 Start-up from zero
+     - fixed; EN edge still open
+     - VOUT reaches 1.2 V and the bias starts in every run, and the 10 us VIN
+       ramps stay within 1.8 V. EN rising in 100 ns at VIN 3.3 V peaks at
+       1.31 V at ss, -40 C but 1.82 V at tt and 2.35 V at ff, 125 C. A 10 us
+       EN edge at VIN 3.3 V is worse, 2.16 V to 3.43 V, above VIN at ff, 125 C.
+       The row stays open on the pending list under startup_peak.
+   * - 2 VIN step in regulation
+     - still open
+     - 0.33 V/us keeps VOUT at 1.375 V or less. A 1 us edge drives it to
+       1.91 V to 2.08 V.
+   * - 3 Fast inner loop through the transient path
+     - wrong
+     - No run swings back after a small load step, at margins of 76.8 to
+       110.2 degrees.
+   * - 4 Quiescent current with the resistor temperature correction
+     - already handled
+     - 5.89 uA with every res_xhigh_po at 0.77 of its value, against 6 uA. The
+       bias follows the weak-inversion law.
+
+3.1 Start-up from zero
+----------------------
+
+The starts and the figures are defined as in Section 2.1. The cases of the
+review gave the figures below.
+
+==============  ======  =====  ======  ======  =======  ======  =======  ======================================
+Start           Corner  VIN    Peak    End     Start    nbias   Supply   Deck
+                        V      V       V       us       V       uA
+==============  ======  =====  ======  ======  =======  ======  =======  ======================================
+ramp 10 us      ss -40  1.8    1.202   1.202   17.36    0.875   3.31     startup_ss_cold_1v8_ramp/run.sp
+ramp 10 us      ss -40  3.3    1.293   1.200   6.48     0.880   3.50     startup_ss_cold_3v3_ramp/run.sp
+ramp 10 us      tt 27   1.8    1.202   1.202   15.34    0.763   3.70     startup_tt_1v8_ramp/run.sp
+ramp 10 us      tt 27   3.3    1.288   1.201   5.97     0.768   3.90     startup_tt_3v3_ramp/run.sp
+ramp 10 us      ff 125  1.8    1.288   1.204   7.95     0.615   4.33     startup_ff_hot_1v8_ramp/run.sp
+ramp 10 us      ff 125  3.3    1.315   1.202   5.20     0.620   4.55     startup_ff_hot_3v3_ramp/run.sp
+EN, 100 ns      ss -40  1.8    1.202   1.202   12.91    0.875   3.31     startup_ss_cold_1v8_en/run.sp
+EN, 100 ns      ss -40  3.3    1.307   1.200   0.095    0.880   3.50     startup_ss_cold_3v3_en/run.sp
+EN, 100 ns      tt 27   1.8    1.202   1.202   10.08    0.763   3.70     startup_tt_1v8_en/run.sp
+EN, 100 ns      tt 27   3.3    1.817   1.201   0.097    0.768   3.90     startup_tt_3v3_en/run.sp
+EN, 100 ns      ff 125  1.8    1.294   1.204   0.213    0.615   4.33     startup_ff_hot_1v8_en/run.sp
+EN, 100 ns      ff 125  3.3    2.353   1.202   0.100    0.620   4.55     startup_ff_hot_3v3_en/run.sp
+==============  ======  =====  ======  ======  =======  ======  =======  ======================================
+
+The three further starts of Section 2.1 gave the figures below.
+
+==============  ======  =====  ======  ======  =======  ======  =======  ======================================
+Start           Corner  VIN    Peak    End     Start    nbias   Supply   Deck
+                        V      V       V       us       V       uA
+==============  ======  =====  ======  ======  =======  ======  =======  ======================================
+ramp 3 us       ss -40  3.3    3.668   3.659   1.42     0.880   -2908    startup_ss_cold_3v3_ramp3u/run.sp
+ramp 3 us       tt 27   3.3    1.660   1.201   1.55     0.768   3.90     startup_tt_3v3_ramp3u/run.sp
+ramp 3 us       ff 125  3.3    1.692   1.202   1.39     0.620   4.55     startup_ff_hot_3v3_ramp3u/run.sp
+EN, 10 us       ss -40  3.3    2.155   1.200   5.58     0.880   3.50     startup_ss_cold_3v3_en10u/run.sp
+EN, 10 us       tt 27   3.3    3.286   1.201   6.01     0.768   3.90     startup_tt_3v3_en10u/run.sp
+EN, 10 us       ff 125  3.3    3.432   1.202   5.65     0.620   4.55     startup_ff_hot_3v3_en10u/run.sp
+ramp 1 ms       ss -40  1.8    1.661   1.202   677.5    0.875   3.31     startup_ss_cold_1v8_ramp1m/run.sp
+ramp 1 ms       tt 27   1.8    1.623   1.202   647.6    0.763   3.70     startup_tt_1v8_ramp1m/run.sp
+ramp 1 ms       ff 125  1.8    1.583   1.204   647.4    0.615   4.33     startup_ff_hot_1v8_ramp1m/run.sp
+==============  ======  =====  ======  ======  =======  ======  =======  ======================================
+
+The 3 us ramp at ss, -40 C is not a solution of the circuit. It ends with VOUT
+at 3.659 V, above VIN, the pass gate at -0.008 V and VIN sinking 2.9 mA, which
+no device of the cell can do. The same deck with the largest time step cut from
+10 ns to 1 ns (run_1n.sp beside run.sp, written by hand from it and run with
+``ngspice -b run_1n.sp``) peaks at 1.627 V and ends at 1.200 V with 3.50 uA
+from VIN, which is taken as the figure of that start. The script itself still
+runs at 10 ns and still prints the false figure. A sign-off startup bench must
+reject an end state outside the rails in the same way as the operating-point
+guard does.
+
+Leaving that run aside, VOUT reaches 1.2 V in every run and ends between
+1.200 V and 1.204 V, with nbias at 0.615 V to 0.880 V and a supply current of
+3.31 uA to 4.55 uA. The 10 us ramp of the startup_peak row peaks at 1.202 V to
+1.315 V, and the 100 ns EN edge at VIN 1.8 V at 1.202 V to 1.294 V, so both
+stay within 1.8 V at every corner run. The start is slower than on the first
+sizing, up to 17.4 us to reach the window after a 10 us ramp against 11.7 us.
+The nbias bypass of the second sizing, which the bias current must charge, is
+the likely cause; that was not checked.
+
+EN rising at VIN 3.3 V still fails at tt and ff, 125 C: 1.817 V and 2.353 V
+for a 100 ns edge, and 3.286 V and 3.432 V for a 10 us edge. The slower EN
+edge is the worse one. The waveform of the 10 us edge at ff, 125 C (the same
+deck with ``wrdata`` of the internal nodes from 100 us to 120 us, wave.sp in
+startup_ff_hot_3v3_en10u, run the same way) shows why, and is summarised
+below.
+
+* From 104.5 us, with EN at 1.5 V, enb falls through the inverter's threshold
+  and the bias core starts. nbias overshoots to 1.31 V within 0.5 us.
+* rel is still low, so XMH still holds the gate, but the OTA tail at that
+  nbias pulls the gate down to 2.64 V against it. The pass device conducts and
+  VOUT rises to 1.93 V before the release.
+* At 106.6 us rel rises, XMH lets go, and the gate falls to 0.50 V. VOUT reaches
+  3.30 V.
+* The loop then drives the gate back to 2.97 V within 0.75 us, and the rise of
+  rcc couples VOUT through Cc to 3.432 V at 107.8 us, above VIN. VOUT then
+  falls at about 0.2 V/us through the divider and the loop.
+
+The hold switch XMH (1 um by 0.5 um) is too weak against the OTA once nbias
+runs ahead of the release, so the gate is not held at VIN during the start.
+The fix of Section 2.1 still applies, and in addition the OTA tail must stay
+off, or the hold switch must win, until the release. Neither is built; the
+row stays open.
+
+3.2 VIN step in regulation
+--------------------------
+
+The runs are those of Section 2.2. The peaks are listed below.
+
+======  =====  =======  ======  ======  ======  ============================
+Corner  Edge   Slew     Before  Peak    Rise    Deck
+        us     V/us     V       V       mV
+======  =====  =======  ======  ======  ======  ============================
+ss -40  4.5    0.33     1.201   1.375   173.6   vin_step_ss_cold_4u5/run.sp
+ss -40  2      0.75     1.201   1.752   550.7   vin_step_ss_cold_2u/run.sp
+ss -40  1      1.5      1.201   2.078   876.2   vin_step_ss_cold_1u/run.sp
+tt 27   4.5    0.33     1.202   1.368   166.3   vin_step_tt_4u5/run.sp
+tt 27   2      0.75     1.202   1.653   451.6   vin_step_tt_2u/run.sp
+tt 27   1      1.5      1.202   2.015   813.5   vin_step_tt_1u/run.sp
+ff 125  4.5    0.33     1.203   1.365   161.5   vin_step_ff_hot_4u5/run.sp
+ff 125  2      0.75     1.203   1.555   351.6   vin_step_ff_hot_2u/run.sp
+ff 125  1      1.5      1.203   1.914   711.1   vin_step_ff_hot_1u/run.sp
+======  =====  =======  ======  ======  ======  ============================
+
+At the rate of the case VOUT stays at 1.375 V or below. At 0.75 V/us it
+stays below 1.8 V at the three corners, unlike the first sizing, and at
+1.5 V/us it exceeds 1.8 V at all three. The settled VOUT differs from the level
+before the step by -1.40 mV to -1.47 mV. The case is still open for edges of
+1.5 V/us, on the pending list under vin_step, and the remedy of Section 2.2
+stands.
+
+3.3 Fast inner loop through the transient path
+----------------------------------------------
+
+The runs are those of Section 2.3. The margins and ratios are listed below.
+
+=======  =====  =====  ======  =====  ========  =====  =========  ==========================
+Corner   Load   Cload  PM      ugf    First     Ring   Reference  Deck
+                       deg     kHz    peak uV
+=======  =====  =====  ======  =====  ========  =====  =========  ==========================
+ss -40   1u     0      107.3   173.7  561.9     0      0          probe_ss_cold_1u_c0/run.sp
+ss -40   1u     50p    85.4    159.9  416.8     0      0          probe_ss_cold_1u_c50p/run.sp
+ss -40   20u    0      110.2   178.3  1740      0      0          probe_ss_cold_20u_c0/run.sp
+ss -40   20u    50p    106.2   177.6  1553      0      0          probe_ss_cold_20u_c50p/run.sp
+tt 27    1u     0      106.0   160.7  712.3     0      0          probe_tt_1u_c0/run.sp
+tt 27    1u     50p    81.8    146.2  506.4     0      0          probe_tt_1u_c50p/run.sp
+tt 27    20u    0      109.5   166.1  2021      0      0          probe_tt_20u_c0/run.sp
+tt 27    20u    50p    105.4   165.5  1782      0      0          probe_tt_20u_c50p/run.sp
+ff 125   1u     0      104.6   151.6  934.3     0      0          probe_ff_hot_1u_c0/run.sp
+ff 125   1u     50p    76.8    133.7  628.9     0      0          probe_ff_hot_1u_c50p/run.sp
+ff 125   20u    0      108.9   157.6  2483      0      0          probe_ff_hot_20u_c0/run.sp
+ff 125   20u    50p    104.1   156.9  2154      0      0          probe_ff_hot_20u_c50p/run.sp
+=======  =====  =====  ======  =====  ========  =====  =========  ==========================
+
+No run swings back after either edge. Every margin is above 76.3 degrees, the
+margin above which the reference of Section 2.3 does not swing back either, by
+0.5 degree at ff, 125 C, 1 uA and 50 pF. The case is wrong for the second
+sizing in these conditions too, with the limits of Section 2.3.
+
+3.4 Quiescent current with the resistor temperature correction
+--------------------------------------------------------------
+
+The split of Section 2.4 on the second sizing is given below, drawn and with
+every res_xhigh_po at 0.77 of its value, at ff, 125 C, VIN 3.3 V and no load.
+
+===============================  ===================================  =========  =========
+Group                            Devices                              Drawn      At 0.77
+                                                                      uA         uA
+===============================  ===================================  =========  =========
+divider (pass device)            XMP                                  1.545      1.959
+beta multiplier core             XMB1, XMB2                           0.492      0.637
+OTA tail                         XMT                                  1.465      1.898
+transient path                   XMX2, XMX3                           1.008      1.304
+start-up, reset, gate release    XMP1, XMP3, XMR1, XMIE1, XMSE,       0.074      0.093
+                                 XMD2, XMH
+remainder                        none                                 -0.037     -0.001
+total                            VIN source                           4.546      5.890
+===============================  ===================================  =========  =========
+
+The drawn figures come from iq_ff_hot/run.sp and the others from
+iq_ff_hot_r077/run.sp. The remainder is negative on the drawn cell by 37 nA,
+so the groups add up to more than the VIN source there. Its origin was not
+traced; it is within 1 % of the total.
+
+The script prints the corrected sums as iq_weak_ua = 5.91536 and
+iq_strong_ua = 7.09411. XRB fell to 0.770 of its value (227.04 kOhm against
+294.79 kOhm), the core current rose by 1.296 and the tail by 1.295, so the
+exponent of the law is 0.99 and the bias follows the weak-inversion law, with
+gm/ID of XMB3 and XMB4 at 13.8 to 13.9 per V. The simulated total with the
+resistors of 125 C is 5.89 uA, 0.11 uA under the 6 uA budget.
+
+The case stays already handled, with a margin a quarter of the first sizing's.
+The transient path now takes 1.30 uA at 0.77 against its 0.5 uA share, paid for
+by the start-up and reset branches and by the reserve. Any further current in
+the cell must be checked against this figure.
+
+3.5 Not run
+-----------
+
+The items of Section 2.5 were left out again. In addition, the 3 us ramp at
+ss, -40 C was run at 1 ns only by hand, and the EN edges were not run with a
+load or a load capacitor.

@@ -29,7 +29,12 @@ gate, so a fast fall of VOUT pulls the gate down by more than VOUT falls. A
 balance sink draws the common-gate device's static current from the mirror's
 diode side as well.
 
-The sized devices are listed below with the subsection that sizes each.
+Sections 2 to 5 give the first sizing, which the sign-off run of commit
+29c220d judged. Section 6 gives the second sizing, which changes five devices
+and adds one to meet the undershoot row, and which cells/ldo.spice now holds.
+
+The sized devices of the first sizing are listed below with the subsection that
+sizes each.
 
 ========================  ==================  ==========================  =======
 Instance                  Device              Size (um)                   Section
@@ -457,7 +462,9 @@ difference between iq and the branch sums.
 5 Runs
 ======
 
-Every simulated figure above names one of the runs below. All run single-
+Every simulated figure above names one of the runs below. They were made on
+the first sizing, the cell as committed at 29c220d; run on the cell as it now
+stands, they give the figures of the second sizing instead. All run single-
 threaded from the project root, at tt and 27 C unless the change says
 otherwise. The copies in build/hand/ change only the title and the lines
 given. They are written by ``sh benches/study/hand/run_ops.sh``,
@@ -502,4 +509,146 @@ Q1     benches/ldo_dc.sp with .lib tt,        ``cd build/hand/hsa_dc && ngspice 
 Q2     Q1 with vdd=3.3                        ``cd build/hand/hsa_dc && ngspice -b dc_Q2.sp``
 Q3     Q1 with .lib ff, .temp 125             ``cd build/hand/hsa_dc && ngspice -b dc_Q3.sp``
 Q4     Q3 with vdd=3.3                        ``cd build/hand/hsa_dc && ngspice -b dc_Q4.sp``
+=====  =====================================  ==============================================
+
+6 Second sizing
+===============
+
+The first sizing missed the undershoot row after extraction, with 162.6 mV at
+ss_cold_rclow, 0 pF and VIN 1.8 V (Transient Path Study, Section 5). The second
+sizing doubles the static current of the transient path, holds nbias with a
+MOS capacitor, and pays for the current by cutting the power-on reset branches.
+The study that chose these changes is in Transient Path Study, Section 6.
+
+6.1 Changes
+-----------
+
+The changed and added devices are listed below. Every other device keeps the
+size of Section 1.
+
+========  ==================  ==========  ==========  ====================================
+Instance  Device              First       Second      Reason
+                              W/L (um)    W/L (um)
+========  ==================  ==========  ==========  ====================================
+XMX2      nfet_g5v0d10v5      4/2         8/2         transient path at 2 I_b a side
+XMX3      nfet_g5v0d10v5      4/2         8/2         balance sink, equal to XMX2
+XMC1      nfet_05v0_nvt       none        32/10       nbias bypass, about 0.9 pF
+XMP2      nfet_g5v0d10v5      2/2         1/4         reset branch to a quarter
+XMP3      pfet_g5v0d10v5      1/4         1/16        reset branch to a quarter
+========  ==================  ==========  ==========  ====================================
+
+XMC1 has its gate on nbias and its source, drain and body on VSS. Its gate
+area is 320 um2, which at an oxide capacitance of about 3 fF/um2 for the 5 V
+gate oxide gives about 0.9 pF, against the 18.7 fF that the extraction found
+from the pass gate to nbias. A 400 mV swing of the gate then moves nbias by
+about 8 mV by this estimate. The device is native, so it stays
+in inversion at nbias of 0.6 V to 0.9 V.
+
+6.2 Quiescent shares
+--------------------
+
+The mirror ratios of Section 2.2 change as listed below.
+
+==================  ==================================  ========  ==========
+Consumer            Devices and ratio                   Current   Budget (uA)
+==================  ==================================  ========  ==========
+OTA tail            XMT 24/2 against XMB3 4/2           6 I_b     1.5
+Transient path      XMX2 and XMX3, 8/2 each             4 I_b     0.5
+Bias core           XMB1 and XMB2 branches              2 I_b     0.5
+Power-on reset      XMP2 1/4 and XMP3 1/16              I_b / 4   reserve
+==================  ==================================  ========  ==========
+
+The transient path now exceeds its share of rimtune architecture, Section 3.3,
+by a factor of about 2 and draws the difference from the reserve. The total
+is what the quiescent row judges. By hand, with I_b and the divider of Section
+2, the total is given below.
+
+::
+
+    tt, 27 C     1.504 + (6 + 4 + 2 + 0.25) * 0.1814 = 1.504 + 2.222 = 3.73 uA
+    ff, 125 C    1.504 + (6 + 4 + 2 + 0.25) * 0.2421 = 1.504 + 2.966 = 4.47 uA
+
+The dc bench gives 3.70 uA at tt, 27 C and VIN 1.8 V and 4.59 uA at ff, 125 C
+and VIN 3.3 V on the extracted layout, and 4.69 uA at ss, 125 C and VIN 3.3 V
+as the worst of the 18 points (sign-off run of this commit). The split of the
+schematic's supply current at ff, 125 C and VIN 3.3 V is listed below, from
+``tclsh benches/study/review.tcl`` (decks iq_ff_hot/run.sp and
+iq_ff_hot_r077/run.sp in build/review).
+
+=============================  =========  =========
+Group                          Drawn      At 0.77
+                               uA         uA
+=============================  =========  =========
+divider (pass device)          1.545      1.959
+OTA tail                       1.465      1.898
+transient path                 1.008      1.304
+beta multiplier core           0.492      0.637
+power-on reset                 0.074      0.093
+remainder                      -0.037     -0.001
+total                          4.546      5.890
+=============================  =========  =========
+
+The remainder is the VIN current less the groups. At ff, 125 C it is
+negative by 0.037 uA, so the groups together read 0.8 % above the VIN current
+there; the cause was not traced. The second column has every res_xhigh_po
+body at 0.77 of its length, which stands for the temperature coefficient that
+ngspice-45 leaves out (Design Review, Section 2.4). Its total of 5.89 uA is
+within the 6 uA row by 0.11 uA, against 0.41 uA for the first sizing. The
+script's weak-inversion estimate is 5.92 uA and its strong-inversion estimate
+7.09 uA; the shortened copy gives a core exponent of 0.99, so the weak law
+holds as it did for the first sizing.
+
+6.3 Phase margin
+----------------
+
+The operating point of run O7 gives gx = 11.25 uS for XMX1, twice the 5.61 uS
+of Section 2.6, so the differentiator's own pole moves from 223.5 kHz to
+gx / (2 pi CD) = 448.1 kHz. The doubled current through XMX1 also raises g1
+from 33.45 nS to 37.88 nS, so Rop falls to 26.4 MOhm and the loop gain to
+70.3 dB. G, gp, g2 and C1 move by less than 1 %. The hand model of Section 3 and the full model of Section 4.1,
+evaluated by ``python3 benches/study/hand/hand_calc.py`` on the log of run O7,
+are compared below with the loop bench on the schematic at tt, 27 C, VIN
+1.8 V, 1 uA and 50 pF.
+
+================  ============  ============  ==============
+Case              Hand poles    Full model    signoff
+================  ============  ============  ==============
+Rc drawn, PM      82.6 deg      83.1 deg      81.9 deg S2
+Rc drawn, ugf     156.5 kHz     151.8 kHz     146.3 kHz S2
+Rc shorted, PM    63.2 deg      69.8 deg      69.2 deg S3
+Rc shorted, ugf   150.8 kHz     163.1 kHz     156.5 kHz S3
+================  ============  ============  ==============
+
+The full model is within 1.2 degrees of the bench with Rc and 0.6 degrees
+with Rc shorted, and its crossover is 3.8 % and 4.2 % high. The bench runs
+with ngbehavior=hsa, which lowers I_b by some 3 % (Section 4.1). The hand
+poles, which take the differentiator as a plain capacitance, now miss the
+Rc-shorted margin by 6 degrees, since the faster differentiator pole lifts the
+margin further.
+
+With Rc shorted the loop bench gives 66.5 to 100.2 degrees over the twelve
+load points at tt on the schematic, 66.5 degrees at 1 uA, 50 pF and VIN
+3.3 V (run S3). The Rc-shorted fault therefore still cannot fail
+spec:phase_margin at tt, as for the first sizing. With Rc drawn the sign-off
+run of this commit gives 74.0 degrees as the worst of 108 points after
+extraction (ss, 125 C, 1 uA, 50 pF, VIN 3.3 V) and 79.9 to 109.8 degrees at
+tt.
+
+6.4 Runs
+--------
+
+The runs of this section were made on the second sizing. Run S3 uses a copy
+of the cell with Rc replaced by a 1 mOhm resistor and a copy of
+signoff/ldo.toml whose schematic points at it, both in build/att2.
+
+=====  =====================================  ==============================================
+Run    Deck and change                        Command
+=====  =====================================  ==============================================
+O7     benches/study/hand_op.sp               ``ngspice -b benches/study/hand_op.sp >
+                                              build/hand/hand_op.log``
+S2     benches/ldo_loop.sp, twelve load       ``signoff sim signoff/ldo.toml loop
+       points at tt                           --schematic --corner tt``
+S3     S2 on build/att2/rc0.spice, made by    ``signoff sim build/att2/rc0.toml loop
+       ``sed 's/^XRC gate rcc VSS .*/Rshort   --schematic --corner tt``
+       gate rcc 1m/' cells/ldo.spice``
 =====  =====================================  ==============================================

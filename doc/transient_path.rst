@@ -24,7 +24,7 @@ The candidates differ in where XMX1's drain goes, as listed below.
 2. Method
 =========
 
-Each candidate is a copy of the cell in benches/study/ (ldo_plain.spice, ldo_differentiator.spice, ldo_dynamic_tail.spice). ``make study`` runs ``tclsh benches/study/transient_path.tcl``, which writes one deck per candidate, corner and load capacitance to build/study/<candidate>_<corner>_c<cload>.sp, runs them in ngspice with the kit's combined library, and prints the tables below. The schematic is simulated at VIN = 1.8 V with an ideal 0.6 V reference. The load is 1 uA, steps to 200 uA at 20 us with a 100 ns edge, and returns to 1 uA at 60 us. Undershoot is the settled level before the step less the minimum after it, overshoot is the maximum after the return less the final level, and the quiescent current is VIN current less the load at 1 uA. A zero-volt source in series with XMX1 (Vxs) gives its static current before the step and its peak during the fall.
+Each candidate is a copy of the cell in benches/study/ (ldo_plain.spice, ldo_differentiator.spice, ldo_dynamic_tail.spice). The copies hold the first sizing, before the changes of Section 6. ``make study`` runs ``tclsh benches/study/transient_path.tcl``, which writes one deck per candidate, corner and load capacitance to build/study/<candidate>_<corner>_c<cload>.sp, runs them in ngspice with the kit's combined library, and prints the tables below. The schematic is simulated at VIN = 1.8 V with an ideal 0.6 V reference. The load is 1 uA, steps to 200 uA at 20 us with a 100 ns edge, and returns to 1 uA at 60 us. Undershoot is the settled level before the step less the minimum after it, overshoot is the maximum after the return less the final level, and the quiescent current is VIN current less the load at 1 uA. A zero-volt source in series with XMX1 (Vxs) gives its static current before the step and its peak during the fall.
 
 3. Results
 ==========
@@ -90,4 +90,54 @@ The points above the limit are listed below.
 
 The extracted layout adds 13 mV to 16 mV to the schematic figures at the corners that both runs share (ss, -40 C, no load capacitor: 147.1 mV on the schematic, 159.8 mV extracted). The extraction adds 1089 fF of wiring in all. The peak sink current of about 2 uA is a tenth of the 20 uA that the charge budget asks for, so the next attempt raises the common-gate device's current during the step rather than the static share, for example with a wider XMX1 and a sensing capacitor of more squares.
 
-This is the first of three attempts at the undershoot row, with a worst figure of 162.6 mV at ss_cold_rclow, 0 pF and VIN 1.8 V. The row stands on signoff/pending with that figure.
+This was the first of three attempts at the undershoot row, with a worst figure of 162.6 mV at ss_cold_rclow, 0 pF and VIN 1.8 V, in the sign-off run of commit 29c220d.
+
+6. Second attempt
+=================
+
+The second attempt meets the row after extraction. Copies of the cell with one change each were run with ``signoff sim CONFIG step --schematic --corner CORNER``, where CONFIG is signoff/ldo.toml with the schematic pointed at the copy. The copies lived in build/att2/ and are not kept, so the change of each is given in the table. To find the extraction loss, single capacitors of the extracted netlist were added to the schematic one at a time.
+
+The schematic figures at VIN 1.8 V and no load capacitor are listed below.
+
+.. table::
+
+   =====================================================  ===============  ======
+   change to the first sizing                              ss_cold_rclow    tt_hot
+                                                           mV               mV
+   =====================================================  ===============  ======
+   none                                                    149.1            122.3
+   extracted gate to nbias coupling, 18.7 fF               154.7            137.4
+   extracted rcc to VSS, 170 fF                            \-               125.5
+   six sensing squares instead of four                     144.9            \-
+   two Cc squares instead of three                         146.4            \-
+   XMX1 w = 8 um                                           172.9            \-
+   XMT w = 32 um, nbias bypass                             143.1            114.8
+   XMX2 and XMX3 w = 6 um                                  142.4            116.8
+   XMX2 and XMX3 w = 8 um                                  137.9            113.8
+   XMX2 and XMX3 w = 8 um, nbias bypass                    137.6            113.8
+   XMX2 and XMX3 w = 8 um, nbias bypass, XMT w = 16 um     146.4            126.8
+   =====================================================  ===============  ======
+
+The coupling of the pass gate into nbias costs 15 mV at tt_hot on its own. The gate falls by some 400 mV in the step and drags nbias, which biases the common-gate device XMX1, so the transient path weakens just when it is needed. A MOS capacitor on nbias (XMC1, nfet_05v0_nvt 32 um by 10 um) holds it. Doubling the static current of the transient path (XMX2 and XMX3 from 4 um to 8 um) is the strongest single change at the cold corner, because the common-gate device then starts from a lower impedance. The OTA tail matters as much, but buys less per microamp at the cold corner.
+
+The second sizing takes the doubled transient path and the nbias bypass, and pays for the current by cutting the two branches of the power-on reset to a quarter (LDO Hand Sizing, Section 6). A longer divider was tried as well, but the lower divider current raised the worst undershoot by 1.5 mV, so the divider stays as drawn.
+
+The figures below come from ``signoff run signoff/ldo.toml`` on the extracted layout of the second sizing, which took 4 min 28 s on 8 cores with the review script of the Design Review, Section 3, running beside it. The worst undershoot is 148.2 mV at ss_cold_rclow, 0 pF and VIN 1.8 V, and every one of the 36 points meets the row. The margin is 1.8 mV, so a change of the layout or the sizing must be checked against this row.
+
+.. table::
+
+   ===============  =====  ==========  ==========
+   corner           Cload  VIN 1.8 V   VIN 3.3 V
+                           mV          mV
+   ===============  =====  ==========  ==========
+   tt               0      103.0       96.5
+   tt               50p    103.1       93.9
+   ss_cold_rclow    0      148.2       79.9
+   ss_cold_rclow    50p    145.2       80.0
+   ss_cold          0      144.7       80.3
+   ss_cold          50p    143.7       80.4
+   ff_hot_rchigh    0      123.7       123.1
+   tt_hot           50p    121.1       113.7
+   ===============  =====  ==========  ==========
+
+The full set is in build/signoff/ldo/spec/values.csv of the run.

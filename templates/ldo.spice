@@ -23,6 +23,11 @@ XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MB3_W@ l=@MB3_L@
 XMB4 pbias nbias rbs VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MB4_W@ l=@MB3_L@ nf=@MB4_NF@
 XRB rbs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=@RB_L@
 
+* nbias bypass
+* The pass gate swings by some 400 mV in a load step and couples into nbias,
+* which starves the transient path, so nbias is held by a MOS capacitor.
+XMC1 VSS nbias VSS VSS sky130_fd_pr__nfet_05v0_nvt w=@MC1_W@ l=@MC1_L@
+
 * start-up and bias ready
 XMS1 pbias xst VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MS1_W@ l=@MS1_L@
 XMSX xst nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MSX_W@ l=@MSX_L@
