@@ -2,7 +2,9 @@
 # Makefile  Build, test and sign-off of rimtune
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds sky130A)
+endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LDO_DIR  := build/ldo
 

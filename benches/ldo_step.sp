@@ -31,29 +31,19 @@ Xdut  vin vout vsns vref en 0 ldo
 * iteration and gmin stepping can reach. Such a point shows as VOUT or the
 * feedback node outside the rails, or as a feedback node more than 50 mV from
 * half of VSNS (the divider's equal halves), and is found again by source
-* stepping alone, which the later analyses keep. Where the steppings fail,
-* ngspice ends with a short transient that can stop before the
-* differentiator has settled, so a transient of 20 us from a true point must
-* move VOUT and the differentiator node by less than 1 mV together. The pass
-* gate is left out because at no load the slow loop lets it creep by about
-* 1 mV while VOUT holds. A node that can't be read counts as bad.
-op
-let bad = 1
-let rails = v(vin) + 0.1
-let bad = (v(vout) lt -0.1) | (v(vout) gt rails) | (v(xdut.fb) lt -0.1) | (v(xdut.fb) gt rails) | (abs(v(xdut.fb) - v(vsns) / 2) gt 0.05)
-set op_plot = $curplot
-if bad eq 0
-  tran 100n 20u
-  let moved = abs(v(vout)[length(v(vout)) - 1] - v(vout)[0]) + abs(v(xdut.ds)[length(v(xdut.ds)) - 1] - v(xdut.ds)[0])
-  set rest_plot = $curplot
-  setplot $op_plot
-  let bad = 1
-  let bad = {$rest_plot}.moved gt 1m
-end
-if bad
-  echo "note: operating point rejected, found again by source stepping"
-  option noopiter
-  option gminsteps=0
+* stepping alone, on the second pass, whose options the later analyses keep.
+* Where the steppings fail, ngspice ends with a short transient that can stop
+* before the differentiator has settled, so a transient of 20 us from a true
+* point must move VOUT and the differentiator node by less than 1 mV together.
+* The pass gate is left out because at no load the slow loop lets it creep by
+* about 1 mV while VOUT holds. A node that can't be read counts as bad.
+set attempt = 1
+repeat 2
+  if $attempt eq 2
+    echo "note: operating point rejected, found again by source stepping"
+    option noopiter
+    option gminsteps=0
+  end
   op
   let bad = 1
   let rails = v(vin) + 0.1
@@ -67,6 +57,10 @@ if bad
     let bad = 1
     let bad = {$rest_plot}.moved gt 1m
   end
+  if bad eq 0
+    break
+  end
+  set attempt = 2
 end
 if bad
   echo "error: no operating point within the rails and at rest"

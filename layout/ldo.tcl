@@ -171,10 +171,6 @@ set status [catch {
         return $bounds
     }
 
-    proc save_cell {cell} {
-        save $cell
-    }
-
     proc cell_bounds {} {
         select top cell
         set bounds [box values]
@@ -196,18 +192,31 @@ set status [catch {
 
     set generated [dict create]
 
+    # Each device cell is drawn once. open_cell returns the cached result from
+    # its caller when the cell exists, else starts it; close_cell saves it.
+    proc open_cell {cell} {
+        global generated
+        if {[dict exists $generated $cell]} {
+            return -level 2 [dict get $generated $cell]
+        }
+        load $cell
+        box values 0 0 0 0
+    }
+
+    proc close_cell {cell result} {
+        global generated
+        save $cell
+        dict set generated $cell $result
+        return $result
+    }
+
     # MOS cell, returns {cell width height pins} with pins relative to the centre
     proc mos_cell {kind width length fingers guard} {
-        global generated gate_to_contact
+        global gate_to_contact
         set model [dict get {nvt nfet_05v0_nvt nmos nfet_g5v0d10v5 pmos pfet_g5v0d10v5} $kind]
         set finger_width [expr {$width / double($fingers)}]
         set cell "ldo_${kind}_w[format_size $finger_width]_l[format_size $length]_f${fingers}_g$guard"
-        if {[dict exists $generated $cell]} {
-            return [dict get $generated $cell]
-        }
-
-        load $cell
-        box values 0 0 0 0
+        open_cell $cell
         set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
             [list w $finger_width l $length nf $fingers m 1 guard $guard \
                  gate_to_diffcont $gate_to_contact]]
@@ -248,21 +257,13 @@ set status [catch {
             lappend pins [list body $body_x $ring_y]
         }
 
-        save_cell $cell
-        set result [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $pins $gate_y $columns]
-        dict set generated $cell $result
-        return $result
+        return [close_cell $cell [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $pins $gate_y $columns]]
     }
 
     # One straight resistor strip, returns {cell width height x0 y0 pad_low pad_high}
     proc strip_cell {model width length} {
-        global generated
         set cell "ldo_[string range $model [string last __ $model]+2 end]_l[format_size $length]"
-        if {[dict exists $generated $cell]} {
-            return [dict get $generated $cell]
-        }
-        load $cell
-        box values 0 0 0 0
+        open_cell $cell
         set parameters [dict merge [sky130::${model}_defaults] \
             [list w $width l $length m 1 nx 1 guard 0]]
         sky130::${model}_draw $parameters
@@ -271,22 +272,14 @@ set status [catch {
         if {$pad eq {}} {
             fail "no contact pad found in $cell"
         }
-        save_cell $cell
-        set result [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 \
-            [lindex $pad 1] [lindex $pad 3]]
-        dict set generated $cell $result
-        return $result
+        return [close_cell $cell [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 \
+            [lindex $pad 1] [lindex $pad 3]]]
     }
 
     # One MiM unit, returns {cell width height x0 y0 plate via_column}
     proc mim_cell {width length} {
-        global generated
         set cell "ldo_mim_w[format_size $width]_l[format_size $length]"
-        if {[dict exists $generated $cell]} {
-            return [dict get $generated $cell]
-        }
-        load $cell
-        box values 0 0 0 0
+        open_cell $cell
         set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
             [list w $width l $length nx 1 ny 1]]
         sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
@@ -296,10 +289,7 @@ set status [catch {
         if {$plate eq {} || $column eq {}} {
             fail "MiM unit $cell has no plate contacts"
         }
-        save_cell $cell
-        set result [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $plate $column]
-        dict set generated $cell $result
-        return $result
+        return [close_cell $cell [list $cell [expr {$x1 - $x0}] [expr {$y1 - $y0}] $x0 $y0 $plate $column]]
     }
 
     # ------------------------------------------------------------------------------
@@ -840,7 +830,7 @@ set status [catch {
     puts "ldo.tcl: block [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] um x\
      [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}] um"
     select clear
-    save_cell ldo
+    save ldo
     gds write ldo.gds
     lef write ldo.lef
 

@@ -4,12 +4,12 @@
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# guard lines of a bench, from the first op to the end of its last if
+# guard lines of a bench, from its operating-point comment to the end of its last if
 proc guard_of {bench} {
     set handle [open $bench]
     set lines [split [read $handle] \n]
     close $handle
-    set first [lsearch -exact $lines op]
+    set first [lsearch -exact $lines {* operating point}]
     set quit  [lsearch -glob $lines {*quit 1}]
     if {$first < 0 || $quit < 0} {
         error "no operating-point guard in $bench"

@@ -8,7 +8,7 @@ LDO operating point for the hand sizing
 * the bias current comes out about 3 % above signoff's runs, which set
 * ngbehavior=hsa.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include cells/ldo.spice
 

@@ -3,7 +3,7 @@ LDO quiescent current by group
 * review_iq.sp  Quiescent current of the LDO split by device group
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
 .include cells/ldo.spice
 

@@ -3,7 +3,7 @@ LDO loop gain and small load step
 * review_probe.sp  Tian-probe margin against ringing of a small load step
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include cells/ldo.spice
 

@@ -3,7 +3,7 @@ LDO start-up from zero
 * review_startup.sp  Start-up of the LDO by VIN ramp or by EN
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .include cells/ldo.spice
 

@@ -3,7 +3,7 @@ LDO VIN step in regulation
 * review_vin_step.sp  VOUT peak for a VIN step from 1.8 V to 3.3 V
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .include cells/ldo.spice
 

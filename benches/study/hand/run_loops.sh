@@ -4,14 +4,14 @@
 # ==============================================================================
 
 # The benches are read as they stood at commit a7d25fb, where the figures
-# of LDO Hand Sizing were made. Run from the project root.
+# of LDO Hand Sizing were made, and the cell as it now stands (LDO Hand
+# Sizing, Section 5). Run from the project root.
 set -e
 out=build/hand
 mkdir -p $out
-lib=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 git show a7d25fb:benches/ldo_loop.sp > $out/ldo_loop_head.sp
-git show a7d25fb:cells/ldo.spice > $out/ldo_drawn.spice
-cmp -s $out/ldo_drawn.spice cells/ldo.spice || { echo "cells/ldo.spice differs from a7d25fb"; exit 1; }
+cp cells/ldo.spice $out/ldo_drawn.spice
 
 # cell variants
 sed 's/^XRC gate rcc VSS .*/Rshort gate rcc 1m/' $out/ldo_drawn.spice > $out/ldo_rc0.spice

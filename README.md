@@ -21,7 +21,7 @@ The cell is at present sized by hand calculation (LDO Hand Sizing); the sizing c
 
 ## 2. Setting up
 
-The project needs the tools below on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk).
+The project needs the tools below on PATH and the sky130A kit in the folder that the environment variable PDK_ROOT names; `make`, `make test` and `.ci/run` stop when it is not set.
 
 | tool | use |
 |---|---|
