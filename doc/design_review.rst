@@ -5,10 +5,10 @@ Design Review
 1 Design review of the architecture plan
 ========================================
 
-The architecture plan (rimtune architecture) was reviewed once before any
-design work, and the ten findings of that review are recorded with their
-changes to the plan in Design review of the architecture plan. This section is
-the project's own table of those findings. The cover column was checked against
+Design review of the architecture plan records one review of the
+architecture plan (rimtune architecture), made before any design work, and
+its ten findings with their changes to the plan. This section is the
+project's own table of those findings. The cover column was checked against
 the repository by listing its files and reading the cell, the benches and the
 sign-off configuration. Of the tests, only tests/op.test was run for this
 document (``tclsh tests/op.test``, 4 passed and 0 failed). A cover marked
