@@ -17,15 +17,13 @@ Xdut  vin vout vsns vref en 0 ldo
 Vprobe vsns vout dc 0 ac 1
 Iprobe 0    vout dc 0 ac 0
 
-* Nodeset
-* VOUT and VSNS against the false operating point, the rest of the bias
-* nodes so that the first Newton iteration starts next to the live point.
+* nodeset against the false operating point
 .nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.fb)=0.6
-.nodeset v(xdut.nbias)=0.75 v(xdut.rbs)=0.05 v(xdut.tail)=0.4 v(xdut.ds)=0.56
-.nodeset v(xdut.pbias)={vdd-1.1} v(xdut.pa)={vdd-1.1} v(xdut.da)={vdd-1.15}
-.nodeset v(xdut.gate)={vdd-0.8} v(xdut.rcc)={vdd-0.8}
-.nodeset v(xdut.enb)=0 v(xdut.xst)=0 v(xdut.pc)=0
-.nodeset v(xdut.rel)={vdd} v(xdut.rl1)={vdd} v(xdut.rl2)={vdd}
+
+* A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
+* overflow its expressions, which voids the run. A 100 GOhm shunt from every
+* node keeps the iterates finite and draws at most 33 pA at 3.3 V.
+.options rshunt=1e11
 
 .control
 * operating point
@@ -36,8 +34,8 @@ Iprobe 0    vout dc 0 ac 0
 * half of VSNS (the divider's equal halves), and is found again by source
 * stepping alone, on the second pass, whose options the later analyses keep.
 * Where the steppings fail, ngspice ends with a short transient that can stop
-* before the differentiator has settled, so a transient of 20 us from a true
-* point must move VOUT and the differentiator node by less than 1 mV together.
+* before the dynamic tail has settled, so a transient of 20 us from a true
+* point must move VOUT and the dynamic tail node by less than 1 mV together.
 * The pass gate is left out because at no load the slow loop lets it creep by
 * about 1 mV while VOUT holds. A node that can't be read counts as bad.
 set attempt = 1
@@ -54,7 +52,7 @@ repeat 2
   set op_plot = $curplot
   if bad eq 0
     tran 100n 20u
-    let moved = abs(v(vout)[length(v(vout)) - 1] - v(vout)[0]) + abs(v(xdut.ds)[length(v(xdut.ds)) - 1] - v(xdut.ds)[0])
+    let moved = abs(v(vout)[length(v(vout)) - 1] - v(vout)[0]) + abs(v(xdut.dtail)[length(v(xdut.dtail)) - 1] - v(xdut.dtail)[0])
     set rest_plot = $curplot
     setplot $op_plot
     let bad = 1

@@ -1,4 +1,4 @@
-* Hand-sized until the sizing code lands (LDO Hand Sizing, Sections 2 and 6).
+* Hand-sized until the sizing code lands (LDO Hand Sizing, Sections 2, 6 and 7).
 * ==============================================================================
 * ldo.spice  Capacitor-less LDO, series Rc-Cc Miller compensation
 * ==============================================================================
@@ -22,7 +22,7 @@ XRB rbs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=40
 
 * nbias bypass
 * The pass gate swings by some 400 mV in a load step and couples into nbias,
-* which starves the transient path, so nbias is held by a MOS capacitor.
+* which starves the dynamic tail, so nbias is held by a MOS capacitor.
 XMC1 VSS nbias VSS VSS sky130_fd_pr__nfet_05v0_nvt w=32 l=10
 
 * start-up and bias ready
@@ -56,36 +56,45 @@ XMH gate rel VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 * Error amplifier
 * ------------------------------------------------------------------------------
 
-XMT tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2
 XMA da fb tail VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2
 XMB gate VREF tail VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2
 XML1 da da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XML2 gate da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 
 * ------------------------------------------------------------------------------
-* Transient path
+* Dynamic tail
 * ------------------------------------------------------------------------------
 
-* The common-gate device sinks a static current from the pass gate, so the
-* balance sink draws the same current from the mirror's diode side.
-XMX1 gate nbias ds VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1
-XMX2 ds nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
-XMX3 da nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
-XCD1 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCD2 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCD3 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCD4 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* The sense capacitors push charge out of the tail while VOUT falls, which
+* raises both pair currents at once. The pair steers the extra current to the
+* pass gate only when the input is unbalanced, so in small signal the path is
+* common mode and stays out of the loop.
+XMX1 tail nbias dtail VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1
+XMT dtail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2
+XCD1 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCD2 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCD3 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCD4 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCD5 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCD6 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ------------------------------------------------------------------------------
 * Pass device, compensation and divider
 * ------------------------------------------------------------------------------
 
 XMP VOUT gate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10
-XRC gate rcc VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=17
+XRC gate rcc VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=38
 XCC1 rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCC2 rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCC3 rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XR1 VSNS fb VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=270
 XR2 fb VSS VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=270
+
+* output capacitor
+XCO1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCO2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCO3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCO4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCO5 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCO6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends

@@ -719,3 +719,41 @@ the cell must be checked against this figure.
 The items of Section 2.5 were left out again. In addition, the 3 us ramp at
 ss, -40 C was run at 1 ns only by hand, and the EN edges were not run with a
 load or a load capacitor.
+
+4 Loop set by the transient path
+================================
+
+The block is specified as a single stage with series Rc-Cc Miller
+compensation, whose poles and zero the Rc-Cc model of "Effect of R-C
+Compensation on Switching Regulation of CMOS Low Dropout Regulator" (Section
+2.1) predicts. In the second sizing the sense capacitors XCD1 to XCD4 fed the
+common-gate device XMX1, whose drain was the pass gate, so at small signal
+they formed a current-buffer compensation path from VOUT to the gate that the
+model does not hold. The finding was raised on the second sizing with loop
+runs of the loop bench on the schematic at tt, ss_cold and ff_hot, VIN
+1.8 V, 1 uA and 200 uA, 0 pF and 50 pF, on copies of cells/ldo.spice with one
+change each. Its figures are listed below.
+
+==========================================  ==========  ==================  ================
+Copy of the second sizing                   Worst PM    PM range            UGF range
+==========================================  ==========  ==================  ================
+as committed                                76.8 deg    76.8 to 109.2 deg   134 to 174 kHz
+Rc shorted                                  64.3 deg    64.3 to 99.8 deg    143 to 174 kHz
+XCC1 to XCC3 removed (no Cc at all)         90.9 deg    90.9 to 126.8 deg   282 to 389 kHz
+XCD1 to XCD4 removed                        51.3 deg    51.3 to 146.1 deg   188 to 764 kHz
+XCD removed and Rc shorted                  28.3 deg    28.3 to 87.8 deg    182 to 376 kHz
+==========================================  ==========  ==================  ================
+
+A loop that stays stable with no Cc at all is not set by Cc and Rc. The
+severity is high, because the prediction model and the Rc-shorted fault both
+rest on Rc and Cc setting the loop.
+
+The third sizing (LDO Hand Sizing, Section 7) moves the transient path into
+the OTA tail, where it acts in common mode, and sizes Rc and Cc so that beta G
+Rc stays near 0.5. ``tclsh benches/study/loop_isolation.tcl`` covers the
+finding. On the schematic, at the 108 points of the phase_margin row, opening
+the sense capacitors moves the margin by 8.23 degrees at most and the
+crossover by a factor of 1.111 at most, and Rc shorted brings 5 of the 18
+points at 1 uA and 50 pF below 45 degrees. The change loses the undershoot row
+at the hot corners, 192.9 mV at worst after extraction (Transient Path Study,
+Section 7), which stands on the pending list.

@@ -23,15 +23,19 @@ is off and a pfet_g5v0d10v5 switch holds the pass gate at VIN. The same switch
 keeps holding the gate after EN rises until a VIN power-on reset and a
 bias-ready signal release it through a three-input NOR.
 
-A current-mode differentiator forms the transient path. A MiM capacitor from
-VOUT feeds the source of a native common-gate device whose drain is the pass
-gate, so a fast fall of VOUT pulls the gate down by more than VOUT falls. A
-balance sink draws the common-gate device's static current from the mirror's
-diode side as well.
+In the first and second sizings a current-mode differentiator formed the
+transient path. A MiM capacitor from VOUT fed the source of a native
+common-gate device whose drain was the pass gate, so a fast fall of VOUT pulled
+the gate down by more than VOUT fell, and a balance sink drew the common-gate
+device's static current from the mirror's diode side. The third sizing
+replaces it with a dynamic tail, whose sense capacitors push charge out of the
+OTA tail while VOUT falls.
 
 Sections 2 to 5 give the first sizing, which the sign-off run of commit
 29c220d judged. Section 6 gives the second sizing, which changes five devices
-and adds one to meet the undershoot row, and which cells/ldo.spice now holds.
+and adds one to meet the undershoot row. Section 7 gives the third sizing,
+which takes the transient path out of the small-signal loop, and which
+cells/ldo.spice now holds.
 
 The sized devices of the first sizing are listed below with the subsection that
 sizes each.
@@ -652,3 +656,142 @@ S3     S2 on build/att2/rc0.spice, made by    ``signoff sim build/att2/rc0.toml 
        ``sed 's/^XRC gate rcc VSS .*/Rshort   --schematic --corner tt``
        gate rcc 1m/' cells/ldo.spice``
 =====  =====================================  ==============================================
+
+7 Third sizing
+==============
+
+The second sizing's differentiator set the loop instead of Rc and Cc (Design
+Review, Section 4). The third sizing replaces it with a dynamic tail, lets Rc
+and Cc set the loop, and adds an output capacitor. The choice is recorded in
+Transient Path Study, Section 7, which also records that the undershoot row is
+missed at the hot corners.
+
+7.1 Changes
+-----------
+
+The changed, added and removed devices are listed below. Every other device
+keeps the size of Sections 1 and 6.
+
+========  ==================  ==========  ==============  ======================================
+Instance  Device              Second      Third           Reason
+                              size (um)   size (um)
+========  ==================  ==========  ==============  ======================================
+XMT       nfet_g5v0d10v5      24/2        6/2 on dtail    OTA tail, 1.5 I_b, carries the switch
+XMX1      nfet_05v0_nvt       2/1         2/1             tail switch, drain on the tail
+XMX2      nfet_g5v0d10v5      8/2         removed         merged into XMT
+XMX3      nfet_g5v0d10v5      8/2         removed         no static current to balance
+XCD       cap_mim_m3_1        4 squares   6 squares       sense capacitors on dtail
+XRC       res_xhigh_po_0p35   l 17        l 38            Rc of 280.1 kOhm
+XCC       cap_mim_m3_1        3 squares   2 squares       Cc of 1.998 pF
+XCO       cap_mim_m3_1        none        6 squares       output capacitor of 5.994 pF
+========  ==================  ==========  ==============  ======================================
+
+Each MiM square holds 0.999 pF and the resistors follow the kit equations of
+Sections 2.1 and 2.5, so Rc is 2000 x 37.94 / 0.2712 + 2 x 112.0 = 280.1 kOhm.
+
+7.2 Rc zero, pole splitting and margin
+--------------------------------------
+
+The model of Section 3.2 is evaluated at tt, 27 C, VIN 1.8 V, 1 uA and 50 pF
+from the operating point of ``ngspice -b benches/study/hand_op.sp`` (log in
+build/hand/hand_op3.log) by ``python3 benches/study/hand/third_calc.py
+build/hand/hand_op3.log``. The dynamic tail has no term of its own, and the
+output capacitor adds to C2. The script of Sections 2 to 6,
+benches/study/hand/hand_calc.py, reads devices that the third sizing no longer
+has and does not run on this log. The values and results are listed below.
+
+==============  ======================================================  ============
+Symbol          Arithmetic                                              Value
+==============  ======================================================  ============
+G               pair gm, mean of XMA and XMB                            3.735 uS
+g1              gds of XML2 and XMB                                     8.71 nS
+gp              gm of XMP                                               47.57 uS
+g2              gds of XMP and the divider                              2.753 uS
+C1              pass gate without Cc, as in Section 3.1                 41.5 fF
+C2              50 pF, output capacitor, XMP drain, divider end         56.02 pF
+beta G Rc       0.5001 x 3.735 uS x 280.1 kOhm                          0.523
+A0              beta G gp / (g1 g2)                                     71.4 dB
+p1              1 / (2 pi Rop gp Rx Cc)                                 40.2 Hz
+fu              beta G / (2 pi Cc)                                      148.8 kHz
+p2              gp Cc / (2 pi (C1 C2 + Cc (C1 + C2)))                   132.3 kHz
+z               1 / (2 pi Cc (Rc - 1/gp)), left half-plane              307.5 kHz
+z, Rc shorted   gp / (2 pi Cc), right half-plane                        3.789 MHz
+p3              1 / (2 pi Rc C1)                                        13.7 MHz
+fc              quadratic of Section 3.2                                118.7 kHz
+PM              90 - atan(fc/p2) + atan(fc/z) - atan(fc/p3)             68.7 deg
+PM, Rc shorted  90 - atan(fc/p2) - atan(fc/z)                           47.8 deg
+==============  ======================================================  ============
+
+Pole splitting moves the output pole from gp / (2 pi C2) = 135.1 kHz to p2 =
+132.3 kHz, a small move, because Cc is small against C2 at this point, and the
+dominant pole from the OTA output to p1 = 40.2 Hz. The zero lies at twice the
+crossover, so beta G Rc stays below 1 and the crossover stays at fu rather than
+at the high-frequency poles.
+
+The comparison with the loop bench on the schematic at the same point is given
+below. The bench figures come from ``tclsh benches/study/loop_isolation.tcl``
+(Section 7.3). The full model is the two-node expression of Section 4.1
+without the differentiator term.
+
+================  ============  ============  ============
+Case              Hand poles    Full model    loop bench
+================  ============  ============  ============
+Rc drawn, PM      68.7 deg      71.0 deg      67.8 deg
+Rc drawn, ugf     118.7 kHz     115.7 kHz     106.8 kHz
+Rc shorted, PM    47.8 deg      50.3 deg      49.1 deg
+Rc shorted, ugf   113.1 kHz     110.2 kHz     102.4 kHz
+================  ============  ============  ============
+
+The hand model is within 1.3 degrees of the bench with Rc and 1.3 degrees with
+Rc shorted, and its crossover is 11 % high. The bench runs with
+ngbehavior=hsa, which lowers I_b and with it G by some 3 % (Section 4.1).
+
+7.3 Loop with the sense capacitors open and with Rc shorted
+-----------------------------------------------------------
+
+``tclsh benches/study/loop_isolation.tcl`` runs the loop bench on the
+schematic at the nine corners and twelve points of the phase_margin row, on
+the cell as drawn, with XCD1 to XCD6 removed and with Rc replaced by 1 mOhm.
+Every one of the 324 runs gave a figure. The summary is given below.
+
+==============================================================  ====================================
+Figure                                                          Value
+==============================================================  ====================================
+worst margin, as drawn                                          61.06 deg, tt_hot, 1 uA, 50 pF, 3.3 V
+largest margin shift with the sense capacitors open             8.23 deg, ss_cold_rclow, 1 uA, 0 pF, 3.3 V
+largest crossover ratio with the sense capacitors open          1.111, ss_hot, 1 uA, 0 pF, 3.3 V
+crossover range, as drawn                                       83 kHz to 248 kHz
+margin with Rc shorted at 1 uA and 50 pF                        42.53 to 53.27 deg
+points at 1 uA and 50 pF below 45 deg with Rc shorted           5 of 18 (tt_hot, ss_hot and ff_hot)
+==============================================================  ====================================
+
+The loop therefore meets the criterion of a loop set by Rc and Cc. With Rc
+shorted the margin falls below 45 degrees only at the hot corners, so the
+planted Rc-shorted fault can fail spec:phase_margin there, by 2.5 degrees at
+most on the schematic. The fault is not built yet.
+
+7.4 Budgets
+-----------
+
+The quiescent current at ff, 125 C and VIN 3.3 V is split below from
+benches/study/review_iq.sp, run with ``ngspice -b`` on cells/ldo.spice and on a
+copy with every res_xhigh_po body at 0.77 of its length (build/iq in both
+cases).
+
+=============================  =========  =========
+Group                          Drawn      At 0.77
+                               uA         uA
+=============================  =========  =========
+divider (pass device)          1.508      2.028
+OTA tail                       0.376      0.487
+beta multiplier core           0.494      0.642
+power-on reset                 0.075      0.094
+remainder                      -0.002     -0.071
+total                          2.451      3.179
+=============================  =========  =========
+
+The drawn total is 2.45 uA and the corrected one 3.18 uA against 6 uA. The dc
+bench gives 2.459 uA as the worst of 18 points after extraction (ff_hot, VIN
+3.3 V). The block measures 29,863 um2, against 21,957 um2 for the second
+sizing, because of the seven added MiM squares and the longer Rc. The area
+row is a stretch row and stays missed.

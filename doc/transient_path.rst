@@ -141,3 +141,61 @@ The figures below come from ``signoff run signoff/ldo.toml`` on the extracted la
    ===============  =====  ==========  ==========
 
 The full set is in build/signoff/ldo/spec/values.csv of the run.
+
+7. Third attempt
+================
+
+The second sizing met the row, but its differentiator set the loop. The sense capacitors fed the common-gate device XMX1, whose drain was the pass gate, so at small signal they formed a second compensation path from VOUT to the gate that the Rc-Cc model of "Effect of R-C Compensation on Switching Regulation of CMOS Low Dropout Regulator" (Section 2.1) does not hold. With Cc removed altogether the loop still kept 90.9 degrees (Design Review, Section 4). The third attempt takes the transient path out of the small-signal loop and lets Rc and Cc set it.
+
+7.1 Design
+----------
+
+The third sizing uses the dynamic tail of Section 1. The pair's sources (tail) reach the sink XMT through the native switch XMX1, and six sense capacitors XCD1 to XCD6 run from VOUT to the node below the switch (dtail). A falling VOUT pulls charge out of the tail, so both pair currents rise together. The pair steers that current to the pass gate only when fb is below VREF, so in small signal the path is common mode. The balance sink XMX3 is gone, and the OTA tail is the sink XMT alone, 6/2 against XMB3 4/2, which gives 1.5 I_b. Rc grows to 38 um (280 kOhm), Cc falls to two squares, and six squares of MiM from VOUT to VSS form an output capacitor of 6 pF.
+
+The loop criterion is that the phase margin moves by less than 10 degrees and the unity-gain frequency by less than a factor of 1.5 at every point of the phase_margin row when the sense capacitors are disconnected on the schematic. ``tclsh benches/study/loop_isolation.tcl`` writes three copies of cells/ldo.spice to build/isolation (as drawn, without the sense capacitors, with Rc replaced by 1 mOhm) and runs the loop bench on each at the nine corners and twelve points of the row. Its figures on the third sizing are given in LDO Hand Sizing, Section 7.3.
+
+7.2 Choice of the sizes
+-----------------------
+
+The sizes were chosen from runs of the step and loop benches on copies of the cell on the schematic, made with ``signoff sim`` from configurations whose schematic pointed at each copy. The copies lived in build/explore and are not kept, so each is described by its change. Four results set the sizes.
+
+* With the differentiator's drain moved to the tail and the first sizing's Rc and Cc, the worst margin fell to 48.3 degrees (ff, 125 C, 1 uA, 50 pF, 3.3 V) while the undershoot stayed at 137.9 mV (tt, 125 C, 0 pF, 1.8 V, 5 ns bench).
+* Rc of 34 um to 60 um raised the worst margin to 69 to 83 degrees and cut the undershoot, but with the first sizing's tail of 1.8 uA the loop gain above the Rc zero, beta G (Rc - 1/gp), exceeded 1. The crossover at 0 pF then moved to 4 MHz to 20 MHz, and disconnecting the sense capacitors moved the margin by up to 49 degrees and the crossover by up to a factor of 9.
+* Removing the separate tail XMT of the first sizing and leaving 0.3 uA in the switch path brought beta G Rc to about 0.5, and the criterion then held (largest shift 9.1 degrees with Rc 38 um and Cc 2 squares).
+* A layout-derived load of 178 wiring capacitors taken from the extraction of that copy (1.15 pF in all, 80 fF of it on the pass gate) raised the worst undershoot on the schematic from 133 mV to 211 mV. The 6 pF output capacitor brought it to 182 mV. A tail of 1 uA to 2.4 uA with the same capacitors reached 134 mV to 125 mV, but moved the margin by up to 80 degrees when the sense capacitors were disconnected.
+
+7.3 After extraction
+--------------------
+
+``signoff run signoff/ldo.toml`` on the extracted layout of the third sizing (3 min 39 s on 8 cores, the run of the commit that brought this section) gives the figures below for the undershoot row.
+
+.. table::
+
+   ===============  =====  ==========  ==========
+   corner           Cload  VIN 1.8 V   VIN 3.3 V
+                           mV          mV
+   ===============  =====  ==========  ==========
+   tt               0      145.0       141.5
+   tt               50p    134.5       130.1
+   ss_cold          0      111.0       108.2
+   ss_cold_rclow    0      104.9       101.0
+   tt_hot           0      190.3       186.9
+   tt_hot           50p    170.2       166.1
+   ss_hot           0      192.9       189.8
+   ss_hot           50p    172.3       168.5
+   ff_hot           0      186.9       183.1
+   ff_hot_rchigh    0      191.2       189.0
+   ===============  =====  ==========  ==========
+
+Every cold corner and tt meet the row, and every hot corner misses it, 16 of the 36 points in all. The worst figure is 192.9 mV at ss_hot, 0 pF and VIN 1.8 V. This is the third recorded attempt. The row stands on the pending list with this figure, while the best figure of the three attempts, 148.2 mV, belongs to the second sizing, whose loop the differentiator set.
+
+7.4 Analysis
+------------
+
+After the edge the pass gate must sit lower by the VSG change of the pass device, about 0.4 V at 125 C for the 50 um device (2.5 uA to 201.5 uA), while Cc still holds its light-load charge. The difference drives a current (dVSG - dVOUT) / Rc through Rc, which the OTA must sink for about Rc Cc = 0.56 us. A linear OTA gives G beta dVOUT, so the plateau of VOUT sits at about
+
+::
+
+    dVOUT = dVSG / (1 + beta G Rc)
+
+The Rc-Cc loop keeps its crossover at beta G / (2 pi Cc) only while beta G Rc stays below 1, which is the same as the Rc zero lying above the crossover. With beta G Rc at most 1 the plateau is at least half of dVSG, some 200 mV at 125 C. The weak-inversion pair does better than this linear bound, and the dynamic tail helps during the edge itself, but the tail current adds to G at the same rate as to the current the OTA can sink. Only an OTA whose peak sink current is large against its small-signal G (a level-driven class-AB stage) or a smaller VSG change would escape the bound. An adaptive tail fed by the difference of the pair currents (a copy of XMB beside a mirror of XML1) cut the cold undershoot to 70 mV, but latched with VOUT at VIN in the operating point at 125 C, and was dropped. A replica of the pass device that added its current to the tail raised G with the load and left 4 degrees of margin at 200 uA and 50 pF.

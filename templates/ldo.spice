@@ -25,7 +25,7 @@ XRB rbs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=@RB_L@
 
 * nbias bypass
 * The pass gate swings by some 400 mV in a load step and couples into nbias,
-* which starves the transient path, so nbias is held by a MOS capacitor.
+* which starves the dynamic tail, so nbias is held by a MOS capacitor.
 XMC1 VSS nbias VSS VSS sky130_fd_pr__nfet_05v0_nvt w=@MC1_W@ l=@MC1_L@
 
 * start-up and bias ready
@@ -59,22 +59,22 @@ XMH gate rel VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MH_W@ l=@MH_L@
 * Error amplifier
 * ------------------------------------------------------------------------------
 
-XMT tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MT_W@ l=@MB3_L@
 XMA da fb tail VSS sky130_fd_pr__nfet_05v0_nvt w=@MA_W@ l=@MA_L@
 XMB gate VREF tail VSS sky130_fd_pr__nfet_05v0_nvt w=@MA_W@ l=@MA_L@
 XML1 da da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@ML_W@ l=@ML_L@
 XML2 gate da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@ML_W@ l=@ML_L@
 
 * ------------------------------------------------------------------------------
-* Transient path
+* Dynamic tail
 * ------------------------------------------------------------------------------
 
-* The common-gate device sinks a static current from the pass gate, so the
-* balance sink draws the same current from the mirror's diode side.
-XMX1 gate nbias ds VSS sky130_fd_pr__nfet_05v0_nvt w=@MX1_W@ l=@MX1_L@
-XMX2 ds nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MX2_W@ l=@MB3_L@
-XMX3 da nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MX2_W@ l=@MB3_L@
-XCD{1..@CD_N@} ds VOUT sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
+* The sense capacitors push charge out of the tail while VOUT falls, which
+* raises both pair currents at once. The pair steers the extra current to the
+* pass gate only when the input is unbalanced, so in small signal the path is
+* common mode and stays out of the loop.
+XMX1 tail nbias dtail VSS sky130_fd_pr__nfet_05v0_nvt w=@MX1_W@ l=@MX1_L@
+XMT dtail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MT_W@ l=@MB3_L@
+XCD{1..@CD_N@} dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
 
 * ------------------------------------------------------------------------------
 * Pass device, compensation and divider
@@ -85,5 +85,8 @@ XRC gate rcc VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=@RC_L@
 XCC{1..@CC_N@} rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
 XR1 VSNS fb VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=@RD_L@
 XR2 fb VSS VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=@RD_L@
+
+* output capacitor
+XCO{1..@CO_N@} VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
 
 .ends

@@ -17,8 +17,8 @@ proc guard_of {bench} {
     return [join [lrange $lines $first [expr {$quit + 1}]] \n]
 }
 
-# toy circuit with VOUT, the feedback node and the differentiator node held by sources
-proc run_guard {vout fb {ds_move 0} {fbnode fb}} {
+# toy circuit with VOUT, the feedback node and the dynamic tail node held by sources
+proc run_guard {vout fb {tail_move 0} {fbnode fb}} {
     set deck [makeFile [join [list \
         "Operating-point guard on a toy circuit" \
         "Vin  vin  0 1.8" \
@@ -27,7 +27,7 @@ proc run_guard {vout fb {ds_move 0} {fbnode fb}} {
         "Xdut vin ldo_toy" \
         ".subckt ldo_toy vin" \
         "Vfb  $fbnode 0 $fb" \
-        "Vds  ds   0 pwl(0 0.5 20u [expr {0.5 + $ds_move}])" \
+        "Vds  dtail 0 pwl(0 0.5 20u [expr {0.5 + $tail_move}])" \
         ".ends" \
         ".control" \
         [guard_of benches/ldo_loop.sp] \
@@ -74,11 +74,11 @@ test guard_ratio_low {feedback node 60 mV below half of VSNS fails} -body {
 } -result {1 1 0}
 
 # rest: 1 mV over the 20 us transient
-test guard_rest_inside {a differentiator node moving 0.9 mV passes} -body {
+test guard_rest_inside {a dynamic tail node moving 0.9 mV passes} -body {
     run_guard 1.2 0.6 0.0009
 } -result {0 0 1}
 
-test guard_rest_moving {a differentiator node moving 1.1 mV fails} -body {
+test guard_rest_moving {a dynamic tail node moving 1.1 mV fails} -body {
     run_guard 1.2 0.6 0.0011
 } -result {1 1 0}
 

@@ -41,7 +41,7 @@ op
 let iq_ua      = (-i(Vin) - i(Vload)) * 1e6
 let divider_ua = i(Vsns) * 1e6
 print v(vout) v(vsns) v(xldo.fb) v(xldo.gate) v(xldo.rcc) v(xldo.da)
-print v(xldo.tail) v(xldo.ds) v(xldo.nbias) v(xldo.pbias) v(xldo.rbs)
+print v(xldo.tail) v(xldo.dtail) v(xldo.nbias) v(xldo.pbias) v(xldo.rbs)
 print v(xldo.xst) v(xldo.pa) v(xldo.pc) v(xldo.rel) v(xldo.enb)
 print iq_ua divider_ua
 
@@ -60,14 +60,11 @@ print @m.xldo.xmb.msky130_fd_pr__nfet_05v0_nvt[id] @m.xldo.xmb.msky130_fd_pr__nf
 print @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[vgs] @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[cgg] @m.xldo.xml1.msky130_fd_pr__pfet_g5v0d10v5[capbd]
 print @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[vgs] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[cgg] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[cgdo] @m.xldo.xml2.msky130_fd_pr__pfet_g5v0d10v5[capbd]
 
-* tail
+* tail sink
 print @m.xldo.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xldo.xmt.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xldo.xmt.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xldo.xmt.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xldo.xmt.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 
-* transient path
-print @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[id] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[gm] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[gds] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[gmbs] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[vgs] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[vds] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[cgdo] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[capbd] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[capbs]
-print @m.xldo.xmx2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xldo.xmx2.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xldo.xmx2.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xldo.xmx2.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xldo.xmx2.msky130_fd_pr__nfet_g5v0d10v5[capbd]
-print @m.xldo.xmx3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xldo.xmx3.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xldo.xmx3.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xldo.xmx3.msky130_fd_pr__nfet_g5v0d10v5[capbd]
-
+* dynamic tail switch
+print @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[id] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[gds] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[vds] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[capbd] @m.xldo.xmx1.msky130_fd_pr__nfet_05v0_nvt[capbs]
 * gate hold, off in regulation
 print @m.xldo.xmh.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xldo.xmh.msky130_fd_pr__pfet_g5v0d10v5[gds] @m.xldo.xmh.msky130_fd_pr__pfet_g5v0d10v5[cgdo] @m.xldo.xmh.msky130_fd_pr__pfet_g5v0d10v5[capbd]
 

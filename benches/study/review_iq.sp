@@ -34,9 +34,8 @@ let hold   = abs(@m.xdut.xmh.msky130_fd_pr__pfet_g5v0d10v5[id])
 let enable = abs(@m.xdut.xmie1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmse.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmd2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let reset  = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmr1.msky130_fd_pr__pfet_g5v0d10v5[id])
 
-* sinks that split the OTA supply into tail and transient path
+* sink of the dynamic tail, which carries the whole OTA supply
 let tail   = @m.xdut.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
-let path   = @m.xdut.xmx2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xmx3.msky130_fd_pr__nfet_g5v0d10v5[id]
 let total  = -i(vin)
 let other  = total - pass - core - load1 - load2 - hold - enable - reset
 
@@ -51,7 +50,6 @@ let pass_ua     = pass * 1e6
 let core_ua     = core * 1e6
 let ota_load_ua = (load1 + load2) * 1e6
 let tail_ua     = tail * 1e6
-let path_ua     = path * 1e6
 let hold_ua     = hold * 1e6
 let enable_ua   = enable * 1e6
 let reset_ua    = reset * 1e6
@@ -65,7 +63,6 @@ echo "pass_ua = $&pass_ua"
 echo "core_ua = $&core_ua"
 echo "ota_load_ua = $&ota_load_ua"
 echo "tail_ua = $&tail_ua"
-echo "path_ua = $&path_ua"
 echo "hold_ua = $&hold_ua"
 echo "enable_ua = $&enable_ua"
 echo "reset_ua = $&reset_ua"

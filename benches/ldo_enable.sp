@@ -1,0 +1,48 @@
+LDO enable at full VIN
+* ==============================================================================
+* ldo_enable.sp  EN rising at a settled VIN, from a cold start
+* ==============================================================================
+
+.param ten=100n
+.csparam vdd={vdd}
+
+* supply, enable after VIN has settled, reference, no load
+Vin   vin  0  pwl(0 0 10u {vdd})
+Ven   en   0  pwl(0 0 50u 0 {50u+ten} {vdd})
+Vref  vref 0  0.6
+Vsns  vout vsns 0
+Xdut  vin vout vsns vref en 0 ldo
+
+.control
+* Every node starts at 0 V and VIN settles for 40 us with the regulator
+* disabled before EN rises, so no operating point is solved.
+tran 10n 250u 0 10n uic
+
+* Figures are read only from a live end state, as in the startup bench.
+meas tran vout_off avg v(vout) from=45u to=50u
+meas tran vout_end avg v(vout) from=240u to=250u
+meas tran peak     max v(vout) from=50u to=250u
+let last = length(v(vin)) - 1
+let top = v(vin)[last] + 0.1
+let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
+foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel
+  let level = v($node)[last]
+  if (level lt -0.1) | (level gt top)
+    echo "error: $node ends at $&level V, outside the rails"
+    let bad = 1
+  end
+end
+if bad
+  echo "error: VOUT ends at $&vout_end V, not a live start"
+  quit 1
+end
+
+* first entry into the 3 % window, from the start of the EN edge
+meas tran tcross when v(vout)=1.164 rise=1 from=50u
+let t_start = (tcross - 50u) * 1e6
+
+echo "peak_v = $&peak"
+echo "off_v = $&vout_off"
+echo "t_start_us = $&t_start"
+.endc
+.end

@@ -1,0 +1,47 @@
+LDO VIN step in regulation
+* ==============================================================================
+* ldo_vinstep.sp  VIN rising from 1.8 V to 3.3 V while regulating
+* ==============================================================================
+
+.param slew=1.5 iload=1u
+.csparam slew={slew}
+
+* supply with EN tied to it, reference and load
+* The regulator starts from 0 V on 1.8 V, the load follows once VOUT is up,
+* and VIN rises to 3.3 V at the set slew in V/us from 150 us.
+Vin   vin  0  pwl(0 0 10u 1.8 150u 1.8 {150u+1.5u/slew} 3.3)
+Ven   en   vin 0
+Vref  vref 0  0.6
+Vsns  vout vsns 0
+Iload vout 0  pwl(0 0 100u 0 110u {iload})
+Xdut  vin vout vsns vref en 0 ldo
+
+.control
+* no operating point, every node starts at 0 V
+tran 10n 250u 0 10n uic
+
+* Figures are read only from a live end state, as in the startup bench,
+* with VOUT settled both before the step and at the end.
+meas tran vbefore  avg v(vout) from=140u to=150u
+meas tran vout_end avg v(vout) from=240u to=250u
+meas tran peak     max v(vout) from=150u to=250u
+let last = length(v(vin)) - 1
+let top = v(vin)[last] + 0.1
+let bad = (vout_end lt 1.164) | (vout_end gt 1.236) | (vbefore lt 1.164) | (vbefore gt 1.236)
+foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel
+  let level = v($node)[last]
+  if (level lt -0.1) | (level gt top)
+    echo "error: $node ends at $&level V, outside the rails"
+    let bad = 1
+  end
+end
+if bad
+  echo "error: VOUT at $&vbefore V before the step and $&vout_end V at the end, not regulating"
+  quit 1
+end
+let rise = (peak - vbefore) * 1e3
+
+echo "peak_v = $&peak"
+echo "rise_mv = $&rise"
+.endc
+.end

@@ -4,7 +4,7 @@ rimtune sizes, draws and signs off a capacitor-less LDO for the SkyWater SKY130 
 
 ## 1. Design
 
-The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A current-mode differentiator (a MiM capacitor from VOUT into a common-gate device whose current pulls the pass gate down) takes the load step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN until the bias has started.
+The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN until the bias has started.
 
 The ports are listed in the table below.
 
@@ -47,5 +47,5 @@ The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS
 | document | contents |
 |---|---|
 | doc/ldo_hand_sizing.rst  | LDO Hand Sizing: the hand calculation behind cells/ldo.spice and its phase-margin prediction |
-| doc/transient_path.rst   | Transient Path Study: the two load-step candidates at three corners |
+| doc/transient_path.rst   | Transient Path Study: the load-step candidates and the three attempts at the undershoot row |
 | doc/design_review.rst    | the project's table of the design-review findings and the cases of the second review |
