@@ -22,6 +22,12 @@ Xdut  vin vout vsns vref en 0 ldo
 
 .nodeset v(vout)=1.2 v(vsns)=1.2
 
+* A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
+* overflow its expressions, or a transient can settle on a false solution
+* with VOUT far below the rails. A 100 GOhm shunt from every node prevents
+* both and draws at most 33 pA at 3.3 V.
+.options rshunt=1e11
+
 .control
 tran 200n 300u
 

@@ -2,9 +2,7 @@ LDO enable at full VIN
 * ==============================================================================
 * ldo_enable.sp  EN rising at a settled VIN, from a cold start
 * ==============================================================================
-
 .param ten=100n
-.csparam vdd={vdd}
 
 * supply, enable after VIN has settled, reference, no load
 Vin   vin  0  pwl(0 0 10u {vdd})
@@ -13,19 +11,25 @@ Vref  vref 0  0.6
 Vsns  vout vsns 0
 Xdut  vin vout vsns vref en 0 ldo
 
+* A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
+* overflow its expressions, or a transient can settle on a false solution
+* with VOUT far below the rails. A 100 GOhm shunt from every node prevents
+* both and draws at most 33 pA at 3.3 V.
+.options rshunt=1e11
+
 .control
 * Every node starts at 0 V and VIN settles for 40 us with the regulator
 * disabled before EN rises, so no operating point is solved.
-tran 10n 250u 0 10n uic
+tran 10n 350u 0 10n uic
 
 * Figures are read only from a live end state, as in the startup bench.
 meas tran vout_off avg v(vout) from=45u to=50u
-meas tran vout_end avg v(vout) from=240u to=250u
-meas tran peak     max v(vout) from=50u to=250u
+meas tran vout_end avg v(vout) from=340u to=350u
+meas tran peak     max v(vout) from=50u to=350u
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
 let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
-foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel
+foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel xdut.du xdut.ub
   let level = v($node)[last]
   if (level lt -0.1) | (level gt top)
     echo "error: $node ends at $&level V, outside the rails"

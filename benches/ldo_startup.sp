@@ -3,8 +3,6 @@ LDO start-up from zero
 * ldo_startup.sp  VIN ramp from 0 V with EN tied to VIN
 * ==============================================================================
 
-.csparam vdd={vdd}
-
 * supply with EN tied to it, reference, no load
 Vin   vin  0  pwl(0 0 10u {vdd})
 Ven   en   vin 0
@@ -12,22 +10,28 @@ Vref  vref 0  0.6
 Vsns  vout vsns 0
 Xdut  vin vout vsns vref en 0 ldo
 
+* A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
+* overflow its expressions, or a transient can settle on a false solution
+* with VOUT far below the rails. A 100 GOhm shunt from every node prevents
+* both and draws at most 33 pA at 3.3 V.
+.options rshunt=1e11
+
 .control
 * Every node starts at 0 V, so no operating point is solved and no nodeset
 * is needed. The step is capped at 10 ns (tests/startup.test compares the
 * peak with a run at 1 ns).
-tran 10n 150u 0 10n uic
+tran 10n 250u 0 10n uic
 
 * Figures are read only from a live end state. VOUT must sit within 3 % of
 * 1.2 V over the last 10 us, and every named node of the cell must end within
 * 0.1 V of the rails, because a false transient solution of res_xhigh_po can
 * end with VOUT above VIN and the supply sinking milliamperes.
-meas tran vout_end avg v(vout) from=140u to=150u
+meas tran vout_end avg v(vout) from=240u to=250u
 meas tran peak     max v(vout)
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
 let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
-foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel
+foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel xdut.du xdut.ub
   let level = v($node)[last]
   if (level lt -0.1) | (level gt top)
     echo "error: $node ends at $&level V, outside the rails"

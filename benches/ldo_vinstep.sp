@@ -4,31 +4,36 @@ LDO VIN step in regulation
 * ==============================================================================
 
 .param slew=1.5 iload=1u
-.csparam slew={slew}
 
 * supply with EN tied to it, reference and load
-* The regulator starts from 0 V on 1.8 V, the load follows once VOUT is up,
-* and VIN rises to 3.3 V at the set slew in V/us from 150 us.
-Vin   vin  0  pwl(0 0 10u 1.8 150u 1.8 {150u+1.5u/slew} 3.3)
+* The regulator starts from 0 V on the corner's VIN, the load follows once
+* VOUT is up, and VIN rises to 3.3 V at the set slew in V/us from 250 us.
+Vin   vin  0  pwl(0 0 10u {vdd} 250u {vdd} {250u+(3.3-vdd)*1u/slew} 3.3)
 Ven   en   vin 0
 Vref  vref 0  0.6
 Vsns  vout vsns 0
 Iload vout 0  pwl(0 0 100u 0 110u {iload})
 Xdut  vin vout vsns vref en 0 ldo
 
+* A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
+* overflow its expressions, or a transient can settle on a false solution
+* with VOUT far below the rails. A 100 GOhm shunt from every node prevents
+* both and draws at most 33 pA at 3.3 V.
+.options rshunt=1e11
+
 .control
 * no operating point, every node starts at 0 V
-tran 10n 250u 0 10n uic
+tran 10n 350u 0 10n uic
 
 * Figures are read only from a live end state, as in the startup bench,
 * with VOUT settled both before the step and at the end.
-meas tran vbefore  avg v(vout) from=140u to=150u
-meas tran vout_end avg v(vout) from=240u to=250u
-meas tran peak     max v(vout) from=150u to=250u
+meas tran vbefore  avg v(vout) from=240u to=250u
+meas tran vout_end avg v(vout) from=340u to=350u
+meas tran peak     max v(vout) from=250u to=350u
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
 let bad = (vout_end lt 1.164) | (vout_end gt 1.236) | (vbefore lt 1.164) | (vbefore gt 1.236)
-foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel
+foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel xdut.du xdut.ub
   let level = v($node)[last]
   if (level lt -0.1) | (level gt top)
     echo "error: $node ends at $&level V, outside the rails"

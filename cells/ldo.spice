@@ -1,4 +1,4 @@
-* Hand-sized until the sizing code lands (LDO Hand Sizing, Sections 2, 6 and 7).
+* Hand-sized until the sizing code lands (LDO Hand Sizing, Sections 2, 6, 7 and 8).
 * ==============================================================================
 * ldo.spice  Capacitor-less LDO, series Rc-Cc Miller compensation
 * ==============================================================================
@@ -68,8 +68,10 @@ XML2 gate da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 * The sense capacitors push charge out of the tail while VOUT falls, which
 * raises both pair currents at once. The pair steers the extra current to the
 * pass gate only when the input is unbalanced, so in small signal the path is
-* common mode and stays out of the loop.
-XMX1 tail nbias dtail VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1
+* common mode and stays out of the loop. The switch keeps the tail and the
+* dynamic tail off until the gate release, so that the hold switch meets no
+* OTA current before then.
+XMX1 tail rel dtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5
 XMT dtail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2
 XCD1 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCD2 dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -96,5 +98,24 @@ XCO3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCO4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCO5 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCO6 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* ------------------------------------------------------------------------------
+* Rise detector
+* ------------------------------------------------------------------------------
+
+* A fast rise of VOUT (a VIN step or an EN edge at high VIN) lifts du through
+* the capacitors, and XMU1 then draws current from the mirror's diode side,
+* which pulls the pass gate up. XRU holds du at the diode's level between
+* events, and XMU4 draws the same static current from the gate so that the
+* standing current of XMU1 leaves no offset.
+XCU1 du VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCU2 du VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCU3 du VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCU4 du VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XMU3 ub pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16
+XMU2 ub ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
+XRU ub du VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=130
+XMU1 da du VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+XMU4 gate ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
 
 .ends

@@ -757,3 +757,52 @@ crossover by a factor of 1.111 at most, and Rc shorted brings 5 of the 18
 points at 1 uA and 50 pF below 45 degrees. The change loses the undershoot row
 at the hot corners, 192.9 mV at worst after extraction (Transient Path Study,
 Section 7), which stands on the pending list.
+
+5 Start-up, EN edge and VIN step on the start-up repair
+=======================================================
+
+The start-up repair (LDO Hand Sizing, Section 8) was judged with three
+benches of the sign-off configuration, all on the extracted layout at the
+nine corners. The startup bench ramps VIN from 0 V in 10 us with EN tied to
+VIN, the enable bench raises EN in 100 ns or 10 us after VIN has settled at
+3.3 V, and the vinstep bench raises VIN from 1.8 V to 3.3 V at 0.33 V/us or
+1.5 V/us at 1 uA or 200 uA once the regulator has started. Each starts every
+node at 0 V and prints its peak only when VOUT ends within 3 % of 1.2 V and
+every named node of the cell ends within the rails. The figures come from the
+sign-off run of the commit that brought this section.
+
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Case
+     - Status
+     - In brief
+   * - Second review, case 1: a regulator that never starts passes
+     - fixed
+     - The startup bench leaves peak_v missing unless VOUT has settled, so
+       a start that fails fails startup_peak. A copy of the cell without the
+       start-up device XMS1 (tests/faults/no_startup_device.patch) gives no
+       figure at ss, -40 C and VIN 1.8 V (tests/startup.test). The cell
+       gives 1.2014 V to 1.2030 V at the 18 points.
+   * - Second review, case 2: a VIN rise in regulation overstresses VOUT
+     - fixed
+     - The rise detector pulls the gate up while VOUT rises fast. The row
+       vin_step_peak gives 1.3398 V to 1.7235 V, the worst at
+       ff_hot_rchigh, 200 uA and 1.5 V/us, against 1.914 V to 2.078 V
+       on the second sizing's schematic at 1 uA.
+   * - Later finding 11: EN edge at high VIN
+     - fixed
+     - The bias core started before the release and the OTA tail pulled the
+       pass gate down against the weak hold switch, so VOUT reached 3.43 V
+       on a 10 us EN edge at VIN 3.3 V (ff, 125 C, schematic of the second
+       sizing). The tail switch XMX1 now takes its gate from the release
+       signal, so nothing pulls the gate down before the release. The row
+       startup_en_peak gives 1.2014 V to 1.2030 V at the 18 points.
+
+The repair has two costs that stand on the pending list. The detector's
+standing current makes it a small-signal path of its own, so the Rc-shorted
+fault can no longer catch, and the undershoot row, already missed by the
+third sizing, is missed at 12 of 36 points with 164.3 mV at worst.

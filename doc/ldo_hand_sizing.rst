@@ -34,8 +34,8 @@ OTA tail while VOUT falls.
 Sections 2 to 5 give the first sizing, which the sign-off run of commit
 29c220d judged. Section 6 gives the second sizing, which changes five devices
 and adds one to meet the undershoot row. Section 7 gives the third sizing,
-which takes the transient path out of the small-signal loop, and which
-cells/ldo.spice now holds.
+which takes the transient path out of the small-signal loop, and Section 8
+the start-up repair on top of it, which cells/ldo.spice now holds.
 
 The sized devices of the first sizing are listed below with the subsection that
 sizes each.
@@ -795,3 +795,118 @@ bench gives 2.459 uA as the worst of 18 points after extraction (ff_hot, VIN
 3.3 V). The block measures 29,863 um2, against 21,957 um2 for the second
 sizing, because of the seven added MiM squares and the longer Rc. The area
 row is a stretch row and stays missed.
+
+8 Start-up repair
+=================
+
+The third sizing let the OTA pull the pass gate down before the release and
+had nothing that pulled the gate up while VOUT rose fast (Design Review,
+Section 5). The start-up repair gates the OTA tail with the release signal
+and adds a rise detector, which cells/ldo.spice now holds.
+
+8.1 Changes
+-----------
+
+The changed and added devices are listed below.
+
+========  ==================  ==============  ===========================================
+Instance  Device              Size (um)       Role
+========  ==================  ==============  ===========================================
+XMX1      nfet_g5v0d10v5      W/L 8/0.5       tail switch, gate on rel, off until release
+XCU1..4   cap_mim_m3_1        4 squares       couple VOUT into du, 3.996 pF
+XMU3      pfet_g5v0d10v5      W/L 0.5/16      bias of the detector diode from pbias
+XMU2      nfet_g5v0d10v5      W/L 1/2         detector diode at ub
+XRU       res_xhigh_po_0p35   w 0.35, l 130   ub to du, 958.5 kOhm
+XMU1      nfet_g5v0d10v5      W/L 4/2         draws from da while du is lifted
+XMU4      nfet_g5v0d10v5      W/L 4/2         draws the same static current from the gate
+========  ==================  ==============  ===========================================
+
+XMX1 was a native 2/1 device biased from nbias. A native switch conducts at
+zero gate voltage at ff and 125 C, so the thick-oxide device takes its place.
+With rel at VIN its on-resistance stays far below the tail node's own 1/gm.
+
+XRU and the four detector capacitors give a time constant of 958.5 kOhm x
+3.996 pF = 3.8 us, so du follows a VOUT rise over a VIN edge of 1 us to 4.5 us
+and returns to the diode's level between events. The detector carries 22.9 nA
+in XMU3 and 168 nA in XMU1 and XMU4 together at ff, 125 C and VIN 3.3 V
+(Section 8.4).
+
+8.2 Start-up figures
+--------------------
+
+``signoff run signoff/ldo.toml`` on the extracted layout of the start-up
+repair (10 min 39 s on 8 cores) gives the figures below.
+
+==================  ==========  ================================  ================================
+Row                 Points      Least                             Greatest
+==================  ==========  ================================  ================================
+startup_peak        18          1.2014 V, ss_cold_rclow, 3.3 V    1.2030 V, ff_hot_rchigh, 3.3 V
+startup_en_peak     18          1.2014 V, ss_cold, 10 us          1.2030 V, ff_hot_rchigh, 10 us
+vin_step_peak       36          1.3398 V, ss_cold_rclow, 1 uA,    1.7235 V, ff_hot_rchigh, 200 uA,
+                                0.33 V/us                         1.5 V/us
+phase_margin        108         64.43 deg, ff_hot, 1 uA, 50 pF,   128.01 deg, ss_cold, 200 uA,
+                                3.3 V                             0 pF, 3.3 V
+quiescent           18          2.159 uA, ff_cold, 1.8 V          2.700 uA, ss_hot, 3.3 V
+undershoot          36          91.9 mV, ff_cold, 50 pF, 3.3 V    164.3 mV, ff_hot_rchigh, 0 pF,
+                                                                  1.8 V
+==================  ==========  ================================  ================================
+
+Every start reaches 1.2 V without overshoot. The start is slow, because the
+dynamic tail starves the pair while VOUT rises and the detector pulls against
+the OTA, and on the schematic with the wiring load of Section 7.2 it takes up
+to 103 us after a VIN ramp and 194 us after an EN edge. The startup bench
+reads VOUT from 240 us to 250 us and the enable bench 290 us to 300 us after
+the edge. The margin of the VIN step row is 77 mV.
+
+8.3 Effect on the loop
+----------------------
+
+The standing current of XMU1 makes the detector a second small-signal path
+from VOUT to the gate, of about 84 nA / (n Ut) = 2.3 uS against beta G of
+1.9 uS. ``tclsh benches/study/loop_isolation.tcl`` on the start-up repair
+gives the figures below. Two points of the drawn copy (ff_cold, 200 uA, 3.3 V,
+both loads) found no operating point on the schematic and are missing from
+the comparison; the same points measured after extraction.
+
+==============================================================  ====================================
+Figure                                                          Value
+==============================================================  ====================================
+largest margin shift, dynamic tail capacitors open              8.04 deg, tt_hot, 1 uA, 0 pF, 3.3 V
+largest crossover ratio, dynamic tail capacitors open           1.056, ss_cold, 200 uA, 50 pF, 1.8 V
+largest margin shift, detector capacitors open as well          17.70 deg, ss_cold, 1 uA, 50 pF, 3.3 V
+largest crossover ratio, detector capacitors open as well       1.423, ss_cold, 200 uA, 0 pF, 3.3 V
+margin with Rc shorted at 1 uA and 50 pF                        46.38 to 62.80 deg
+points at 1 uA and 50 pF below 45 deg with Rc shorted           0 of 18
+==============================================================  ====================================
+
+The transient path still meets the loop criterion of Section 7.3, but the
+detector adds damping of its own, so Rc shorted no longer takes the margin
+below 45 degrees and the Rc-shorted fault cannot catch at this sizing.
+Copies of the cell with the detector's standing current cut to about 5 nA
+(XMU1 and XMU4 at 0.5/4) or with du set below the diode by 45 mV to 115 mV
+brought Rc shorted back to 42.4 to 42.7 degrees at ss_hot, 1 uA, 50 pF and
+3.3 V, but let VOUT reach 1.91 V to 2.35 V on a 1.5 V/us VIN step with the
+wiring load of Section 7.2. Both items stand on the pending list.
+
+8.4 Budgets
+-----------
+
+The quiescent split at ff, 125 C and VIN 3.3 V, from benches/study/review_iq.sp
+run as in Section 7.4, is given below.
+
+=============================  =========  =========
+Group                          Drawn      At 0.77
+                               uA         uA
+=============================  =========  =========
+divider (pass device)          1.508      1.958
+OTA tail                       0.376      0.488
+detector sinks XMU1, XMU4      0.168      0.209
+detector bias XMU3             0.023      0.028
+beta multiplier core           0.494      0.642
+power-on reset                 0.075      0.094
+remainder                      0.000      0.000
+total                          2.644      3.419
+=============================  =========  =========
+
+The corrected total is 3.42 uA against 6 uA. The dc bench gives 2.700 uA as
+the worst of 18 points after extraction. The block measures 39,358 um2.

@@ -199,3 +199,14 @@ After the edge the pass gate must sit lower by the VSG change of the pass device
     dVOUT = dVSG / (1 + beta G Rc)
 
 The Rc-Cc loop keeps its crossover at beta G / (2 pi Cc) only while beta G Rc stays below 1, which is the same as the Rc zero lying above the crossover. With beta G Rc at most 1 the plateau is at least half of dVSG, some 200 mV at 125 C. The weak-inversion pair does better than this linear bound, and the dynamic tail helps during the edge itself, but the tail current adds to G at the same rate as to the current the OTA can sink. Only an OTA whose peak sink current is large against its small-signal G (a level-driven class-AB stage) or a smaller VSG change would escape the bound. An adaptive tail fed by the difference of the pair currents (a copy of XMB beside a mirror of XML1) cut the cold undershoot to 70 mV, but latched with VOUT at VIN in the operating point at 125 C, and was dropped. A replica of the pass device that added its current to the tail raised G with the load and left 4 degrees of margin at 200 uA and 50 pF.
+
+8. After the start-up repair
+============================
+
+The start-up repair (LDO Hand Sizing, Section 8) gates the tail switch with
+the release signal and adds a rise detector whose balance sink XMU4 draws a
+static 84 nA from the pass gate. The same sign-off run as in that section
+gives an undershoot of 91.9 mV to 164.3 mV, the worst at ff_hot_rchigh, 0 pF
+and VIN 1.8 V, with 12 of the 36 points above 150 mV, all at the hot corners,
+against 16 for the third sizing alone. At tt the figures are 114.3 mV to
+121.7 mV. The row stays on the pending list with this figure.

@@ -71,8 +71,10 @@ XML2 gate da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@ML_W@ l=@ML_L@
 * The sense capacitors push charge out of the tail while VOUT falls, which
 * raises both pair currents at once. The pair steers the extra current to the
 * pass gate only when the input is unbalanced, so in small signal the path is
-* common mode and stays out of the loop.
-XMX1 tail nbias dtail VSS sky130_fd_pr__nfet_05v0_nvt w=@MX1_W@ l=@MX1_L@
+* common mode and stays out of the loop. The switch keeps the tail and the
+* dynamic tail off until the gate release, so that the hold switch meets no
+* OTA current before then.
+XMX1 tail rel dtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MX1_W@ l=@MX1_L@
 XMT dtail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MT_W@ l=@MB3_L@
 XCD{1..@CD_N@} dtail VOUT sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
 
@@ -88,5 +90,21 @@ XR2 fb VSS VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=@RD_L@
 
 * output capacitor
 XCO{1..@CO_N@} VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
+
+* ------------------------------------------------------------------------------
+* Rise detector
+* ------------------------------------------------------------------------------
+
+* A fast rise of VOUT (a VIN step or an EN edge at high VIN) lifts du through
+* the capacitors, and XMU1 then draws current from the mirror's diode side,
+* which pulls the pass gate up. XRU holds du at the diode's level between
+* events, and XMU4 draws the same static current from the gate so that the
+* standing current of XMU1 leaves no offset.
+XCU{1..@CU_N@} du VOUT sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
+XMU3 ub pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MU3_W@ l=@MU3_L@
+XMU2 ub ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MU2_W@ l=@MU2_L@
+XRU ub du VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=@RU_L@
+XMU1 da du VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MU1_W@ l=@MU2_L@
+XMU4 gate ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MU1_W@ l=@MU2_L@
 
 .ends

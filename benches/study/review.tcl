@@ -170,7 +170,7 @@ set wanted(review_startup.sp)  {peak_v vout_end_v t_start_us t_release_us nbias_
                                 nbias_end_v xst_end_v xst_peak_v gate_end_v iq_end_ua}
 set wanted(review_vin_step.sp) {peak_v rise_mv vbefore_v fb_v shift_mv}
 set wanted(review_probe.sp)    {vout_v fb_v pm_deg ugf_hz}
-set wanted(review_iq.sp)       {vout_v fb_v total_ua pass_ua core_ua ota_load_ua tail_ua hold_ua
+set wanted(review_iq.sp)       {vout_v fb_v total_ua pass_ua core_ua ota_load_ua tail_ua sinks_ua detect_ua hold_ua
                                 enable_ua reset_ua other_ua gmid_b3 gmid_b4 rbias_kohm vout_off_v pass_leak_na}
 
 set failures {}
@@ -352,7 +352,7 @@ foreach name $runs {
 proc quiescent_corrected {name exponent} {
     global figure resistor_scale
     set divider [expr {$figure($name,pass_ua) / $resistor_scale}]
-    set biased  [expr {$figure($name,core_ua) + $figure($name,tail_ua) + $figure($name,reset_ua)}]
+    set biased  [expr {$figure($name,core_ua) + $figure($name,tail_ua) + $figure($name,sinks_ua) + $figure($name,detect_ua) + $figure($name,reset_ua)}]
     set fixed   [expr {$figure($name,hold_ua) + $figure($name,enable_ua) + $figure($name,other_ua)}]
     return [expr {$divider + $biased / pow($resistor_scale, $exponent) + $fixed}]
 }

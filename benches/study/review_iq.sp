@@ -33,11 +33,13 @@ let load2  = abs(@m.xdut.xml2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let hold   = abs(@m.xdut.xmh.msky130_fd_pr__pfet_g5v0d10v5[id])
 let enable = abs(@m.xdut.xmie1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmse.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmd2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let reset  = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmp3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmr1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let detect = abs(@m.xdut.xmu3.msky130_fd_pr__pfet_g5v0d10v5[id])
 
-* sink of the dynamic tail, which carries the whole OTA supply
+* sinks of the OTA supply: the tail, and the rise detector on both mirror sides
 let tail   = @m.xdut.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
+let sinks  = @m.xdut.xmu1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xmu4.msky130_fd_pr__nfet_g5v0d10v5[id]
 let total  = -i(vin)
-let other  = total - pass - core - load1 - load2 - hold - enable - reset
+let other  = total - pass - core - load1 - load2 - hold - enable - reset - detect
 
 * inversion level of the beta multiplier and its resistor
 let gmid_b3 = @m.xdut.xmb3.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xdut.xmb3.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -50,6 +52,8 @@ let pass_ua     = pass * 1e6
 let core_ua     = core * 1e6
 let ota_load_ua = (load1 + load2) * 1e6
 let tail_ua     = tail * 1e6
+let sinks_ua    = sinks * 1e6
+let detect_ua   = detect * 1e6
 let hold_ua     = hold * 1e6
 let enable_ua   = enable * 1e6
 let reset_ua    = reset * 1e6
@@ -63,6 +67,8 @@ echo "pass_ua = $&pass_ua"
 echo "core_ua = $&core_ua"
 echo "ota_load_ua = $&ota_load_ua"
 echo "tail_ua = $&tail_ua"
+echo "sinks_ua = $&sinks_ua"
+echo "detect_ua = $&detect_ua"
 echo "hold_ua = $&hold_ua"
 echo "enable_ua = $&enable_ua"
 echo "reset_ua = $&reset_ua"

@@ -1,0 +1,36 @@
+# ==============================================================================
+# startup.test  Start-up bench on the cell and on a broken copy
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+# the committed cell starts and prints its figures
+test startup_live {the startup bench prints peak_v and t_start_us} -body {
+    set output [run_deck benches/ldo_startup.sp tt 27 vdd 3.3]
+    list [expr {[figure $output peak_v] < 1.8}] [expr {[figure $output t_start_us] > 10}]
+} -result {1 1}
+
+# without its start-up device the bias core stays off and no figure is printed
+test startup_no_device {a cell without the start-up device gives no peak_v} -body {
+    set cell [patched_cell no_startup_device.patch]
+    lassign [run_deck_on $cell benches/ldo_startup.sp ss -40 vdd 1.8] status output
+    list $status [regexp -line {^error: VOUT ends at} $output] [regexp -line {^peak_v = } $output]
+} -result {1 1 0}
+
+# the 10 ns step against a run at 1 ns, ff, 125 C, VIN 3.3 V
+test startup_step {peak within 10 mV of a 1 ns run} -body {
+    set handle [open benches/ldo_startup.sp]
+    set text [read $handle]
+    close $handle
+    set fine [string map {"tran 10n 250u 0 10n uic" "tran 1n 250u 0 1n uic"} $text]
+    if {$fine eq $text} { error "no tran line to refine in the startup bench" }
+    set deck [makeFile $fine startup_1n.sp]
+    set coarse [figure [run_deck benches/ldo_startup.sp ff 125 vdd 3.3] peak_v]
+    set exact  [figure [run_deck $deck ff 125 vdd 3.3] peak_v]
+    removeFile startup_1n.sp
+    set difference [expr {abs($coarse - $exact)}]
+    if {$difference > 0.010} { error "peak $coarse V against $exact V at 1 ns" }
+    format %.4f $difference
+} -match glob -result *
+
+cleanupTests

@@ -4,7 +4,7 @@ rimtune sizes, draws and signs off a capacitor-less LDO for the SkyWater SKY130 
 
 ## 1. Design
 
-The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN until the bias has started.
+The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN and keep the OTA tail off until the bias has started, and a rise detector (MiM capacitors from VOUT onto the gate of a sink on the mirror's diode side) pulls the gate up while VOUT rises fast, on an EN edge at high VIN or a VIN step.
 
 The ports are listed in the table below.
 
