@@ -8,7 +8,7 @@ endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LDO_DIR  := build/ldo
 
-.PHONY: all layout test signoff study clean
+.PHONY: all layout test signoff bench-ci study clean
 
 all: layout
 
@@ -36,6 +36,11 @@ test:
 
 signoff: layout
 	signoff run signoff/ldo.toml
+
+# sign-off of .ci/run on two cores, with the run count and seconds of each bench
+bench-ci: layout
+	/usr/bin/time -f "signoff run on cores 0 and 1: %e s" taskset -c 0,1 signoff run signoff/ldo.toml -j 2 || true
+	tclsh benches/budget.tcl build/signoff/ldo/spec
 
 study:
 	tclsh benches/study/transient_path.tcl

@@ -20,7 +20,14 @@ Xdut  vin vout vsns vref en 0 ldo
 .control
 * Every node starts at 0 V and VIN settles for 40 us with the regulator
 * disabled before EN rises, so no operating point is solved.
-tran 10n 350u 0 10n uic
+* Accuracy options instead of a capped step
+* A step capped at 5 ns to 10 ns cost 30 s to 50 s a run and still read the
+* fast dips a few mV low, because the truncation-error control does not see
+* them at the default tolerances. reltol 1e-4 and trtol 1 let ngspice take
+* steps up to 1 us between the breakpoints of the sources and still follow
+* the dips (Sign-off Budget, Section 2).
+option reltol=1e-4 trtol=1
+tran 100n 350u 0 1u uic
 
 * Figures are read only from a live end state, as in the startup bench.
 meas tran vout_off avg v(vout) from=45u to=50u

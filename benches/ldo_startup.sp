@@ -18,9 +18,15 @@ Xdut  vin vout vsns vref en 0 ldo
 
 .control
 * Every node starts at 0 V, so no operating point is solved and no nodeset
-* is needed. The step is capped at 10 ns (tests/startup.test compares the
-* peak with a run at 1 ns).
-tran 10n 250u 0 10n uic
+* is needed (tests/startup.test compares the peak with a run at 1 ns).
+* Accuracy options instead of a capped step
+* A step capped at 5 ns to 10 ns cost 30 s to 50 s a run and still read the
+* fast dips a few mV low, because the truncation-error control does not see
+* them at the default tolerances. reltol 1e-4 and trtol 1 let ngspice take
+* steps up to 1 us between the breakpoints of the sources and still follow
+* the dips (Sign-off Budget, Section 2).
+option reltol=1e-4 trtol=1
+tran 100n 250u 0 1u uic
 
 * Figures are read only from a live end state. VOUT must sit within 3 % of
 * 1.2 V over the last 10 us, and every named node of the cell must end within

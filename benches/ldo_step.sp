@@ -65,7 +65,14 @@ if bad
   quit 1
 end
 
-tran 5n 110u
+* Accuracy options instead of a capped step
+* A step capped at 5 ns to 10 ns cost 30 s to 50 s a run and still read the
+* fast dips a few mV low, because the truncation-error control does not see
+* them at the default tolerances. reltol 1e-4 and trtol 1 let ngspice take
+* steps up to 1 us between the breakpoints of the sources and still follow
+* the dips (Sign-off Budget, Section 2).
+option reltol=1e-4 trtol=1
+tran 5n 110u 0 1u
 
 * settled levels before each edge and at the end
 meas tran vlight avg v(vout) from=18u to=20u

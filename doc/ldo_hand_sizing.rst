@@ -856,7 +856,10 @@ dynamic tail starves the pair while VOUT rises and the detector pulls against
 the OTA, and on the schematic with the wiring load of Section 7.2 it takes up
 to 103 us after a VIN ramp and 194 us after an EN edge. The startup bench
 reads VOUT from 240 us to 250 us and the enable bench 290 us to 300 us after
-the edge. The margin of the VIN step row is 77 mV.
+the edge. The margin of the VIN step row is 77 mV in this run. The benches'
+step settings were changed afterwards (Sign-off Budget, Section 2), which
+moved the VIN step row's worst figure to 1.7849 V, a margin of 15 mV, and
+the worst undershoot to 166.4 mV.
 
 8.3 Effect on the loop
 ----------------------

@@ -86,9 +86,10 @@ test guard_fb_missing {a cell without the feedback node prints no figure} -body 
     run_guard 1.2 0.6 0 other
 } -result {1 1 0}
 
-# loop and step benches carry the same guard
-test guard_same {loop and step benches carry the same guard} -body {
-    expr {[guard_of benches/ldo_loop.sp] eq [guard_of benches/ldo_step.sp]}
-} -result 1
+# dc, loop and step benches carry the same guard
+test guard_same {dc, loop and step benches carry the same guard} -body {
+    set loop [guard_of benches/ldo_loop.sp]
+    list [expr {$loop eq [guard_of benches/ldo_step.sp]}] [expr {$loop eq [guard_of benches/ldo_dc.sp]}]
+} -result {1 1}
 
 cleanupTests

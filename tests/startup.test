@@ -17,12 +17,12 @@ test startup_no_device {a cell without the start-up device gives no peak_v} -bod
     list $status [regexp -line {^error: VOUT ends at} $output] [regexp -line {^peak_v = } $output]
 } -result {1 1 0}
 
-# the 10 ns step against a run at 1 ns, ff, 125 C, VIN 3.3 V
+# free steps against a run at 1 ns, ff, 125 C, VIN 3.3 V
 test startup_step {peak within 10 mV of a 1 ns run} -body {
     set handle [open benches/ldo_startup.sp]
     set text [read $handle]
     close $handle
-    set fine [string map {"tran 10n 250u 0 10n uic" "tran 1n 250u 0 1n uic"} $text]
+    set fine [regsub {option reltol=1e-4 trtol=1\ntran 100n 250u 0 1u uic\n} $text "tran 1n 250u 0 1n uic\n"]
     if {$fine eq $text} { error "no tran line to refine in the startup bench" }
     set deck [makeFile $fine startup_1n.sp]
     set coarse [figure [run_deck benches/ldo_startup.sp ff 125 vdd 3.3] peak_v]

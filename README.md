@@ -42,10 +42,23 @@ Two commands build and test the project:
 
 The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
 
+`make bench-ci` runs the sign-off on two cores and prints the cost of each bench. The run of the commit that brought the table below (signoff/ldo.toml with the dc, loop, step, startup, enable and vinstep benches, after the layout was built) took 278 s on cores 0 and 1 of this machine, 277 s of it in the spec check. The bench settings are in Sign-off Budget.
+
+| bench | runs | seconds | per run |
+|---|---|---|---|
+| dc      | 214 | 218 | 1.0 |
+| loop    | 108 | 119 | 1.1 |
+| step    |  36 |  45 | 1.2 |
+| startup |  18 |  22 | 1.2 |
+| enable  |  18 |  40 | 2.2 |
+| vinstep |  36 |  83 | 2.3 |
+| total   | 430 | 528 | |
+
 ## 4. Documents
 
 | document | contents |
 |---|---|
 | doc/ldo_hand_sizing.rst  | LDO Hand Sizing: the hand calculation behind cells/ldo.spice and its phase-margin prediction |
 | doc/transient_path.rst   | Transient Path Study: the load-step candidates and the three attempts at the undershoot row |
+| doc/signoff_budget.rst   | Sign-off Budget: the bench settings that set the sign-off's cost, and their accuracy |
 | doc/design_review.rst    | the project's table of the design-review findings and the cases of the second review |
