@@ -54,7 +54,7 @@ The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS
 | vinstep |  36 |  83 | 2.3 |
 | total   | 430 | 528 | |
 
-The whole `.ci/run` of that commit, on a clean clone with an empty HOME and restricted to cores 0 and 1 (`taskset -c 0,1`), took 355 s, of which 228 s were the spec check; the tests and the gm/ID helpers of the sizing code ran on other cores at the same time.
+The whole `.ci/run` of that commit, on a clean clone with an empty HOME and restricted to cores 0 and 1 (`taskset -c 0,1`), took 355 s, of which 228 s were the spec check. Other simulations, not pinned to any core, ran on the machine at the same time.
 
 ## 4. Documents
 
