@@ -7,10 +7,39 @@ $(error PDK_ROOT is not set; it names the folder that holds sky130A)
 endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LDO_DIR  := build/ldo
+SPEC     := specs/sensor_node.tcl
+SIZED    := build/cells/ldo.spice
+TABLES   := build/gmid/tables.done
 
-.PHONY: all layout test signoff bench-ci study clean
+.PHONY: all tables size cell layout test signoff bench-ci bench-size study clean
 
 all: layout
+
+# ------------------------------------------------------------------------------
+# Tables and sizing
+# ------------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES): rimtune/gmid.tcl
+	bin/rimtune gmid -out build/gmid -jobs 2
+	touch $@
+
+size: $(SIZED)
+
+$(SIZED): $(SPEC) templates/ldo.spice rimtune/*.tcl $(TABLES)
+	bin/rimtune size $(SPEC) -out $@ -gmid build/gmid | tee build/size.txt
+
+# The committed cell is the one that sign-off's LVS reads, and its [[rebuilt]]
+# entry holds it equal to the sized one; this copies a new sizing over it.
+cell: $(SIZED)
+	cp $(SIZED) cells/ldo.spice
+
+bench-size:
+	rm -rf build/gmid $(SIZED)
+	/usr/bin/time -f "tables: %e s" $(MAKE) --no-print-directory tables
+	/usr/bin/time -f "sizing: %e s" $(MAKE) --no-print-directory size > /dev/null
+	@echo "ngspice processes: $$(ls -d build/gmid/run/* | wc -l) for the tables, $$(ls -d build/size/op_* | wc -l) for the sizing"
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -18,10 +47,10 @@ all: layout
 
 layout: $(LDO_DIR)/ldo.gds
 
-$(LDO_DIR)/ldo.gds: cells/ldo.spice layout/ldo.tcl
+$(LDO_DIR)/ldo.gds: $(SIZED) layout/ldo.tcl
 	rm -rf $(LDO_DIR)
 	mkdir -p $(LDO_DIR)
-	LDO_NETLIST=cells/ldo.spice LDO_OUT=$(LDO_DIR) \
+	LDO_NETLIST=$(SIZED) LDO_OUT=$(LDO_DIR) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null > build/ldo_layout.txt 2>&1 \
 	    || { cat build/ldo_layout.txt; exit 1; }
 	grep "block" build/ldo_layout.txt

@@ -913,3 +913,78 @@ total                          2.644      3.419
 
 The corrected total is 3.42 uA against 6 uA. The dc bench gives 2.700 uA as
 the worst of 18 points after extraction. The block measures 39,358 um2.
+
+9 Sizing code
+=============
+
+``rimtune size specs/sensor_node.tcl`` now writes cells/ldo.spice from
+templates/ldo.spice, so the hand sizing of Sections 2 to 8 stands as the
+record of how the sizes were found. ``make`` runs the sizing into
+build/cells/ldo.spice and draws the layout from that file, and the [[rebuilt]]
+entry of the sign-off configuration holds the committed cell equal to it.
+
+9.1 Steps
+---------
+
+The stages run in the order listed below.
+
+======================  ===============================================================
+Step                    Rule
+======================  ===============================================================
+divider                 shortest half on a 10 um grid that keeps the divider within
+                        a third of iq_max at 125 C, with res_xhigh_po at 0.780
+pass floor              width that carries 1.1 x iload_max at ss, -40 C with VSG =
+                        vin_min - 0.4 V, from the gm/ID table of pfet_g5v0d10v5
+pass width              narrowest of 20 to 80 um whose load regulation at ss, -40 C
+                        and vin_min stays within 4.5 mV, half of the 9 mV share of
+                        Section 3.5 of the plan, checked below twice the 10 mV width
+compensation            smallest Cc of 1 to 4 squares, then the longest Rc of 10 to
+                        50 um, whose predicted worst margin is pm_min + 10 deg while
+                        beta G Rc stays at or below 0.6 at every point
+other devices           the sizes of Sections 1, 6, 7 and 8, fixed in the code
+======================  ===============================================================
+
+The pass width and the compensation read operating points of trial cells,
+one ngspice process for each trial width and for each of the seven process
+and temperature corners at both VIN, with the three loads of the
+phase_margin row as instances of one netlist. The model is the two-node model
+of Section 3.2 solved in full, with C1 from the pass device's cgg, cgso and
+the drains at the gate, and C2 from the load, the output capacitor and the
+divider.
+
+9.2 Output
+----------
+
+On the default specification the code reproduces the cell of Section 8 in
+every size. Its printout (build/size.txt of ``make``) gives the figures below.
+
+==============================================  ================================================
+Figure                                          Value
+==============================================  ================================================
+divider half                                    384.7 kOhm needed, l 260.4 um, drawn 270 um
+pass floor                                      43.5 um (5.05 uA/um at VSG 1.40 V, ss, -40 C)
+load regulation at ss, -40 C, 1.8 V             47.23 mV at 30 um, 7.81 mV at 40 um, 3.70 mV
+                                                at 50 um, 2.36 mV at 80 um
+width for 10 mV                                 38.5 um; drawn 50 um, below twice that
+compensation                                    Cc 2 squares (1.998 pF), Rc 38 um (280.1 kOhm)
+predicted worst margin                          63.43 deg, tt, 125 C, VIN 3.3 V, 1 uA, 50 pF
+predicted margin with Rc shorted, light load    43.77 to 55.26 deg, 3 of 14 points below 45 deg
+quiescent at ff, 125 C, VIN 3.3 V, 1 uA         2.640 uA simulated, 3.429 uA at 0.77
+==============================================  ================================================
+
+The model leaves out the rise detector. Entered as an admittance gd from VOUT
+onto the gate, with gd the gm of XMU1 and the time constant of XRU and the
+detector capacitors, it predicted 72 deg for one Cc square, where the loop
+bench on the schematic gave 50 deg at the hot corners, so the term was taken
+out again. Without it the model is pessimistic by the 4 to 5 deg that the
+detector adds at light load, and its Rc-shorted prediction (3 of 14 points
+below 45 deg) disagrees with the loop bench (0 of 18, Section 8.3). The
+prediction report that compares the model with ngspice point by point is not
+built yet.
+
+tests/size.test compares the output pole at tt, 27 C, 1.8 V, 1 uA and 50 pF
+with the 132.3 kHz of Section 7.2 within 5 %, and the predicted margin with
+the loop bench on a copy of the cell without the detector's capacitors within
+5 deg. ``make bench-size`` builds the tables and the sizing from nothing; on
+this machine it took 72.3 s for the tables and 97.2 s for the sizing, with 36
+and 22 ngspice processes.

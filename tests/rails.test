@@ -1,5 +1,5 @@
 # ==============================================================================
-# rails.test  Operating-point guard of the loop and step benches
+# rails.test  Operating-point guard of the dc, loop and step benches
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]

@@ -1,0 +1,10 @@
+# ==============================================================================
+# pkgIndex.tcl  Package index of rimtune
+# ==============================================================================
+
+package ifneeded rimtune 0.1 [list apply {{dir} {
+    foreach stage {spec spice gmid size rimtune} {
+        source [file join $dir $stage.tcl]
+    }
+    package provide rimtune 0.1
+}} $dir]

@@ -1,0 +1,43 @@
+# ==============================================================================
+# rimtune.tcl  The rimtune command and its subcommands
+# ==============================================================================
+
+package require cmdline
+
+namespace eval ::rimtune {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc ::rimtune::main {arguments} {
+    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR?"
+    set command [lindex $arguments 0]
+    set arguments [lrange $arguments 1 end]
+    switch -- $command {
+        gmid {
+            set options {{out.arg build/gmid "table folder"} {jobs.arg 2 "ngspice processes at once"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune gmid: unexpected argument '[lindex $arguments 0]'"
+            }
+            ::rimtune::gmid::build -out $option(out) -jobs $option(jobs)
+        }
+        size {
+            set options {{out.arg build/cells/ldo.spice "sized netlist"} {gmid.arg build/gmid "table folder"}
+                         {work.arg build/size "trial cells and runs"}}
+            set spec specs/sensor_node.tcl
+            if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
+                set spec [lindex $arguments 0]
+                set arguments [lrange $arguments 1 end]
+            }
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune size: unexpected argument '[lindex $arguments 0]'"
+            }
+            ::rimtune::size::run $spec [file join $::rimtune::root templates ldo.spice] $option(out) \
+                -gmid $option(gmid) -work $option(work)
+        }
+        default {
+            error $usage
+        }
+    }
+}

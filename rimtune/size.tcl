@@ -1,0 +1,496 @@
+# ==============================================================================
+# size.tcl  Sizing of the LDO from a specification dict
+# ==============================================================================
+
+namespace eval ::rimtune::size {
+    variable pi [expr {acos(-1)}]
+
+    # Devices that carry no static current in regulation, and the bias and
+    # transient-path devices chosen by the Transient Path Study and the start-up
+    # repair, keep these sizes (um, or a count for the _N and _NF entries).
+    variable fixed {
+        MIE1_W 1    MIE1_L 0.5  MIE2_W 0.5  MIE2_L 0.5
+        MB1_W  2    MB1_L  4    MB3_W  4    MB3_L  2    MB4_W 16   MB4_NF 4
+        RB_L   40   MC1_W  32   MC1_L  10
+        MS1_W  1    MS1_L  0.5  MSX_W  1    MSX_L  2    MSE_W  0.5  MSE_L  0.5
+        MSC_W  4    MSC_L  4    MD_W   0.5  MD_L   0.5
+        MP1_W  1    MP1_L  4    MP2_W  1    MP2_L  4    MP3_W  1    MP3_L  16
+        MP4_W  1    MP4_L  1    MRP_W  1    MRN_W  0.5  MR_L   0.5
+        MH_W   1    MH_L   0.5
+        MX1_W  8    MX1_L  0.5  MT_W   6    CD_N   6    CO_N   6
+        CU_N   4    MU3_W  0.5  MU3_L  16   MU2_W  1    MU2_L  2
+        RU_L   130  MU1_W  4
+        MIM_W  22.2
+    }
+
+    # design rules of the sizing
+    variable rules {
+        divider_share      0.3333
+        resistor_hot       0.780
+        divider_grid       10
+        pass_length        0.5
+        pass_gate_floor    0.4
+        pass_margin        1.1
+        pass_finger        5
+        pass_regulation    4.5e-3
+        pass_widths        {20 25 30 35 40 50 60 80}
+        pair_width         10
+        pair_length        2
+        mirror_width       4
+        mirror_length      4
+        cc_squares         {1 2 3 4}
+        rc_lengths         {10 14 18 22 26 30 34 38 42 46 50}
+        pm_margin          10
+        loop_gain_limit    0.6
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Kit equations
+# ------------------------------------------------------------------------------
+
+# res_xhigh_po body and heads at 2000 Ohm per square
+proc ::rimtune::size::xhigh {width length} {
+    set effective [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0)}]
+    return [expr {2000.0 * ($length - 0.0592) / $effective + 2 * 188.2 / ($effective + 1.41)}]
+}
+
+# cap_mim_m3_1 unit at 2 fF/um2 with the kit's 0.15 um growth of each side
+proc ::rimtune::size::mim {width length} {
+    return [expr {2e-15 * ($width + 0.15) * ($length + 0.15)}]
+}
+
+proc ::rimtune::size::round_up {value grid} {
+    return [expr {$grid * ceil($value / $grid - 1e-9)}]
+}
+
+proc ::rimtune::size::number {value} {
+    if {$value == round($value)} {
+        return [expr {int(round($value))}]
+    }
+    return [format %g $value]
+}
+
+# ------------------------------------------------------------------------------
+# Template
+# ------------------------------------------------------------------------------
+
+# Fills every @NAME@ of the template and expands NAME{1..@COUNT@} into that
+# many numbered instances. A name without a value is an error.
+proc ::rimtune::size::fill {template sizes header} {
+    set handle [open $template]
+    set text [read $handle]
+    close $handle
+    set lines [list $header]
+    set paragraphs [regsub -all {\n\n+} [string trimright $text \n] \x00]
+    set kept {}
+    foreach paragraph [split $paragraphs \x00] {
+        # the template's note on its own placeholders stays behind
+        if {[string index $paragraph 0] eq "*" && [string first @ $paragraph] >= 0
+            && ![regexp -line {^[^*]} $paragraph]} {
+            continue
+        }
+        lappend kept $paragraph
+    }
+    set text [string map {"Template of the capacitor-less LDO, sizes left open"
+        "Capacitor-less LDO, series Rc-Cc Miller compensation"} [join $kept \n\n]]
+    foreach line [split $text \n] {
+        if {[regexp {^(X[A-Z0-9]+)\{1\.\.@([A-Z0-9_]+)@\}(.*)$} $line -> stem name rest]} {
+            if {![dict exists $sizes $name]} {
+                error "size: no value for $name"
+            }
+            set count [dict get $sizes $name]
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend lines [fill_line "$stem$index$rest" $sizes]
+            }
+            continue
+        }
+        lappend lines [fill_line $line $sizes]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc ::rimtune::size::fill_line {line sizes} {
+    while {[regexp {@([A-Z0-9_]+)@} $line -> name]} {
+        if {![dict exists $sizes $name]} {
+            error "size: no value for $name"
+        }
+        set line [string map [list "@$name@" [number [dict get $sizes $name]]] $line]
+    }
+    return $line
+}
+
+proc ::rimtune::size::write_cell {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Prediction model
+# ------------------------------------------------------------------------------
+
+# Small-signal values of one operating point, as the two-node model of the
+# Rc-Cc paper takes them. The dynamic tail acts in common mode and has no
+# term. The rise detector is left out too: taken as an admittance gd from
+# VOUT onto the gate it predicted 72 deg for one Cc square where the loop
+# bench gave 50 deg, so the model stays pessimistic by the 4 to 5 deg that
+# the detector adds at light load instead (LDO Hand Sizing, Section 9).
+proc ::rimtune::size::model_values {point sizes cload} {
+    set devices [dict get $point devices]
+    set gm_a [dict get $devices XMA gm]
+    set gm_b [dict get $devices XMB gm]
+    set values [dict create]
+    dict set values G    [expr {($gm_a + $gm_b) / 2}]
+    dict set values g1   [expr {[dict get $devices XML2 gds] + [dict get $devices XMB gds]}]
+    dict set values gp   [dict get $devices XMP gm]
+    set half [xhigh 1.41 [dict get $sizes RD_L]]
+    dict set values g2   [expr {[dict get $devices XMP gds] + 1 / (2 * $half)}]
+    # BSIM4's cgg leaves out the overlaps, and its cgd is the intrinsic part
+    # toward VOUT, which the model carries in Cc's place.
+    set C1 [expr {[dict get $devices XMP cgg] - [dict get $devices XMP cgd] + [dict get $devices XMP cgso]}]
+    foreach device {XML2 XMB} {
+        set C1 [expr {$C1 + [dict get $devices $device cgdo] + [dict get $devices $device capbd]}]
+    }
+    dict set values C1 $C1
+    set unit [mim [dict get $sizes MIM_W] [dict get $sizes MIM_W]]
+    dict set values C2   [expr {$cload + [dict get $sizes CO_N] * $unit}]
+    dict set values Cc   [expr {[dict get $sizes CC_N] * $unit}]
+    dict set values Rc   [xhigh 0.35 [dict get $sizes RC_L]]
+    set nodes [dict get $point nodes]
+    dict set values beta [expr {[dict get $nodes fb] / [dict get $nodes VOUT]}]
+    return $values
+}
+
+# Hand poles and zero of the model, in Hz
+proc ::rimtune::size::poles {values} {
+    variable pi
+    dict with values {}
+    return [dict create \
+        p1 [expr {$g1 * $g2 / (2 * $pi * $gp * $Cc)}] \
+        fu [expr {$beta * $G / (2 * $pi * $Cc)}] \
+        p2 [expr {$gp * $Cc / (2 * $pi * ($C1 * $C2 + $Cc * ($C1 + $C2)))}] \
+        z  [expr {1 / (2 * $pi * $Cc * ($Rc - 1 / $gp))}] \
+        p3 [expr {1 / (2 * $pi * $Rc * $C1)}]]
+}
+
+proc ::rimtune::size::loop_gain {values frequency resistance} {
+    variable pi
+    dict with values {}
+    set w [expr {2 * $pi * $frequency}]
+    # yc = jw Cc / (1 + jw Rc Cc)
+    set denominator_re 1.0
+    set denominator_im [expr {$w * $resistance * $Cc}]
+    set scale [expr {$denominator_re ** 2 + $denominator_im ** 2}]
+    set yc_re [expr {$w * $Cc * $denominator_im / $scale}]
+    set yc_im [expr {$w * $Cc * $denominator_re / $scale}]
+    set y11 [list [expr {$g1 + $yc_re}] [expr {$w * $C1 + $yc_im}]]
+    set y22 [list [expr {$g2 + $yc_re}] [expr {$w * $C2 + $yc_im}]]
+    set forward [list [expr {$gp - $yc_re}] [expr {-$yc_im}]]
+    set product [complex_multiply $y11 $y22]
+    set coupling [complex_multiply [list $yc_re $yc_im] $forward]
+    set denominator [list [expr {[lindex $product 0] + [lindex $coupling 0]}] \
+        [expr {[lindex $product 1] + [lindex $coupling 1]}]]
+    set numerator [list [expr {$beta * $G * [lindex $forward 0]}] [expr {$beta * $G * [lindex $forward 1]}]]
+    return [complex_divide $numerator $denominator]
+}
+
+proc ::rimtune::size::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc ::rimtune::size::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]]
+}
+
+# Phase margin and crossover of the model; fails when the gain never crosses 1
+proc ::rimtune::size::margin {values resistance} {
+    set low 1.0
+    set high 1e9
+    lassign [loop_gain $values $low $resistance] re im
+    if {hypot($re, $im) <= 1} {
+        error "size: loop gain below 1 at 1 Hz"
+    }
+    lassign [loop_gain $values $high $resistance] re im
+    if {hypot($re, $im) >= 1} {
+        error "size: loop gain above 1 at 1 GHz"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [loop_gain $values $middle $resistance] re im
+        if {hypot($re, $im) > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [loop_gain $values $middle $resistance] re im
+    variable pi
+    set phase [expr {atan2($im, $re) * 180 / $pi}]
+    if {$phase > 0} {
+        set phase [expr {$phase - 360}]
+    }
+    return [list [expr {180 + $phase}] $middle]
+}
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# process and temperature of each corner of the phase_margin row that the
+# combined library reaches by its section alone
+proc ::rimtune::size::corners {} {
+    return {tt 27 tt -40 tt 125 ss -40 ss 125 ff -40 ff 125}
+}
+
+proc ::rimtune::size::say {format args} {
+    puts [format $format {*}$args]
+}
+
+# Shortest divider half that keeps the divider within its share at 125 C,
+# where res_xhigh_po falls to resistor_hot of its value.
+proc ::rimtune::size::divider {spec rules} {
+    set share [expr {[dict get $spec iq_max] * [dict get $rules divider_share]}]
+    set needed [expr {[dict get $spec vout] / (2 * $share * [dict get $rules resistor_hot])}]
+    set effective [expr {1.41 - 0.056}]
+    set heads [expr {2 * 188.2 / ($effective + 1.41)}]
+    set length [expr {0.0592 + ($needed - $heads) * $effective / 2000.0}]
+    set drawn [round_up $length [dict get $rules divider_grid]]
+    say "divider: %.1f kOhm a half for %.2f uA at 125 C, l %.1f um, drawn %s um" \
+        [expr {$needed / 1e3}] [expr {$share * 1e6}] $length [number $drawn]
+    return $drawn
+}
+
+# Width at which the pass device, with its gate as low as the OTA can pull it
+# (the tail node sits near 0.31 V at ss and -40 C), carries the full load and
+# its margin at ss, -40 C and VIN minimum.
+proc ::rimtune::size::pass_floor {spec rules gmid} {
+    set vsg [expr {[dict get $spec vin_min] - [dict get $rules pass_gate_floor]}]
+    set length [dict get $rules pass_length]
+    set density [::rimtune::gmid::lookup pfet_g5v0d10v5 ss -40 $length vgs $vsg id_w -dir $gmid]
+    set floor [expr {[dict get $rules pass_margin] * [dict get $spec iload_max] / $density}]
+    say "pass floor: %.2f uA/um at VSG %.2f V, ss, -40 C, so at least %.1f um" \
+        [expr {$density * 1e6}] $vsg $floor
+    return $floor
+}
+
+# Load regulation at ss, -40 C and VIN minimum for each candidate width, and
+# the width at which it reaches 10 mV by interpolation on a log scale. The
+# drawn width is the narrowest candidate within half of the 9 mV that the
+# accuracy budget leaves for line, load and finite gain.
+proc ::rimtune::size::pass_width {spec rules sizes template work floor} {
+    set points [list [dict get $spec iload_min] [dict get $spec iload_max]]
+    set table {}
+    foreach width [dict get $rules pass_widths] {
+        dict set sizes MP_W $width
+        dict set sizes MP_NF [expr {int(ceil($width / [dict get $rules pass_finger]))}]
+        set cell [file join $work pass_$width.spice]
+        write_cell $cell [fill $template $sizes "* Trial cell of rimtune size, pass width $width um"]
+        if {[catch {::rimtune::spice::operating_points $cell ss -40 [dict get $spec vin_min] $points \
+                -dir [file join $work op_pass_$width]} result]} {
+            say "pass %4s um: no valid operating point (%s)" $width [lindex [split $result \n] 0]
+            continue
+        }
+        set light [dict get $result [lindex $points 0] nodes VOUT]
+        set heavy [dict get $result [lindex $points 1] nodes VOUT]
+        set regulation [expr {abs($light - $heavy) * 1e3}]
+        say "pass %4s um: load regulation %.2f mV" $width $regulation
+        lappend table $width $regulation
+        if {$regulation <= [dict get $rules pass_regulation] * 1e3 && $width >= $floor && ![info exists chosen]} {
+            set chosen $width
+        }
+    }
+    set target 10.0
+    set crossing {}
+    foreach {width regulation} $table {
+        if {[info exists last_width] && $last_regulation > $target && $regulation <= $target} {
+            set fraction [expr {log($last_regulation / $target) / log($last_regulation / $regulation)}]
+            set crossing [expr {$last_width + $fraction * ($width - $last_width)}]
+        }
+        set last_width $width
+        set last_regulation $regulation
+    }
+    if {$crossing eq ""} {
+        error "size: load regulation does not cross 10 mV between the trial widths"
+    }
+    if {![info exists chosen]} {
+        error "size: no trial width keeps load regulation within [expr {[dict get $rules pass_regulation] * 1e3}] mV"
+    }
+    set width $chosen
+    set below [expr {$width < 2 * $crossing}]
+    say "pass: 10 mV at %.1f um, drawn %s um, %s twice that width" $crossing [number $width] \
+        [expr {$below ? "below" : "NOT below"}]
+    return [list $width $crossing $below]
+}
+
+# Operating points of the sized cell at every corner, VIN and load of the
+# phase_margin row; Rc and Cc carry no DC current, so one set serves every
+# candidate of the compensation.
+proc ::rimtune::size::row_points {spec sizes template work} {
+    set cell [file join $work compensation.spice]
+    write_cell $cell [fill $template $sizes "* Trial cell of rimtune size, compensation"]
+    set points {1e-6 20e-6 200e-6}
+    set result {}
+    foreach {process temperature} [corners] {
+        foreach vdd [list [dict get $spec vin_min] [dict get $spec vin_max]] {
+            set found [::rimtune::spice::operating_points $cell $process $temperature $vdd $points \
+                -dir [file join $work op_${process}_${temperature}_$vdd]]
+            dict for {load point} $found {
+                dict set result "$process $temperature $vdd $load" $point
+            }
+        }
+    }
+    return $result
+}
+
+# Predicted margins of one candidate at every point and both load capacitors
+proc ::rimtune::size::predict {spec sizes operating} {
+    set rows {}
+    dict for {where point} $operating {
+        foreach cload [list [dict get $spec cload_min] [dict get $spec cload_max]] {
+            set values [model_values $point $sizes $cload]
+            lassign [margin $values [dict get $values Rc]] pm ugf
+            lassign [margin $values 1e-3] shorted shorted_ugf
+            set product [expr {[dict get $values beta] * [dict get $values G] * [dict get $values Rc]}]
+            lappend rows [list {*}$where $cload $pm $ugf $shorted $product]
+        }
+    }
+    return $rows
+}
+
+# Smallest Cc, then the longest Rc, whose predicted worst margin holds the
+# row with its margin while beta G Rc stays below the limit everywhere, so
+# that the Rc zero lies above the crossover.
+proc ::rimtune::size::compensation {spec rules sizes operating} {
+    set needed [expr {[dict get $spec pm_min] + [dict get $rules pm_margin]}]
+    foreach squares [dict get $rules cc_squares] {
+        set best {}
+        foreach length [dict get $rules rc_lengths] {
+            dict set sizes CC_N $squares
+            dict set sizes RC_L $length
+            set rows [predict $spec $sizes $operating]
+            set worst [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 5}]]
+            set product [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 8}]]
+            if {$worst >= $needed && $product <= [dict get $rules loop_gain_limit]} {
+                set best [list $squares $length $rows]
+            }
+        }
+        if {$best ne ""} {
+            return $best
+        }
+    }
+    error "size: no Cc of [dict get $rules cc_squares] squares and Rc of [dict get $rules rc_lengths] um holds $needed deg"
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+# row of the least margin; the first of equal ones
+proc ::rimtune::size::worst_row {rows} {
+    if {[llength $rows] == 0} {
+        error "size: no predicted point"
+    }
+    set worst [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 5] < [lindex $worst 5]} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+proc ::rimtune::size::report {spec rows} {
+    say "%-4s %5s %4s %6s %5s %9s %9s %9s %6s" process temp vin load cload pm_deg ugf_khz rc0_deg bGRc
+    foreach row [lsort -index 5 -real $rows] {
+        lassign $row process temperature vdd load cload pm ugf shorted product
+        say "%-4s %5s %4s %6s %5s %9.2f %9.1f %9.2f %6.3f" $process $temperature $vdd \
+            [format %gu [expr {$load * 1e6}]] [format %gp [expr {$cload * 1e12}]] $pm \
+            [expr {$ugf / 1e3}] $shorted $product
+    }
+    set worst [worst_row $rows]
+    say "predicted worst margin: %.2f deg at %s %s C, VIN %s, %s A, %s F" [lindex $worst 5] \
+        [lindex $worst 0] [lindex $worst 1] [lindex $worst 2] [lindex $worst 3] [lindex $worst 4]
+    set light [lsearch -all -inline -index 3 -real $rows [dict get $spec iload_min]]
+    set light [lsearch -all -inline -index 4 -real $light [dict get $spec cload_max]]
+    set low 0
+    foreach row $light {
+        if {[lindex $row 7] < 45} { incr low }
+    }
+    set shorted [lsort -real [lmap row $light {lindex $row 7}]]
+    say "predicted margin with Rc shorted at the light-load points: %.2f to %.2f deg, %d of %d below 45 deg" \
+        [lindex $shorted 0] [lindex $shorted end] $low [llength $light]
+    if {$low == 0} {
+        say "the Rc-shorted fault is not catchable: no light-load point falls below 45 deg"
+    }
+}
+
+proc ::rimtune::size::budgets {spec sizes operating} {
+    set unit [mim [dict get $sizes MIM_W] [dict get $sizes MIM_W]]
+    set squares [expr {[dict get $sizes CC_N] + [dict get $sizes CD_N] + [dict get $sizes CO_N] + [dict get $sizes CU_N]}]
+    set pitch [expr {[dict get $sizes MIM_W] + 1.6}]
+    say "MiM: %d squares, %.2f pF, %.0f um2 with their spacing" $squares \
+        [expr {$squares * $unit * 1e12}] [expr {$squares * $pitch * $pitch}]
+    set key "ff 125 [dict get $spec vin_max] [lindex [lsort -real [lmap k [dict keys $operating] {lindex $k 3}]] 0]"
+    if {[dict exists $operating $key] && [dict exists $operating $key supply]} {
+        set point [dict get $operating $key]
+        set load [lindex $key 3]
+        set iq [expr {[dict get $point supply] - $load}]
+        # The divider and every current of the beta multiplier go as 1/R, the
+        # law the quiescent study found for this bias, so the whole figure scales.
+        say "quiescent at ff, 125 C, VIN %s and %s A: %.3f uA simulated, %.3f uA with every res_xhigh_po at 0.77, against %.1f uA" \
+            [dict get $spec vin_max] $load [expr {$iq * 1e6}] [expr {$iq / 0.77 * 1e6}] \
+            [expr {[dict get $spec iq_max] * 1e6}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+proc ::rimtune::size::run {spec_path template output args} {
+    variable fixed
+    variable rules
+    array set option {-gmid build/gmid -work build/size}
+    array set option $args
+    set spec [::rimtune::spec::read $spec_path]
+    file delete -force $option(-work)
+    file mkdir $option(-work)
+
+    set sizes $fixed
+    dict set sizes MA_W [dict get $rules pair_width]
+    dict set sizes MA_L [dict get $rules pair_length]
+    dict set sizes ML_W [dict get $rules mirror_width]
+    dict set sizes ML_L [dict get $rules mirror_length]
+    dict set sizes MP_L [dict get $rules pass_length]
+    # trial compensation, which no operating point depends on
+    dict set sizes CC_N 1
+    dict set sizes RC_L 10
+
+    # divider, pass device, compensation, transient path
+    dict set sizes RD_L [divider $spec $rules]
+    set floor [pass_floor $spec $rules $option(-gmid)]
+    lassign [pass_width $spec $rules $sizes $template $option(-work) $floor] width crossing below
+    dict set sizes MP_W $width
+    dict set sizes MP_NF [expr {int(ceil($width / [dict get $rules pass_finger]))}]
+    set operating [row_points $spec $sizes $template $option(-work)]
+    lassign [compensation $spec $rules $sizes $operating] squares length rows
+    dict set sizes CC_N $squares
+    dict set sizes RC_L $length
+    set rc [xhigh 0.35 $length]
+    set cc [expr {$squares * [mim [dict get $sizes MIM_W] [dict get $sizes MIM_W]]}]
+    say "compensation: Cc %d squares (%.3f pF), Rc l %s um (%.1f kOhm), Rc Cc %.3f us" \
+        $squares [expr {$cc * 1e12}] $length [expr {$rc / 1e3}] [expr {$rc * $cc * 1e6}]
+    report $spec $rows
+    budgets $spec $sizes $operating
+
+    set header "* Generated by rimtune size $spec_path from templates/ldo.spice; edit those, not this file."
+    write_cell $output [fill $template $sizes $header]
+    say "wrote %s" $output
+}

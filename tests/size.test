@@ -1,0 +1,134 @@
+# ==============================================================================
+# size.test  Sizing stage of rimtune
+# ==============================================================================
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+lappend auto_path $root
+package require rimtune
+
+set spec [::rimtune::spec::read specs/sensor_node.tcl]
+set rules $::rimtune::size::rules
+
+# ------------------------------------------------------------------------------
+# Kit equations against the hand sizing
+# ------------------------------------------------------------------------------
+
+test size_rc {Rc of 38 um is 280.1 kOhm} -body {
+    format %.1f [expr {[::rimtune::size::xhigh 0.35 38] / 1e3}]
+} -result 280.1
+
+test size_divider_half {a 270 um divider half is 398.9 kOhm} -body {
+    format %.1f [expr {[::rimtune::size::xhigh 1.41 270] / 1e3}]
+} -result 398.9
+
+test size_mim {a 22.2 um MiM square holds 0.999 pF} -body {
+    format %.3f [expr {[::rimtune::size::mim 22.2 22.2] * 1e12}]
+} -result 0.999
+
+# ------------------------------------------------------------------------------
+# Divider rounding
+# ------------------------------------------------------------------------------
+
+# iq_max that makes the needed length come out at a given value
+proc spec_for_length {length} {
+    global spec rules
+    set resistance [expr {2000.0 * ($length - 0.0592) / 1.354 + 2 * 188.2 / (1.354 + 1.41)}]
+    set share [expr {[dict get $spec vout] / (2 * $resistance * [dict get $rules resistor_hot])}]
+    dict set spec iq_max [expr {$share / [dict get $rules divider_share]}]
+    return $spec
+}
+
+test size_divider_on_grid {a need of 269.99 um draws 270 um} -body {
+    ::rimtune::size::divider [spec_for_length 269.99] $rules
+} -output * -match glob -result 270.0
+
+test size_divider_past_grid {a need of 270.01 um draws 280 um} -body {
+    ::rimtune::size::divider [spec_for_length 270.01] $rules
+} -output * -match glob -result 280.0
+
+# ------------------------------------------------------------------------------
+# Template
+# ------------------------------------------------------------------------------
+
+test size_fill_missing {a size left out names its placeholder} -body {
+    set sizes [dict merge $::rimtune::size::fixed {MA_W 10 MA_L 2 ML_W 4 ML_L 4 MP_W 50 MP_L 0.5
+        MP_NF 10 RD_L 270 RC_L 38 CC_N 2}]
+    ::rimtune::size::fill templates/ldo.spice [dict remove $sizes MT_W] "* test"
+} -returnCodes error -result {size: no value for MT_W}
+
+test size_fill_count {a count expands into numbered instances} -body {
+    set sizes [dict merge $::rimtune::size::fixed {MA_W 10 MA_L 2 ML_W 4 ML_L 4 MP_W 50 MP_L 0.5
+        MP_NF 10 RD_L 270 RC_L 38 CC_N 3}]
+    set text [::rimtune::size::fill templates/ldo.spice $sizes "* test"]
+    list [regexp -all -line {^XCC\d } $text] [regexp -line {^XCC3 rcc VOUT } $text] [string first @ $text]
+} -result {3 1 -1}
+
+# ------------------------------------------------------------------------------
+# Worst pick
+# ------------------------------------------------------------------------------
+
+test size_worst_forward {the least margin is found first in the list} -body {
+    lindex [::rimtune::size::worst_row {{tt 27 1.8 1e-6 0 61.0 1 1 1} {ss 125 3.3 1e-6 0 70.0 1 1 1}}] 5
+} -result 61.0
+
+test size_worst_backward {the least margin is found last in the list} -body {
+    lindex [::rimtune::size::worst_row {{ss 125 3.3 1e-6 0 70.0 1 1 1} {tt 27 1.8 1e-6 0 61.0 1 1 1}}] 5
+} -result 61.0
+
+test size_worst_empty {no point is an error} -body {
+    ::rimtune::size::worst_row {}
+} -returnCodes error -result {size: no predicted point}
+
+# ------------------------------------------------------------------------------
+# Model against the hand sizing and the loop bench
+# ------------------------------------------------------------------------------
+
+# tt, 27 C, VIN 1.8 V, 1 uA, 50 pF on the committed cell
+set point [dict get [::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6}] 1e-6]
+set sizes [dict merge $::rimtune::size::fixed {RD_L 270 RC_L 38 CC_N 2}]
+set values [::rimtune::size::model_values $point $sizes 50e-12]
+
+test size_output_pole {output pole within 5 % of the hand figure of 132.3 kHz} -body {
+    set pole [dict get [::rimtune::size::poles $values] p2]
+    if {abs($pole / 132.3e3 - 1) > 0.05} { error "p2 $pole Hz" }
+    list ok
+} -result ok
+
+# The model leaves out the rise detector, so the bench runs on a copy of the
+# cell without the detector's capacitors.
+test size_margin_bench {predicted margin within 5 deg of the loop bench} -body {
+    lassign [::rimtune::size::margin $values [dict get $values Rc]] predicted
+    set handle [open cells/ldo.spice]
+    set quiet [regsub -all -line {^XCU\d+ .*$} [read $handle] {}]
+    close $handle
+    set cell [makeFile $quiet ldo_quiet.spice]
+    set handle [open benches/ldo_loop.sp]
+    set deck [string map {".param iload=1u cload=0" ".param iload=1u cload=50p"} [read $handle]]
+    close $handle
+    set deck [makeFile $deck loop_50p.sp]
+    lassign [run_deck_on $cell $deck tt 27 vdd 1.8] status output
+    removeFile ldo_quiet.spice
+    removeFile loop_50p.sp
+    if {$status} { error "loop bench failed: [string range $output end-300 end]" }
+    set bench [figure $output pm_deg]
+    if {abs($predicted - $bench) > 5} { error "predicted $predicted deg against $bench deg" }
+    format %.1f [expr {$predicted - $bench}]
+} -match glob -result *
+
+# ------------------------------------------------------------------------------
+# Bad specification
+# ------------------------------------------------------------------------------
+
+test size_bad_spec {a bad spec stops the sizing and writes nothing} -body {
+    set folder [makeDirectory size_bad]
+    set output [file join $folder ldo.spice]
+    set status [catch {exec [file join $root bin rimtune] size tests/cases/spec_missing_key.tcl \
+        -out $output -work [file join $folder work] 2>@1} message]
+    # Tcl adds a line of its own when the command exits non-zero
+    regsub {\nchild process exited abnormally$} $message {} message
+    list $status [llength [split [string trim $message] \n]] [file exists $output]
+} -cleanup {
+    removeDirectory size_bad
+} -result {1 1 0}
+
+cleanupTests

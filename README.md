@@ -17,7 +17,7 @@ The ports are listed in the table below.
 | EN   | input  | enable, VIN domain, active high |
 | VSS  | ground | ground |
 
-The cell is at present sized by hand calculation (LDO Hand Sizing); the sizing code will replace it. The layout is drawn whole by a Magic script from the sizes in the netlist.
+The cell is sized by `bin/rimtune size`, the Tcl package in rimtune/, from the specification dict specs/sensor_node.tcl, the template templates/ldo.spice and gm/ID tables that `bin/rimtune gmid` sweeps from the kit (LDO Hand Sizing, Section 9). The layout is drawn whole by a Magic script from the sizes in the sized netlist. `make cell` copies a new sizing over the committed cells/ldo.spice, which the sign-off holds equal to the rebuilt one.
 
 ## 2. Setting up
 
@@ -33,10 +33,10 @@ The project needs the tools below on PATH and the sky130A kit in the folder that
 
 Two commands build and test the project:
 
-    make          # builds the LDO's views from cells/ldo.spice: build/ldo/ldo.mag, ldo.gds, ldo.lef
+    make          # gm/ID tables, sizing of specs/sensor_node.tcl into build/cells/ldo.spice, and the LDO's views: build/ldo/ldo.mag, ldo.gds, ldo.lef
     make test     # tcltest cases; the last line reads "N passed, N failed"
 
-`make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study). `.ci/run` runs the tests, builds the views from a clean tree, runs the sign-off whole and prints signoff/pending. It does not run the study.
+`make bench-size` times the tables and the sizing from nothing. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study). `.ci/run` runs the tests, builds the views from a clean tree, runs the sign-off whole and prints signoff/pending. It does not run the study.
 
 ## 3. Sign-off
 
