@@ -11,7 +11,7 @@ SPEC     := specs/sensor_node.tcl
 SIZED    := build/cells/ldo.spice
 TABLES   := build/gmid/tables.done
 
-.PHONY: all tables size cell layout test signoff bench-ci bench-size study clean
+.PHONY: all tables size cell layout test signoff bench-ci bench-size regulation-table study clean
 
 all: layout
 
@@ -70,6 +70,11 @@ signoff: layout
 bench-ci: layout
 	/usr/bin/time -f "signoff run on cores 0 and 1: %e s" taskset -c 0,1 signoff run signoff/ldo.toml -j 2 || true
 	tclsh benches/budget.tcl build/signoff/ldo/spec
+
+# table of the last sign-off run, at the commit checked out
+regulation-table:
+	bin/rimtune table build/signoff/ldo/spec/values.csv -out doc/regulation_table.rst \
+	    -commit $$(git rev-parse --short HEAD)
 
 study:
 	tclsh benches/study/transient_path.tcl

@@ -89,10 +89,14 @@ let errheavy = abs(v(vout) - vheavy) - band
 let errlight = abs(v(vout) - vend) - band
 meas tran trise when errheavy=0 fall=last from=20u to=60u
 meas tran tfall when errlight=0 fall=last from=60u to=110u
-let settle = max(trise - 20u, tfall - 60u) * 1e6
+let settle_rise = (trise - 20u) * 1e6
+let settle_fall = (tfall - 60u) * 1e6
+let settle = max(settle_rise, settle_fall)
 
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
 echo "settle_us = $&settle"
+echo "settle_rise_us = $&settle_rise"
+echo "settle_fall_us = $&settle_fall"
 .endc
 .end

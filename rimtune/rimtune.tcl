@@ -9,7 +9,7 @@ namespace eval ::rimtune {
 }
 
 proc ::rimtune::main {arguments} {
-    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR?"
+    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? | rimtune table ?VALUES? -commit ID ?-out FILE?"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     switch -- $command {
@@ -35,6 +35,19 @@ proc ::rimtune::main {arguments} {
             }
             ::rimtune::size::run $spec [file join $::rimtune::root templates ldo.spice] $option(out) \
                 -gmid $option(gmid) -work $option(work)
+        }
+        table {
+            set options {{out.arg doc/regulation_table.rst "table file"} {commit.arg "" "commit of the run"}}
+            set values build/signoff/ldo/spec/values.csv
+            if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
+                set values [lindex $arguments 0]
+                set arguments [lrange $arguments 1 end]
+            }
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {$option(commit) eq ""} {
+                error "rimtune table: -commit names the commit of the run"
+            }
+            ::rimtune::table::write $values $option(out) $option(commit)
         }
         default {
             error $usage
