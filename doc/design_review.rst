@@ -802,7 +802,55 @@ The cases are listed below.
        signal, so nothing pulls the gate down before the release. The row
        startup_en_peak gives 1.2014 V to 1.2030 V at the 18 points.
 
+The two other cases of the second review stand as listed below on the start-up
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Case
+     - Status
+     - In brief
+   * - Second review, case 3: the probe does not break a fast inner loop
+     - still open, listed
+     - The dynamic tail acts in common mode, but the rise detector closes a
+       local loop from VOUT through XMU1 and the mirror to the pass gate that
+       the Tian probe between VOUT and VSNS does not break, and its standing
+       current makes it a small-signal path (LDO Hand Sizing, Section 8.3).
+       No small-step ringing check at the points of the phase_margin row is
+       built; it stands on the pending list as rimtune:ringing_check.
+   * - Second review, case 4: the quiescent correction for the resistors
+     - already handled
+     - With every res_xhigh_po at 0.77 of its value the cell draws 3.42 uA at
+       ff, 125 C and VIN 3.3 V against 6 uA (LDO Hand Sizing, Section 8.4).
+
 The repair has two costs that stand on the pending list. The detector's
 standing current makes it a small-signal path of its own, so the Rc-shorted
 fault can no longer catch, and the undershoot row, already missed by the
 third sizing, is missed at 12 of 36 points with 164.3 mV at worst.
+
+5.1 VIN ramps of 1 us and 1 ms
+------------------------------
+
+The startup bench ramps VIN in 10 us. Ramps of 1 us and 1 ms were run once,
+outside CI, on the extracted layout at ff_hot and ss_cold with ``tclsh
+benches/study/ramps.tcl``, which runs benches/study/startup_ramp.sp (the
+startup bench with the ramp time as a parameter) through ``signoff sim``.
+The peaks are listed below.
+
+=========  =====  ==========  ==========
+Corner     Ramp   VIN 1.8 V   VIN 3.3 V
+=========  =====  ==========  ==========
+ff_hot     1 us   1.2029 V    1.2029 V
+ff_hot     1 ms   1.4797 V    1.4928 V
+ss_cold    1 us   1.2016 V    1.2015 V
+ss_cold    1 ms   1.2016 V    1.2052 V
+=========  =====  ==========  ==========
+
+No ramp exceeds 1.8 V. The 1 ms ramp at ff_hot overshoots by up to 293 mV,
+because VIN keeps rising for most of a millisecond after the release while
+the loop follows it slowly. At ss_cold and VIN 3.3 V the 1 us ramp brings
+VOUT into the window 1.2 us after the start of the ramp, before the bias and
+the release can have acted; the peak stays at 1.2015 V, and the cause was not
+traced.

@@ -108,14 +108,14 @@ proc ::rimtune::table::write {values_path output commit} {
         append heading "  [format %-${width}s $title]"
         append units "  [format %-${width}s $unit]"
     }
-    lappend lines $heading $units $rule
+    lappend lines [string trimright $heading] [string trimright $units] $rule
     foreach corner $corners {
         set line [format %-14s $corner]
         foreach {row title unit} $columns {
             lassign [worst $values $row $corner] where value
             append line "  [format %-${width}s [format %.2f $value]]"
         }
-        lappend lines $line
+        lappend lines [string trimright $line]
     }
     lappend lines $rule ""
     set handle [open $output w]
