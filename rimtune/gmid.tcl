@@ -3,6 +3,7 @@
 # ==============================================================================
 
 package require cmdline
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval ::rimtune::gmid {
     variable width        10
@@ -24,14 +25,6 @@ namespace eval ::rimtune::gmid {
     }
 
     variable cache {}
-
-    # runner state
-    variable queue    {}
-    variable folders  {}
-    variable results  {}
-    variable running  0
-    variable finished 0
-    variable text
 }
 
 # ------------------------------------------------------------------------------
@@ -114,13 +107,7 @@ proc ::rimtune::gmid::write_deck {folder device process temp library} {
     file mkdir $folder
     file delete [file join $folder sweep.dat] [file join $folder sweep.log]
 
-    # Write a .spiceinit into the run folder, because the kit models need the
-    # HSPICE compatibility mode and ngspice takes it only from there.
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set ngbehavior=hsa"
-    puts $init "set num_threads=1"
-    puts $init "set ng_nomodcheck"
-    close $init
+    ::rimtune::ngspice::spiceinit $folder
 
     set deck [open [file join $folder sweep.sp] w]
     puts $deck "rimtune gmid sweep of $model at [corner_label $process $temp]"
@@ -177,69 +164,6 @@ proc ::rimtune::gmid::write_deck {folder device process temp library} {
 # ------------------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------------------
-
-# parallel runs, name -> {status output}
-proc ::rimtune::gmid::run_all {folders jobs} {
-    variable queue   [dict keys $folders]
-    variable results {}
-    variable running 0
-    set ::rimtune::gmid::folders $folders
-    launch $jobs
-    if {$running > 0} {
-        vwait ::rimtune::gmid::finished
-    }
-    return $results
-}
-
-proc ::rimtune::gmid::launch {jobs} {
-    variable queue
-    variable folders
-    variable results
-    variable running
-    variable text
-    while {$running < $jobs && [llength $queue] > 0} {
-        set name  [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set text($name) ""
-        set previous [pwd]
-        cd [dict get $folders $name]
-        set failed [catch {open "|ngspice -b sweep.sp 2>@1" r} channel]
-        cd $previous
-        if {$failed} {
-            dict set results $name [list $channel ""]
-            continue
-        }
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list ::rimtune::gmid::collect $name $channel $jobs]
-        incr running
-    }
-}
-
-proc ::rimtune::gmid::collect {name channel jobs} {
-    variable folders
-    variable results
-    variable running
-    variable text
-    append text($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message]} {
-        set status $message
-    }
-    set log [open [file join [dict get $folders $name] sweep.log] w]
-    puts -nonewline $log $text($name)
-    close $log
-    dict set results $name [list $status $text($name)]
-    unset text($name)
-    incr running -1
-    launch $jobs
-    if {$running == 0} {
-        set ::rimtune::gmid::finished 1
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Sweep reader
@@ -420,6 +344,7 @@ proc ::rimtune::gmid::build {args} {
 
     # decks
     set folders {}
+    set decks   {}
     set runs    {}
     foreach device $wanted {
         foreach pair $pairs {
@@ -428,12 +353,13 @@ proc ::rimtune::gmid::build {args} {
             set folder [file join $out run $name]
             set lengths [write_deck $folder $device $process $temp $library]
             dict set folders $name $folder
+            dict set decks $name [file join $folder sweep.sp]
             dict set runs $name [list $device $process $temp $lengths]
         }
     }
 
     # sweeps
-    set results [run_all $folders $jobs]
+    set results [::rimtune::ngspice::run_all $decks $jobs]
 
     # tables, only when every run passes
     set failures {}

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package provide rimtune::spec 0.1
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 namespace eval ::rimtune::spec {
     variable keys {
@@ -119,7 +120,7 @@ proc ::rimtune::spec::check {spec} {
 
     # numbers
     dict for {key value} $spec {
-        if {![plain_number $value]} {
+        if {![::rimtune::ngspice::number $value]} {
             error "$key = $value is no plain number"
         }
     }
@@ -139,14 +140,6 @@ proc ::rimtune::spec::check {spec} {
         }
     }
     return $spec
-}
-
-# Tcl reads a leading zero as octal (010 is 8), so an integer part with a
-# leading zero is refused along with hex, blanks and values out of range.
-proc ::rimtune::spec::plain_number {value} {
-    expr {[string is double -strict $value]
-          && [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-          && abs(double($value)) <= 1.7976931348623157e308}
 }
 
 proc ::rimtune::spec::first_line {text} {

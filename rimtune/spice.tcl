@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require cmdline
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 package provide rimtune::spice 0.1
 
 namespace eval ::rimtune::spice {
@@ -42,7 +43,7 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
         error "operating_points: process corner '$process' is no plain name"
     }
     foreach {name value} [list temperature $temp VDD $vdd -vout $target -vref $vref] {
-        if {![number $value]} {
+        if {![::rimtune::ngspice::number $value]} {
             error "operating_points: $name '$value' is no number"
         }
     }
@@ -53,7 +54,7 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
         error "operating_points: no load points"
     }
     foreach point $points {
-        if {![number $point] || $point < 0} {
+        if {![::rimtune::ngspice::number $point] || $point < 0} {
             error "operating_points: load point '$point' is no current of at least 0 A"
         }
     }
@@ -208,21 +209,13 @@ proc ::rimtune::spice::parse {text names} {
                 "vector $name is missing from the ngspice output"
         }
         set value [dict get $printed $key]
-        if {![number $value]} {
+        if {![::rimtune::ngspice::number $value]} {
             return -code error -errorcode {RIMTUNE SPICE GARBLED} \
                 "vector $name reads '$value', which is no number"
         }
         dict set result $name $value
     }
     return $result
-}
-
-# Tcl reads a leading zero as octal (010 is 8), so an integer part with a
-# leading zero is refused along with nan, inf and values out of range.
-proc ::rimtune::spice::number {value} {
-    expr {[string is double -strict $value]
-          && [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-          && abs(double($value)) <= 1.7976931348623157e308}
 }
 
 # ------------------------------------------------------------------------------
@@ -456,13 +449,7 @@ proc ::rimtune::spice::run {deck dir corner} {
     }
     file mkdir $dir
 
-    # The kit models need the HSPICE compatibility mode, which ngspice takes
-    # only from a start-up file in the folder it runs in.
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set ngbehavior=hsa"
-    puts $handle "set num_threads=1"
-    puts $handle "set ng_nomodcheck"
-    close $handle
+    ::rimtune::ngspice::spiceinit $dir
     set handle [open [file join $dir op.sp] w]
     puts -nonewline $handle $deck
     close $handle

@@ -2,14 +2,9 @@
 # lib.tcl  Set-up, ngspice runner and log reader of the study scripts
 # ==============================================================================
 
-namespace eval study {
-    variable queue   {}
-    variable decks   {}
-    variable results {}
-    variable running 0
-    variable done    0
-    variable text
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] rimtune ngspice.tcl]
 
+namespace eval study {
     # ngspice can end with status 0 after a bad model range or a failed
     # measure, so the log is searched for those too.
     variable hazards {
@@ -68,69 +63,9 @@ proc study::spiceinit {output writer {extra {}}} {
 # ------------------------------------------------------------------------------
 
 # Runs each deck of a dict name -> deck path in the deck's folder, at most
-# jobs at once, and writes its output beside it as a .log. Returns a dict
-# name -> {status output}, where status is 0 or the message of a failed exit.
+# jobs at once, with the runner of the rimtune package.
 proc study::run {decks jobs} {
-    variable queue   [dict keys $decks]
-    variable results {}
-    variable running 0
-    variable done    0
-    set ::study::decks $decks
-    if {[llength $queue] == 0} {
-        return {}
-    }
-    start_next $jobs
-    vwait ::study::finished
-    return $results
-}
-
-proc study::start_next {jobs} {
-    variable queue
-    variable decks
-    variable running
-    variable text
-    while {$running < $jobs && [llength $queue] > 0} {
-        set name  [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set deck  [dict get $decks $name]
-        set text($name) ""
-        set previous [pwd]
-        cd [file dirname $deck]
-        set channel [open "|ngspice -b [list [file tail $deck]] 2>@1" r]
-        cd $previous
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list study::collect $name $channel $jobs]
-        incr running
-    }
-}
-
-proc study::collect {name channel jobs} {
-    variable decks
-    variable results
-    variable running
-    variable done
-    variable text
-    append text($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message]} {
-        set status $message
-    }
-    set log [open [file rootname [dict get $decks $name]].log w]
-    puts -nonewline $log $text($name)
-    close $log
-    dict set results $name [list $status $text($name)]
-    unset text($name)
-    incr running -1
-    incr done
-    puts stderr "finished $name ($done of [dict size $decks])"
-    start_next $jobs
-    if {$running == 0} {
-        set ::study::finished 1
-    }
+    return [::rimtune::ngspice::run_all $decks $jobs]
 }
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,109 @@
+# ==============================================================================
+# ngspice.tcl  Run folders, parallel runs and numbers of ngspice
+# ==============================================================================
+
+namespace eval ::rimtune::ngspice {
+    # runner state
+    variable queue    {}
+    variable decks    {}
+    variable results  {}
+    variable running  0
+    variable finished 0
+    variable text
+}
+
+# The kit models need the HSPICE compatibility mode, which ngspice takes only
+# from a start-up file in the folder it runs in.
+proc ::rimtune::ngspice::spiceinit {folder {extra {}}} {
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    foreach line $extra {
+        puts $handle $line
+    }
+    puts $handle "set ngbehavior=hsa"
+    close $handle
+}
+
+# Tcl reads a leading zero as octal (010 is 8), so an integer part with a
+# leading zero is refused along with hex, nan, inf, blanks and values out of
+# range.
+proc ::rimtune::ngspice::number {value} {
+    expr {[string is double -strict $value]
+          && [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+          && abs(double($value)) <= 1.7976931348623157e308}
+}
+
+# ------------------------------------------------------------------------------
+# Parallel runs
+# ------------------------------------------------------------------------------
+
+# Runs each deck of a dict name -> deck path in the deck's folder, at most
+# jobs at once, one thread each, and writes its output beside it as a .log.
+# Returns a dict name -> {status output}, where status is 0 or the message of
+# a failed exit or start.
+proc ::rimtune::ngspice::run_all {decks jobs} {
+    variable queue   [dict keys $decks]
+    variable results {}
+    variable running 0
+    set ::rimtune::ngspice::decks $decks
+    launch $jobs
+    if {$running > 0} {
+        vwait ::rimtune::ngspice::finished
+    }
+    return $results
+}
+
+proc ::rimtune::ngspice::launch {jobs} {
+    variable queue
+    variable decks
+    variable results
+    variable running
+    variable text
+    while {$running < $jobs && [llength $queue] > 0} {
+        set name  [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set deck  [dict get $decks $name]
+        set text($name) ""
+
+        # ngspice reads .spiceinit only from its working folder
+        set previous [pwd]
+        cd [file dirname $deck]
+        set failed [catch {open "|ngspice -b [list [file tail $deck]] 2>@1" r} channel]
+        cd $previous
+        if {$failed} {
+            dict set results $name [list $channel ""]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::rimtune::ngspice::collect $name $channel $jobs]
+        incr running
+    }
+}
+
+proc ::rimtune::ngspice::collect {name channel jobs} {
+    variable decks
+    variable results
+    variable running
+    variable text
+    append text($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message]} {
+        set status $message
+    }
+    set log [open [file rootname [dict get $decks $name]].log w]
+    puts -nonewline $log $text($name)
+    close $log
+    dict set results $name [list $status $text($name)]
+    unset text($name)
+    incr running -1
+    launch $jobs
+    if {$running == 0} {
+        set ::rimtune::ngspice::finished 1
+    }
+}
