@@ -67,8 +67,8 @@ end
 
 * Accuracy options instead of a capped step
 * A step capped at 5 ns to 10 ns cost 30 s to 50 s a run and still read the
-* fast dips a few mV low, because the truncation-error control does not see
-* them at the default tolerances. reltol 1e-4 and trtol 1 let ngspice take
+* fast dips and peaks low, by up to 61 mV on the VIN step, because the
+* truncation-error control does not see them at the default tolerances. reltol 1e-4 and trtol 1 let ngspice take
 * steps up to 1 us between the breakpoints of the sources and still follow
 * the dips (Sign-off Budget, Section 2).
 option reltol=1e-4 trtol=1
