@@ -16,6 +16,9 @@ Xdut  vin vout vsns vref en 0 ldo
 * both and draws at most 33 pA at 3.3 V.
 .options rshunt=1e11
 
+* named nodes of the cell
+.include $ROOT/benches/ldo_nodes.inc
+
 .control
 * Every node starts at 0 V, so no operating point is solved and no nodeset
 * is needed (tests/startup.test compares the peak with a run at 1 ns).
@@ -37,7 +40,8 @@ meas tran peak     max v(vout)
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
 let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
-foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel xdut.du xdut.ub
+foreach node $cell_nodes
+  let level = 1e9
   let level = v($node)[last]
   if (level lt -0.1) | (level gt top)
     echo "error: $node ends at $&level V, outside the rails"

@@ -17,7 +17,7 @@ The bench settings that set the cost are listed below.
 =========  ======================================================================
 Bench      Setting
 =========  ======================================================================
-dc         guarded operating point, the same guard as the loop and step benches
+dc         guarded operating point (Section 4)
 loop       guarded operating point and two AC sweeps
 step       transient with reltol 1e-4 and trtol 1, step up to 1 us
 startup    transient from 0 V with reltol 1e-4 and trtol 1, step up to 1 us
@@ -92,3 +92,75 @@ startup_en_peak     none                                    1.2030 V
 -c 0,1``) and prints each bench's run count and seconds, the seconds being the
 sum of its runs' times from deck to log. Its figures are given in the README,
 Section 3.
+
+4 Operating-point guard
+=======================
+
+The dc, loop, step, line, load and PSRR benches include the same guard
+(benches/ldo_guard.inc) before their own analyses, with the list of the
+cell's named nodes in benches/ldo_nodes.inc. The res_xhigh_po segments have
+false DC solutions, some with VOUT and fb inside the rails and only the inner
+nodes far off them, so the guard judges every named node of the cell. A point
+is solved up to four times at the benches' tolerances (reltol 1e-4), and the
+options of the accepted attempt stay set for the bench's analyses, which
+solve the same point again. A change of reltol after the guard once let the
+load bench's transient converge on a point with VOUT at -4.3 V.
+
+=======  ===============================================================
+Attempt  Solver
+=======  ===============================================================
+1        op with the nodesets of the include, Newton then dynamic gmin
+2        source stepping alone (noopiter, gminsteps=0)
+3        fixed gmin stepping of 100 steps, then source stepping
+4        source stepping alone in 1000 steps
+=======  ===============================================================
+
+An attempt is accepted only when every limit below holds.
+
+=================================================  ===========
+Check                                              Limit
+=================================================  ===========
+named node of the cell below VSS or above VIN      0.1 V
+fb against half of VSNS                            50 mV
+VOUT at the start of a 20 us transient             1 mV
+VOUT and dtail moved over the 20 us                2 mV
+VOUT and dtail moved over its last 10 us           0.2 mV
+=================================================  ===========
+
+The 2 mV is a quarter of the 9 mV that the accuracy budget leaves for line,
+load and gain. A true point drifts by up to about 1.3 mV in the first
+microseconds of the transient and then holds, while the points that failed
+steppings leave behind start volts away or keep moving. A node that can't be
+read counts as outside the rails. tests/rails.test runs the guard on a toy
+cell with each limit just met and just missed, and the three start-up
+benches, which have no operating point, judge the same node list at the end
+of their transient (tests/startup.test, with two nodes of the cell renamed).
+
+The guard was checked against a Monte Carlo draw that CI does not run,
+``signoff sim signoff/ldo.toml dc --samples 200 --seed 20261227 -j 3``
+(800 runs at tt and the 54 runs of the nine corners). The samples below were
+the guard's wrong answers at commit 8cc4fcf, where it judged only VOUT and fb
+and allowed 1 mV of rest. The last column is the draw's run of this guard.
+
+=========  ===========  ==================================  ====================
+Sample     Point        At 8cc4fcf                          This guard
+=========  ===========  ==================================  ====================
+612270194  1 uA, 3.3 V  false point accepted, 3.2994 V      attempt 1, 1.18434 V
+612270052  200 uA, 1.8  true point refused, moved 1.25 mV   attempt 1, 1.20559 V
+612270188  200 uA, 1.8  true point refused                  attempt 1, 1.20394 V
+612270031  200 uA, 3.3  true point refused                  attempt 2, 1.19167 V
+612270199  200 uA, 3.3  true point refused                  attempt 1, 1.18380 V
+=========  ===========  ==================================  ====================
+
+Every one of the 854 runs of the draw gave a value, from 1.1811 V to
+1.2278 V. Attempt 2 was reached in 53 runs, and attempts 3 and 4 in one,
+sample 612270082 (200 uA, 3.3 V, accepted at 1.19286 V). In the sign-off run
+of this guard, sample 33 of the dc bench (200 uA, 3.3 V) also took all four
+attempts and was accepted at 1.21041 V.
+
+Power-ups of samples 612270194 (1 uA), 612270031, 612270082 and 33 confirm
+these points. Each is a copy of the sample's deck with VIN and EN ramped from
+0 V to 3.3 V in 100 us and the load applied from 150 us, and each ends within
+0.1 mV of the guard's point (1.1843 V, 1.19167 V, 1.19286 V and 1.21041 V).
+Without the later load, the power-ups at 200 uA pull VOUT below 0 V before
+the regulator starts and end on a false point near -6 V.

@@ -10,6 +10,13 @@ proc fail {message} {
     exit 1
 }
 
+# number check shared with the rest of the tool
+set library [file join [file dirname [file dirname [file normalize [info script]]]] \
+    rimtune ngspice.tcl]
+if {[catch {source $library} message]} {
+    fail "cannot load '$library': $message"
+}
+
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
@@ -51,7 +58,9 @@ proc read_netlist {path} {
             set inside 2
             break
         }
-        if {[string index $first 0] ne "x"} continue
+        if {[string index $first 0] ne "x"} {
+            fail "[lindex $words 0]: only subcircuit instances can be drawn"
+        }
         lappend devices [parse_device $words]
     }
     if {$inside != 2} {
@@ -74,26 +83,39 @@ proc parse_device {words} {
     set model [lindex $positional end]
     set nodes [lrange $positional 0 end-1]
 
-    switch -glob -- $model {
-        *nfet_05v0_nvt   {set kind nvt;  set count 4}
-        *nfet_g5v0d10v5  {set kind nmos; set count 4}
-        *pfet_g5v0d10v5  {set kind pmos; set count 4}
-        *res_xhigh_po_*  {set kind res;  set count 3}
-        *cap_mim_m3_1    {set kind mim;  set count 2}
-        default          {fail "$name: unsupported model '$model'"}
+    switch -- $model {
+        sky130_fd_pr__nfet_05v0_nvt     {set kind nvt;  set count 4}
+        sky130_fd_pr__nfet_g5v0d10v5    {set kind nmos; set count 4}
+        sky130_fd_pr__pfet_g5v0d10v5    {set kind pmos; set count 4}
+        sky130_fd_pr__res_xhigh_po_0p35 -
+        sky130_fd_pr__res_xhigh_po_0p69 -
+        sky130_fd_pr__res_xhigh_po_1p41 -
+        sky130_fd_pr__res_xhigh_po_2p85 -
+        sky130_fd_pr__res_xhigh_po_5p73 {set kind res;  set count 3}
+        sky130_fd_pr__cap_mim_m3_1      {set kind mim;  set count 2}
+        default {fail "$name: unsupported model '$model'"}
     }
     if {[llength $nodes] != $count} {
         fail "$name: expected $count nodes, found [llength $nodes]"
     }
 
-    # sizes
+    # A parameter the drawing does not use (m, mult) would change the
+    # circuit without changing the layout, so it is refused.
+    foreach key [dict keys $sizes] {
+        if {$key ni {w l nf}} {
+            fail "$name: unsupported parameter '$key'"
+        }
+    }
+
+    # Sizes go through the shared number check, which refuses a leading zero,
+    # because expr would read w=010 as octal 8.
     set device [dict create name $name model $model kind $kind nodes $nodes]
     foreach key {w l} {
         if {![dict exists $sizes $key]} {
             fail "$name: missing $key"
         }
         set value [dict get $sizes $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![::rimtune::ngspice::number $value] || $value <= 0} {
             fail "$name: unreadable $key '$value'"
         }
         dict set device $key $value
@@ -101,7 +123,8 @@ proc parse_device {words} {
     set fingers 1
     if {[dict exists $sizes nf]} {
         set fingers [dict get $sizes nf]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
+        if {![::rimtune::ngspice::number $fingers] || ![string is integer -strict $fingers] ||
+            $fingers < 1} {
             fail "$name: unreadable nf '$fingers'"
         }
     }

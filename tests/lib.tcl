@@ -8,24 +8,36 @@ configure -verbose {pass error}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root rimtune ngspice.tcl]
 
-# deck with kit models and a cell, run in its own folder; returns {status output}
+# Deck with kit models and a cell, run in its own folder under the same
+# start-up file as the sizing runs; returns {status output}. The parameters
+# go last, because ngspice keeps the last value of a parameter and the deck
+# sets its own defaults, and $ROOT names the project as it does under signoff.
 proc run_deck_on {cell deck corner temp args} {
-    global env
+    global env root
     set dir [makeDirectory ngspice_[clock clicks]]
     set handle [open $deck]
-    set lines [split [read $handle] \n]
+    set lines [split [string map [list {$ROOT} $root] [read $handle]] \n]
     close $handle
     set header [list \
         ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
         ".temp $temp" \
         ".include [file normalize $cell]"]
-    foreach {name value} $args { lappend header ".param $name=$value" }
+    set body [lrange $lines 1 end]
+    set last [lsearch -regexp -nocase [lreverse $body] {^\s*\.end\s*$}]
+    if {$last < 0} { error "$deck has no .end line" }
+    set last [expr {[llength $body] - 1 - $last}]
+    foreach {name value} $args { set body [linsert $body $last ".param $name=$value"] }
     set out [file join $dir run.sp]
     set handle [open $out w]
-    puts $handle [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
+    puts $handle [join [concat [lrange $lines 0 0] $header $body] \n]
     close $handle
-    set status [catch {exec ngspice -b $out 2>@1} output]
+    ::rimtune::ngspice::spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
     removeDirectory [file tail $dir]
     return [list $status $output]
 }
@@ -55,7 +67,7 @@ proc figures {output} {
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^\s*(\w+)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![::rimtune::ngspice::number $value]} {
                 error "garbled figure $name = $value"
             }
             dict set result $name $value

@@ -1,95 +1,165 @@
 # ==============================================================================
-# rails.test  Operating-point guard of the dc, loop and step benches
+# rails.test  Operating-point guard of the LDO benches
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# guard lines of a bench, from its operating-point comment to the end of its last if
-proc guard_of {bench} {
-    set handle [open $bench]
-    set lines [split [read $handle] \n]
-    close $handle
-    set first [lsearch -exact $lines {* operating point}]
-    set quit  [lsearch -glob $lines {*quit 1}]
-    if {$first < 0 || $quit < 0} {
-        error "no operating-point guard in $bench"
-    }
-    return [join [lrange $lines $first [expr {$quit + 1}]] \n]
+set guard_lines {
+    "* guarded operating point"
+    ".include $ROOT/benches/ldo_nodes.inc"
+    ".include $ROOT/benches/ldo_guard.inc"
 }
 
-# toy circuit with VOUT, the feedback node and the dynamic tail node held by sources
-proc run_guard {vout fb {tail_move 0} {fbnode fb}} {
+# toy cell whose nodes are held by sources, dtail by a pwl; a node given
+# no level is listed but left out of the cell
+proc run_guard {args} {
+    global root
+    set levels [dict merge {vout 1.2 fb 0.6 gate 0.8 rcc 0.8 da 0.8 tail 0.45 dtail {0.45}} $args]
+    set nodes {}
+    set sources {}
+    dict for {node level} $levels {
+        if {$node eq "vout"} continue
+        lappend nodes xdut.$node
+        if {$level ne ""} { lappend sources "V$node $node 0 $level" }
+    }
     set deck [makeFile [join [list \
-        "Operating-point guard on a toy circuit" \
-        "Vin  vin  0 1.8" \
-        "Vout vout 0 $vout" \
+        "Operating-point guard on a toy cell" \
+        ".param vdd=1.8" \
+        "Vin  vin  0 {vdd}" \
+        "Vout vout 0 [dict get $levels vout]" \
         "Vsns vsns vout 0" \
         "Xdut vin ldo_toy" \
         ".subckt ldo_toy vin" \
-        "Vfb  $fbnode 0 $fb" \
-        "Vds  dtail 0 pwl(0 0.5 20u [expr {0.5 + $tail_move}])" \
+        {*}$sources \
         ".ends" \
         ".control" \
-        [guard_of benches/ldo_loop.sp] \
+        "set cell_nodes = ( vout vsns $nodes )" \
+        ".endc" \
+        ".include $root/benches/ldo_guard.inc" \
+        ".control" \
         "echo \"vout_v = \$&v(vout)\"" \
         ".endc" \
         ".end"] \n] guard.sp]
     set status [catch {exec ngspice -b $deck 2>@1} output]
     removeFile guard.sp
-    list $status [regexp -line {^error: } $output] [regexp -line {^vout_v = } $output]
+    list $status [regexp -line {^error: no operating point} $output] [regexp -line {^vout_v = } $output]
 }
 
 # rails: 0.1 V below VSS and 0.1 V above VIN
 test guard_inside {a point inside every limit passes} -body {
-    run_guard 1.2 0.6
+    run_guard
 } -result {0 0 1}
 
 test guard_vout_high {VOUT just above VIN plus 0.1 V fails} -body {
-    run_guard 1.91 0.955
+    run_guard vout 1.91 fb 0.955
 } -result {1 1 0}
 
 test guard_vout_low {VOUT just below -0.1 V fails} -body {
-    run_guard -0.11 -0.055
+    run_guard vout -0.11 fb -0.055
 } -result {1 1 0}
 
 test guard_fb_high {feedback node just above VIN plus 0.1 V fails} -body {
-    run_guard 1.8 1.91
+    run_guard vout 1.8 fb 1.91
 } -result {1 1 0}
 
 test guard_fb_low {feedback node just below -0.1 V fails} -body {
-    run_guard 0 -0.11
+    run_guard vout 0 fb -0.11
+} -result {1 1 0}
+
+# inner nodes, as in the false point of sample 612270194
+test guard_inner_inside {pass gate at -0.09 V passes} -body {
+    run_guard gate -0.09
+} -result {0 0 1}
+
+test guard_inner_low {pass gate at -0.11 V fails} -body {
+    run_guard gate -0.11
+} -result {1 1 0}
+
+test guard_inner_high {compensation node just above VIN plus 0.1 V fails} -body {
+    run_guard rcc 1.91
+} -result {1 1 0}
+
+test guard_inner_far {compensation node at 3e7 V fails} -body {
+    run_guard rcc 3e7
+} -result {1 1 0}
+
+test guard_false_point {VOUT and fb sound, gate, tail and da below VSS fails} -body {
+    run_guard vout 1.7 fb 0.85 gate -0.84 tail -0.59 da -0.49
 } -result {1 1 0}
 
 # divider: feedback node within 50 mV of half of VSNS
 test guard_ratio_inside {feedback node 40 mV off half of VSNS passes} -body {
-    run_guard 1.2 0.64
+    run_guard fb 0.64
 } -result {0 0 1}
 
 test guard_ratio_high {feedback node 60 mV above half of VSNS fails} -body {
-    run_guard 1.2 0.66
+    run_guard fb 0.66
 } -result {1 1 0}
 
 test guard_ratio_low {feedback node 60 mV below half of VSNS fails} -body {
-    run_guard 1.2 0.54
+    run_guard fb 0.54
 } -result {1 1 0}
 
-# rest: 1 mV over the 20 us transient
-test guard_rest_inside {a dynamic tail node moving 0.9 mV passes} -body {
-    run_guard 1.2 0.6 0.0009
+# rest: 2 mV over the 20 us transient, 0.2 mV over its last 10 us
+test guard_rest_early_inside {dtail settling by 1.9 mV in 5 us passes} -body {
+    run_guard dtail {pwl(0 0.45 5u 0.4519)}
 } -result {0 0 1}
 
-test guard_rest_moving {a dynamic tail node moving 1.1 mV fails} -body {
-    run_guard 1.2 0.6 0.0011
+test guard_rest_early_moving {dtail settling by 2.1 mV in 5 us fails} -body {
+    run_guard dtail {pwl(0 0.45 5u 0.4521)}
+} -result {1 1 0}
+
+test guard_rest_late_inside {dtail moving 0.19 mV in the last 10 us passes} -body {
+    run_guard dtail {pwl(0 0.45 10u 0.45 20u 0.45019)}
+} -result {0 0 1}
+
+test guard_rest_late_moving {dtail moving 0.21 mV in the last 10 us fails} -body {
+    run_guard dtail {pwl(0 0.45 10u 0.45 20u 0.45021)}
+} -result {1 1 0}
+
+test guard_rest_falling {dtail falling 0.21 mV in the last 10 us fails} -body {
+    run_guard dtail {pwl(0 0.45 10u 0.45 20u 0.44979)}
 } -result {1 1 0}
 
 test guard_fb_missing {a cell without the feedback node prints no figure} -body {
-    run_guard 1.2 0.6 0 other
+    run_guard fb {}
 } -result {1 1 0}
 
-# dc, loop and step benches carry the same guard
-test guard_same {dc, loop and step benches carry the same guard} -body {
-    set loop [guard_of benches/ldo_loop.sp]
-    list [expr {$loop eq [guard_of benches/ldo_step.sp]}] [expr {$loop eq [guard_of benches/ldo_dc.sp]}]
-} -result {1 1}
+test guard_node_missing {a listed node that the cell lacks prints no figure} -body {
+    run_guard pbias {}
+} -result {1 1 0}
+
+# every internal net of the cell is listed
+test guard_node_list {ldo_nodes.inc names every net of the cell} -body {
+    set handle [open cells/ldo.spice]
+    set nets {}
+    foreach line [split [read $handle] \n] {
+        if {![regexp {^X} $line]} continue
+        set fields [lrange $line 1 end]
+        foreach field [lrange $fields 0 [expr {[lsearch -glob $fields sky130_*] - 1}]] {
+            if {$field ni {VIN VOUT VSNS VREF EN VSS}} { lappend nets xdut.[string tolower $field] }
+        }
+    }
+    close $handle
+    set handle [open benches/ldo_nodes.inc]
+    regexp {set cell_nodes = \(([^)]*)\)} [read $handle] -> listed
+    close $handle
+    set nets [lsort -unique $nets]
+    set listed [lsearch -all -inline -not -regexp $listed {^(vout|vsns)$}]
+    list [llength $nets] [lmap net $nets { if {$net in $listed} continue; set net }] \
+        [lmap net $listed { if {$net in $nets} continue; set net }]
+} -result {18 {} {}}
+
+# every LDO bench with an operating point carries the same guard
+test guard_same {dc, step, loop, line, load and psrr benches include the guard} -body {
+    set missing {}
+    foreach bench {dc step loop line load psrr} {
+        set handle [open benches/ldo_$bench.sp]
+        set text [read $handle]
+        close $handle
+        if {[string first [join $guard_lines \n] $text] < 0} { lappend missing $bench }
+    }
+    set missing
+} -result {}
 
 cleanupTests

@@ -33,4 +33,19 @@ test startup_step {peak within 10 mV of a 1 ns run} -body {
     format %.4f $difference
 } -match glob -result *
 
+# a node of the list that the cell lacks counts as outside the rails, in
+# each of the three benches that check the end of a run
+foreach {bench args} {
+    startup {vdd 3.3}
+    enable  {vdd 3.3 ten 10u}
+    vinstep {vdd 1.8 slew 1.5 iload 1u}
+} {
+    test end_check_${bench}_renamed "a cell with du and ub renamed gives no peak_v in the $bench bench" -body {
+        set cell [patched_cell renamed_nodes.patch]
+        lassign [run_deck_on $cell benches/ldo_$bench.sp tt 27 {*}$args] status output
+        list $status [regexp -nocase -line {^error: xdut.du ends at 1e\+09 V} $output] \
+            [regexp -nocase -line {^error: xdut.ub ends at 1e\+09 V} $output] [regexp -line {^peak_v = } $output]
+    } -result {1 1 1 0}
+}
+
 cleanupTests

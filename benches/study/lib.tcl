@@ -10,9 +10,10 @@ namespace eval study {
     variable hazards {
         {out of range for \^}
         {failed!}
-        {(?i)^\s*error\M}
+        {(?i)^\s*(error|fatal)\M}
         {(?i)timestep too small}
         {(?i)simulation\(s\) aborted}
+        {(?i)interrupted due to error}
         {(?i)no such vector}
     }
 }
@@ -65,7 +66,30 @@ proc study::spiceinit {output writer {extra {}}} {
 # Runs each deck of a dict name -> deck path in the deck's folder, at most
 # jobs at once, with the runner of the rimtune package.
 proc study::run {decks jobs} {
-    return [::rimtune::ngspice::run_all $decks $jobs]
+    if {[dict size $decks] == 0} {
+        error "study: no decks to run"
+    }
+    set results [::rimtune::ngspice::run_all $decks $jobs]
+    foreach name [dict keys $decks] {
+        if {![dict exists $results $name]} {
+            error "study: no result for $name"
+        }
+    }
+    return $results
+}
+
+# Runs signoff sim and returns its exit code and output. A tool that does not
+# start or ends on a signal gives the code -1.
+proc study::signoff_sim {arguments} {
+    set code 0
+    if {[catch {exec signoff sim {*}$arguments 2>@1} text options]} {
+        set code -1
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind eq "CHILDSTATUS"} {
+            set code $status
+        }
+    }
+    return [list $code $text]
 }
 
 # ------------------------------------------------------------------------------
@@ -74,13 +98,17 @@ proc study::run {decks jobs} {
 
 # Figures (name = number lines) and failures of one run. Lines matching skip
 # are neither searched for hazards nor read. A wanted figure that is missing
-# or no number is a failure and reads nan. Returns {figures failures}.
+# or no number (nan, inf) is a failure and reads nan. Returns {figures
+# failures}.
 proc study::scan {name status text wanted {skip {}}} {
     variable hazards
     set figures {}
     set failures {}
     if {$status ne "0"} {
         lappend failures "$name: ngspice exited with $status"
+    }
+    if {![regexp -line {^Doing analysis at TEMP} $text]} {
+        lappend failures "$name: ngspice ran no analysis"
     }
     foreach line [split $text \n] {
         if {$skip ne {} && [regexp -- $skip $line]} {
@@ -96,10 +124,171 @@ proc study::scan {name status text wanted {skip {}}} {
         }
     }
     foreach key $wanted {
-        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+        if {![dict exists $figures $key] || ![::rimtune::ngspice::number [dict get $figures $key]]} {
             lappend failures "$name: no figure $key"
             dict set figures $key nan
         }
     }
     return [list $figures $failures]
+}
+
+# Points of the output of signoff sim on one bench, as a dict "corner
+# conditions" -> figure -> value of the wanted figures, and the failures.
+# signoff prints a figure that a run gives twice as least..greatest, and the
+# least is kept. signoff sim exits with 1 for a missed row as well as for a
+# failed run, so 1 is taken only with every run read and a row missed.
+proc study::sim_points {bench code text wanted} {
+    set points {}
+    set failures {}
+    set missed 0
+    set finished 0
+    foreach line [split $text \n] {
+        if {[regexp {^Not a sign-off\.} $line]} {
+            set finished 1
+        }
+        if {[regexp {^row ([^,]+), ([^:]*):} $line -> row status]} {
+            if {[string match "not measured*" $status]} {
+                lappend failures "$bench: row $row not measured"
+            } elseif {[string match "missed*" $status]} {
+                set missed 1
+            }
+            continue
+        }
+        if {![regexp {^(\S+) (\S+(?: [^:]*)?): (.*)$} $line -> name point summary] || $name ne $bench} {
+            continue
+        }
+        set printed {}
+        foreach word [split [string map {", " \x1f} $summary] \x1f] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set printed $key $value
+            }
+        }
+        set figures {}
+        foreach key $wanted {
+            if {![dict exists $printed $key]} {
+                lappend failures "$bench $point: no $key in '$summary'"
+                continue
+            }
+            set value [dict get $printed $key]
+            set ends [split [string map {.. \x1f} $value] \x1f]
+            set numbers [lmap end $ends { ::rimtune::ngspice::number $end }]
+            if {[llength $ends] > 2 || 0 in $numbers} {
+                lappend failures "$bench $point: $key=$value is no number"
+                continue
+            }
+            dict set figures $key [lindex $ends 0]
+        }
+        if {[dict exists $points $point]} {
+            lappend failures "$bench $point: printed twice"
+        } elseif {[dict size $figures] == [llength $wanted]} {
+            dict set points $point $figures
+        }
+    }
+    if {[dict size $points] == 0} {
+        lappend failures "$bench: no point read from the output of signoff sim"
+    }
+    if {!$finished} {
+        lappend failures "$bench: signoff sim did not finish"
+    }
+    if {$code != 0 && !($code == 1 && $missed && [llength $failures] == 0)} {
+        lappend failures "$bench: signoff sim exited with $code"
+    }
+    return [list $points $failures]
+}
+
+# ------------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------------
+
+# Time and value columns of a file written by wrdata with one vector
+proc study::wrdata {path} {
+    if {![file readable $path]} {
+        error "study: cannot read $path"
+    }
+    set handle [open $path]
+    set times {}
+    set values {}
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![::rimtune::ngspice::number [lindex $fields 0]]
+            || ![::rimtune::ngspice::number [lindex $fields 1]]} {
+            close $handle
+            error "study: line $number of $path is not a time and a value: '$line'"
+        }
+        lappend times [lindex $fields 0]
+        lappend values [lindex $fields 1]
+    }
+    close $handle
+    if {[llength $times] == 0} {
+        error "study: $path holds no data"
+    }
+    return [list $times $values]
+}
+
+# First peak of the deviation from the settled level, and the ratio of the
+# second peak of the same sign to it, 0 when the deviation does not swing
+# back. Swings below a thousandth of the first peak are taken as noise. The
+# settled level is the mean of the last 5 us of the window.
+proc study::ring_ratio {path start span} {
+    lassign [wrdata $path] all_times all_values
+    set times {}
+    set values {}
+    foreach time $all_times value $all_values {
+        if {$time >= $start && $time <= $start + $span} {
+            lappend times $time
+            lappend values $value
+        }
+    }
+
+    set count 0
+    set sum 0.0
+    foreach time $times value $values {
+        if {$time >= $start + $span - 5e-6} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "study: $path has no point in the last 5 us before [expr {$start + $span}] s"
+    }
+    set settled [expr {$sum / $count}]
+
+    set first 0.0
+    set index 0
+    set peak_index 0
+    foreach value $values {
+        if {abs($value - $settled) > abs($first)} {
+            set first [expr {$value - $settled}]
+            set peak_index $index
+        }
+        incr index
+    }
+    if {$first == 0} {
+        error "study: $path does not move from its settled level after $start s"
+    }
+    set sign [expr {$first < 0 ? -1.0 : 1.0}]
+    set noise [expr {1e-3 * abs($first)}]
+
+    set phase opposite
+    set second 0.0
+    foreach value [lrange $values $peak_index end] {
+        set deviation [expr {$sign * ($value - $settled)}]
+        if {$phase eq "opposite" && $deviation < -$noise} {
+            set phase back
+        } elseif {$phase eq "back" && $deviation > $noise} {
+            set phase second
+        }
+        if {$phase eq "second"} {
+            if {$deviation < -$noise} {
+                break
+            }
+            set second [expr {max($second, $deviation)}]
+        }
+    }
+    return [list [expr {abs($first)}] [expr {$second / abs($first)}]]
 }

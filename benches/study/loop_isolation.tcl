@@ -8,6 +8,7 @@ set output [file join $root build isolation]
 set jobs   [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
 set corners tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rclow,ff_hot_rchigh
 cd $root
+source [file join $here lib.tcl]
 
 # ------------------------------------------------------------------------------
 # Cell copies
@@ -58,22 +59,27 @@ foreach copy {drawn open quiet shorted} {
 # Loop bench on each copy
 # ------------------------------------------------------------------------------
 
+# ugf_hz is printed by its measure and again by echo with fewer digits, so
+# signoff shows it as a range, of which the lower end is kept.
+set failures {}
 foreach copy {drawn open quiet shorted} {
-    set status [catch {exec signoff sim build/isolation/$copy.toml loop --schematic \
-        --corner $corners -j $jobs --out build/isolation/run_$copy 2>@1} text]
-    set count 0
-    foreach line [split $text \n] {
-        if {[regexp {^loop (\S+) (.*?): (.*)$} $line -> corner point values]} {
-            if {[regexp {pm_deg=([-0-9.e+]+)} $values -> margin] &&
-                [regexp {ugf_hz=([0-9.e+]+)} $values -> crossover]} {
-                # a crossover found twice prints as first..last
-                regsub {\.\..*$} $crossover {} crossover
-                set result($copy,$corner,$point) [list $margin $crossover]
-                incr count
-            }
-        }
+    lassign [study::signoff_sim [list build/isolation/$copy.toml loop --schematic \
+        --corner $corners -j $jobs --out build/isolation/run_$copy]] code text
+    lassign [study::sim_points loop $code $text {pm_deg ugf_hz}] points found
+    foreach failure $found {
+        lappend failures "$copy: $failure"
     }
-    puts "$copy: $count points"
+    dict for {place figures} $points {
+        regexp {^(\S+) ?(.*)$} $place -> corner point
+        set result($copy,$corner,$point) [list [dict get $figures pm_deg] [dict get $figures ugf_hz]]
+    }
+    puts "$copy: [dict size $points] points"
+}
+if {[llength [array names result drawn,*]] == 0} {
+    foreach failure $failures {
+        puts stderr "FAILED $failure"
+    }
+    exit 1
 }
 
 # ------------------------------------------------------------------------------
@@ -87,6 +93,10 @@ set worst_quiet_shift 0
 set worst_quiet_ratio 1
 set shorted_low 0
 set shorted_light 0
+set shift_at none
+set ratio_at none
+set quiet_shift_at none
+set quiet_ratio_at none
 puts [format "%-14s %-28s %8s %8s %8s %8s %9s %9s" corner point drawn open quiet shorted "ugf kHz" ratio]
 foreach key [lsort [array names result drawn,*]] {
     lassign [split $key ,] -> corner point
@@ -127,4 +137,7 @@ puts [format "largest crossover ratio with the sense capacitors open: %.3f at %s
 puts [format "largest margin shift with the rise detector's capacitors open as well: %.2f deg at %s" $worst_quiet_shift $quiet_shift_at]
 puts [format "largest crossover ratio with the rise detector's capacitors open as well: %.3f at %s" $worst_quiet_ratio $quiet_ratio_at]
 puts "points at 1 uA and 50 pF below 45 deg with Rc shorted: $shorted_low of $shorted_light"
-exit [expr {$missing > 0}]
+foreach failure $failures {
+    puts stderr "FAILED $failure"
+}
+exit [expr {$missing > 0 || [llength $failures] > 0}]

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 cd $root
+source [file join $here lib.tcl]
 file mkdir build/ramps
 
 # the sign-off configuration with the ramp deck added as a bench of its own
@@ -16,10 +17,18 @@ set handle [open build/ramps/ramps.toml w]
 puts -nonewline $handle $config
 close $handle
 
-# extracted layout, as built by make
-if {[catch {exec signoff sim build/ramps/ramps.toml ramp --corner ff_hot,ss_cold \
-        --at vdd=1.8,3.3 --at tramp=1u,1m -j 4 --out build/ramps/run 2>@1} output]} {
+# extracted layout, as built by make: two corners, two VIN and two ramps
+lassign [study::signoff_sim {build/ramps/ramps.toml ramp --corner ff_hot,ss_cold
+    --at vdd=1.8,3.3 --at tramp=1u,1m -j 4 --out build/ramps/run}] code output
+lassign [study::sim_points ramp $code $output {peak_v}] points failures
+if {[dict size $points] != 8} {
+    lappend failures "[dict size $points] of 8 points read"
+}
+if {[llength $failures] > 0} {
     puts $output
+    foreach failure $failures {
+        puts stderr "FAILED $failure"
+    }
     exit 1
 }
 foreach line [split $output \n] {

@@ -206,64 +206,6 @@ foreach name $runs {
 # Ringing of the small load step
 # ------------------------------------------------------------------------------
 
-# First peak of the deviation from the settled level, and the ratio of the
-# second peak of the same sign to it, 0 when the deviation does not swing
-# back. Swings below a thousandth of the first peak are taken as noise.
-proc ring_ratio {path start span} {
-    set handle [open $path]
-    set times {}
-    set values {}
-    while {[gets $handle line] >= 0} {
-        lassign $line time value
-        if {$time >= $start && $time <= $start + $span} {
-            lappend times $time
-            lappend values $value
-        }
-    }
-    close $handle
-
-    set count 0
-    set sum 0.0
-    foreach time $times value $values {
-        if {$time >= $start + $span - 5e-6} {
-            set sum [expr {$sum + $value}]
-            incr count
-        }
-    }
-    set settled [expr {$sum / $count}]
-
-    set first 0.0
-    set index 0
-    set peak_index 0
-    foreach value $values {
-        if {abs($value - $settled) > abs($first)} {
-            set first [expr {$value - $settled}]
-            set peak_index $index
-        }
-        incr index
-    }
-    set sign [expr {$first < 0 ? -1.0 : 1.0}]
-    set noise [expr {1e-3 * abs($first)}]
-
-    set phase opposite
-    set second 0.0
-    foreach value [lrange $values $peak_index end] {
-        set deviation [expr {$sign * ($value - $settled)}]
-        if {$phase eq "opposite" && $deviation < -$noise} {
-            set phase back
-        } elseif {$phase eq "back" && $deviation > $noise} {
-            set phase second
-        }
-        if {$phase eq "second"} {
-            if {$deviation < -$noise} {
-                break
-            }
-            set second [expr {max($second, $deviation)}]
-        }
-    }
-    return [list [expr {abs($first)}] [expr {$second / abs($first)}]]
-}
-
 # Second-order loop, an integrator and one pole: the phase margin sets the
 # damping by tan(pm) = 2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2), and successive
 # peaks of one sign are a period apart, so their ratio is
@@ -317,24 +259,25 @@ for {set step 0} {$step < 200000} {incr step} {
     puts $handle "$time $value"
 }
 close $handle
-set ring_check [lindex [ring_ratio $check 100e-6 150e-6] 1]
+set ring_check [lindex [study::ring_ratio $check 100e-6 150e-6] 1]
 
 foreach name $runs {
     if {$info($name) ne "review_probe.sp"} {
         continue
     }
     set data [file join $output $name step.txt]
-    if {![file readable $data]} {
-        lappend failures "$name: no step.txt"
+    if {[catch {
+        lassign [study::ring_ratio $data 100e-6 150e-6] up figure($name,ring_up)
+        lassign [study::ring_ratio $data 250e-6 150e-6] down figure($name,ring_down)
+    } message]} {
+        lappend failures "$name: $message"
         foreach key {first_up_uv first_down_uv ring_up ring_down ring_ratio ring_second_order} {
             set figure($name,$key) nan
         }
         continue
     }
-    lassign [ring_ratio $data 100e-6 150e-6] first figure($name,ring_up)
-    set figure($name,first_up_uv) [expr {$first * 1e6}]
-    lassign [ring_ratio $data 250e-6 150e-6] first figure($name,ring_down)
-    set figure($name,first_down_uv) [expr {$first * 1e6}]
+    set figure($name,first_up_uv) [expr {$up * 1e6}]
+    set figure($name,first_down_uv) [expr {$down * 1e6}]
     set figure($name,ring_ratio) [expr {max($figure($name,ring_up), $figure($name,ring_down))}]
     if {[string is double -strict $figure($name,pm_deg)] && $figure($name,pm_deg) ne "nan"} {
         set figure($name,ring_second_order) [ring_of_margin $figure($name,pm_deg)]

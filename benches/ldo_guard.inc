@@ -1,0 +1,97 @@
+* ==============================================================================
+* ldo_guard.inc  Guarded operating point of the LDO benches
+* ==============================================================================
+
+* nodesets against the false operating points
+.nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.fb)=0.6 v(xdut.gate)={vdd-1} v(xdut.rcc)={vdd-1}
++ v(xdut.da)={vdd-1} v(xdut.tail)=0.45 v(xdut.dtail)=0.45
+
+* A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
+* overflow its expressions, which voids the run. A 100 GOhm shunt from every
+* node keeps the iterates finite and draws at most 33 pA at 3.3 V.
+.options rshunt=1e11
+
+.control
+* The res_xhigh_po segments have false DC solutions with inner segment nodes
+* up to 1e8 V off the rails, which the first Newton iteration and either gmin
+* stepping can reach while VOUT and fb look sound. A point is therefore
+* refused when any named node of the cell lies more than 0.1 V outside the
+* rails or fb is more than 50 mV from half of VSNS, and is solved again,
+* by source stepping alone, by fixed gmin stepping and by source stepping in
+* finer steps, whose options the later analyses keep. A node that can't be
+* read counts as outside.
+* Where the steppings fail, ngspice ends with a short transient that can stop
+* before the cell has settled, so a transient of 20 us from the point must
+* start within 1 mV of it, move VOUT and the dynamic tail node by less than
+* 2 mV together, a quarter of the 9 mV that the accuracy budget leaves for
+* line, load and gain, and by less than 0.2 mV over its last 10 us. A true
+* point can drift by about 1 mV in the first microseconds and then holds.
+* tolerances of the benches
+* The benches' transients run at reltol 1e-4, and a change of reltol after
+* the guard can let the next analysis converge on another point, so the
+* guard solves at the same tolerances.
+option reltol=1e-4 trtol=1
+
+let attempt = 1
+repeat 4
+  if attempt eq 2
+    echo "note: operating point rejected, found again by source stepping"
+    option noopiter
+    option gminsteps=0
+  end
+  if attempt eq 3
+    echo "note: operating point rejected, found again by gmin stepping"
+    option gminsteps=100
+  end
+  if attempt eq 4
+    echo "note: operating point rejected, found again by finer source stepping"
+    option gminsteps=0
+    option srcsteps=1000
+  end
+  op
+  set op_plot = $curplot
+  let rails = v(vin) + 0.1
+  let fb_off = 1e9
+  let fb_off = abs(v(xdut.fb) - v(vsns) / 2)
+  let bad = fb_off gt 0.05
+  foreach node $cell_nodes
+    let level = 1e9
+    let level = v($node)
+    if (level lt -0.1) | (level gt rails)
+      echo "note: $node at $&level V, outside the rails"
+      let bad = 1
+    end
+  end
+
+  * rest
+  if bad eq 0
+    let start = v(vout)
+    tran 100n 20u
+    let start = 1e9
+    let moved = 1e9
+    let late = 1e9
+    let last = length(v(vout)) - 1
+    let half = vecmax((time le 10u) * vector(length(time)))
+    let start = abs(v(vout)[0] - {$op_plot}.start)
+    let moved = abs(v(vout)[last] - v(vout)[0]) + abs(v(xdut.dtail)[last] - v(xdut.dtail)[0])
+    let late = abs(v(vout)[last] - v(vout)[half]) + abs(v(xdut.dtail)[last] - v(xdut.dtail)[half])
+    set rest_plot = $curplot
+    setplot $op_plot
+    let start = {$rest_plot}.start
+    let moved = {$rest_plot}.moved
+    let late = {$rest_plot}.late
+    let bad = (start gt 1m) | (moved gt 2m) | (late gt 0.2m)
+    if bad
+      echo "note: VOUT started $&start V off the point, VOUT and dtail moved $&moved V in 20 us, $&late V in the last 10 us"
+    end
+  end
+  if bad eq 0
+    break
+  end
+  let attempt = attempt + 1
+end
+if bad
+  echo "error: no operating point within the rails and at rest"
+  quit 1
+end
+.endc

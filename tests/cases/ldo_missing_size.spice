@@ -1,86 +1,0 @@
-* Test case: the LDO netlist with the width of XMP left out.
-* ==============================================================================
-* ldo.spice  Capacitor-less LDO, series Rc-Cc Miller compensation
-* ==============================================================================
-
-.subckt ldo VIN VOUT VSNS VREF EN VSS
-
-* ------------------------------------------------------------------------------
-* Enable and bias
-* ------------------------------------------------------------------------------
-
-* enable inverter
-XMIE1 enb EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMIE2 enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
-
-* beta multiplier
-XMB1 pbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
-XMB2 nbias pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
-XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XMB4 pbias nbias rbs VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=4
-XRB rbs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=40
-
-* start-up and bias ready
-XMS1 pbias xst VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMSX xst nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2
-XMSE xst EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
-XMSC VIN xst VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-
-* bias off when disabled
-XMD1 nbias enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
-XMD2 pbias EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
-
-* VIN power-on reset
-XMP1 pa pa VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
-XMP2 pa nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-XMP3 pc pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
-XMP4 pc pa VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=1
-
-* gate release, NOR of start-up, reset and disable
-XMR1 rl1 xst VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMR2 rl2 pc rl1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMR3 rel enb rl2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMR4 rel xst VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
-XMR5 rel pc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
-XMR6 rel enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5
-
-* pass gate hold
-XMH gate rel VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-
-* ------------------------------------------------------------------------------
-* Error amplifier
-* ------------------------------------------------------------------------------
-
-XMT tail nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2
-XMA da fb tail VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2
-XMB gate VREF tail VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=2
-XML1 da da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-XML2 gate da VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
-
-* ------------------------------------------------------------------------------
-* Transient path
-* ------------------------------------------------------------------------------
-
-* The common-gate device sinks a static current from the pass gate, so the
-* balance sink draws the same current from the mirror's diode side.
-XMX1 gate nbias ds VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1
-XMX2 ds nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XMX3 da nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
-XCD1 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCD2 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCD3 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCD4 ds VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* ------------------------------------------------------------------------------
-* Pass device, compensation and divider
-* ------------------------------------------------------------------------------
-
-XMP VOUT gate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 l=0.5 nf=10
-XRC gate rcc VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=17
-XCC1 rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCC2 rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCC3 rcc VOUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XR1 VSNS fb VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=270
-XR2 fb VSS VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=270
-
-.ends
