@@ -122,7 +122,7 @@ The coupling of the pass gate into nbias costs 15 mV at tt_hot on its own. The g
 
 The second sizing takes the doubled transient path and the nbias bypass, and pays for the current by cutting the two branches of the power-on reset to a quarter (LDO Hand Sizing, Section 6). A longer divider was tried as well, but the lower divider current raised the worst undershoot by 1.5 mV, so the divider stays as drawn.
 
-The figures below come from ``signoff run signoff/ldo.toml`` on the extracted layout of the second sizing, which took 4 min 28 s on 8 cores with the review script of the Design Review, Section 3, running beside it. The worst undershoot is 148.2 mV at ss_cold_rclow, 0 pF and VIN 1.8 V, and every one of the 36 points meets the row. The margin is 1.8 mV, so a change of the layout or the sizing must be checked against this row.
+The figures below come from ``signoff run signoff/ldo.toml`` on the extracted layout of the second sizing, which took 4 min 28 s on 8 cores with the review script of LDO Hand Sizing, Section 11, running beside it. The worst undershoot is 148.2 mV at ss_cold_rclow, 0 pF and VIN 1.8 V, and every one of the 36 points meets the row. The margin is 1.8 mV, so a change of the layout or the sizing must be checked against this row.
 
 .. table::
 
@@ -142,10 +142,50 @@ The figures below come from ``signoff run signoff/ldo.toml`` on the extracted la
 
 The full set is in build/signoff/ldo/spec/values.csv of the run.
 
+6.1 Loop set by the transient path
+----------------------------------
+
+The block is specified as a single stage with series Rc-Cc Miller
+compensation, whose poles and zero the Rc-Cc model of "Effect of R-C
+Compensation on Switching Regulation of CMOS Low Dropout Regulator" (Section
+2.1) predicts. In the second sizing the sense capacitors XCD1 to XCD4 fed the
+common-gate device XMX1, whose drain was the pass gate, so at small signal
+they formed a current-buffer compensation path from VOUT to the gate that the
+model does not hold. The finding was raised on the second sizing with loop
+runs of the loop bench on the schematic at tt, ss_cold and ff_hot, VIN
+1.8 V, 1 uA and 200 uA, 0 pF and 50 pF, on copies of cells/ldo.spice with one
+change each. Its figures are listed below.
+
+.. table::
+
+   ==========================================  ==========  ==================  ================
+   Copy of the second sizing                   Worst PM    PM range            UGF range
+   ==========================================  ==========  ==================  ================
+   as committed                                76.8 deg    76.8 to 109.2 deg   134 to 174 kHz
+   Rc shorted                                  64.3 deg    64.3 to 99.8 deg    143 to 174 kHz
+   XCC1 to XCC3 removed (no Cc at all)         90.9 deg    90.9 to 126.8 deg   282 to 389 kHz
+   XCD1 to XCD4 removed                        51.3 deg    51.3 to 146.1 deg   188 to 764 kHz
+   XCD removed and Rc shorted                  28.3 deg    28.3 to 87.8 deg    182 to 376 kHz
+   ==========================================  ==========  ==================  ================
+
+A loop that stays stable with no Cc at all is not set by Cc and Rc. The
+severity is high, because the prediction model and the Rc-shorted fault both
+rest on Rc and Cc setting the loop.
+
+The third sizing (LDO Hand Sizing, Section 7) moves the transient path into
+the OTA tail, where it acts in common mode, and sizes Rc and Cc so that beta G
+Rc stays near 0.5. ``tclsh benches/study/loop_isolation.tcl`` covers the
+finding. On the schematic, at the 108 points of the phase_margin row, opening
+the sense capacitors moves the margin by 8.23 degrees at most and the
+crossover by a factor of 1.111 at most, and Rc shorted brings 5 of the 18
+points at 1 uA and 50 pF below 45 degrees. The change loses the undershoot row
+at the hot corners, 192.9 mV at worst after extraction (Section 7), which
+stands on the pending list.
+
 7. Third attempt
 ================
 
-The second sizing met the row, but its differentiator set the loop. The sense capacitors fed the common-gate device XMX1, whose drain was the pass gate, so at small signal they formed a second compensation path from VOUT to the gate that the Rc-Cc model of "Effect of R-C Compensation on Switching Regulation of CMOS Low Dropout Regulator" (Section 2.1) does not hold. With Cc removed altogether the loop still kept 90.9 degrees (Design Review, Section 4). The third attempt takes the transient path out of the small-signal loop and lets Rc and Cc set it.
+The second sizing met the row, but its differentiator set the loop. The sense capacitors fed the common-gate device XMX1, whose drain was the pass gate, so at small signal they formed a second compensation path from VOUT to the gate that the Rc-Cc model of "Effect of R-C Compensation on Switching Regulation of CMOS Low Dropout Regulator" (Section 2.1) does not hold. With Cc removed altogether the loop still kept 90.9 degrees (Section 6.1). The third attempt takes the transient path out of the small-signal loop and lets Rc and Cc set it.
 
 7.1 Design
 ----------
@@ -210,3 +250,118 @@ gives an undershoot of 91.9 mV to 164.3 mV, the worst at ff_hot_rchigh, 0 pF
 and VIN 1.8 V, with 12 of the 36 points above 150 mV, all at the hot corners,
 against 16 for the third sizing alone. At tt the figures are 114.3 mV to
 121.7 mV. The row stays on the pending list with this figure.
+
+9. Inner loop through the transient path
+========================================
+
+Case 3 of the second review of the plan asks whether the transient path
+closes a fast inner loop that the loop bench does not see. Its runs were made
+with the other cases of that review by ``tclsh benches/study/review.tcl``, on
+the schematic of the first sizing and then of the second (LDO Hand Sizing,
+Sections 10 and 11), from the study deck benches/study/review_probe.sp. Each
+table names its deck within build/review.
+
+The loop bench's Tian probe opens the loop only between VOUT and VSNS. The
+transient path (XCD1 to XCD4 from VOUT into ds, and XMX1 onto the pass gate)
+stays closed inside the measured loop, so a poorly damped inner loop could
+ring while the margin reads high. The probe deck is a copy of the loop bench
+that then steps the load by 10 % of its value (1 uA to 1.1 uA, or 20 uA to
+22 uA) with 100 ns edges at 100 us and back at 250 us. A step of 10 % keeps the
+1 uA point small-signal and positive. All runs are at VIN 1.8 V.
+
+The ringing ratio is the second peak of the deviation over the first peak of
+the same sign, measured from the level settled at the end of each 150 us
+window, and the larger of the two edges is given. A swing smaller than a
+thousandth of the first peak counts as none. On a computed load-step response
+with the damping of a 45-degree loop the detector gives 0.0544, printed as
+ring_detector_check = 0.054388.
+
+9.1 Reference loop
+------------------
+
+A loop of an integrator and one pole is the reference. Its phase margin sets
+the closed-loop damping z, and successive peaks of one sign are one damped
+period apart.
+
+::
+
+    tan(PM) = 2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2)
+
+    PM = 45 deg:  6 z^2 = sqrt(1 + 4 z^4),  so 32 z^4 = 1 and z = 0.4204
+
+    ratio = exp(-2 pi z / sqrt(1 - z^2))
+          = exp(-2 pi x 0.4204 / 0.9073) = exp(-2.911) = 0.0544
+
+    z = 1 at PM = 76.3 deg, above which the reference does not swing back
+
+The script prints the 45-degree figures as damping_45deg = 0.420448 and
+ring_ratio_45deg = 0.054388.
+
+9.2 First sizing
+----------------
+
+The margins and ratios of the first sizing are listed below, with the
+ratio of the reference at the same margin.
+
+.. table::
+
+   =======  =====  =====  ======  =====  ========  =====  =========  ==========================
+   Corner   Load   Cload  PM      ugf    First     Ring   Reference  Deck
+                          deg     kHz    peak uV
+   =======  =====  =====  ======  =====  ========  =====  =========  ==========================
+   ss -40   1u     0      119.5   200.8  712.0     0      0          probe_ss_cold_1u_c0/run.sp
+   ss -40   1u     50p    90.4    187.8  466.2     0      0          probe_ss_cold_1u_c50p/run.sp
+   ss -40   20u    0      122.8   208.0  2167      0      0          probe_ss_cold_20u_c0/run.sp
+   ss -40   20u    50p    117.8   210.6  1881      0      0          probe_ss_cold_20u_c50p/run.sp
+   tt 27    1u     0      116.7   181.4  890.9     0      0          probe_tt_1u_c0/run.sp
+   tt 27    1u     50p    85.6    166.7  558.7     0      0          probe_tt_1u_c50p/run.sp
+   tt 27    20u    0      121.1   190.4  2504      0      0          probe_tt_20u_c0/run.sp
+   tt 27    20u    50p    116.0   192.9  2139      0      0          probe_tt_20u_c50p/run.sp
+   ff 125   1u     0      114.1   168.1  1160      0      0          probe_ff_hot_1u_c0/run.sp
+   ff 125   1u     50p    79.5    148.9  685.9     0      0          probe_ff_hot_1u_c50p/run.sp
+   ff 125   20u    0      119.3   177.3  3047      0      0          probe_ff_hot_20u_c0/run.sp
+   ff 125   20u    50p    113.7   179.7  2547      0      0          probe_ff_hot_20u_c50p/run.sp
+   =======  =====  =====  ======  =====  ========  =====  =========  ==========================
+
+The first peak is that of the rising load edge. The margins of the copy agree
+with the loop bench itself, which gave 116.71 degrees at 1 uA without and
+85.592 degrees with 50 pF at tt, 27 C and VIN 1.8 V
+(``signoff sim signoff/ldo.toml loop --schematic --corner tt``).
+
+No run swings back after either edge, so no case has a margin above 45 degrees
+with ringing worse than the 45-degree reference. Every margin is above 76.3
+degrees, where the reference does not ring either, so the transient and the
+probe agree. The case is wrong for this cell in these conditions. It was not
+run at 200 uA or at VIN 3.3 V, and the ringing check is a study rather than a
+bench of the sign-off.
+
+9.3 Second sizing
+-----------------
+
+The runs are those of Section 9.2, on the second sizing. The margins and
+ratios are listed below.
+
+.. table::
+
+   =======  =====  =====  ======  =====  ========  =====  =========  ==========================
+   Corner   Load   Cload  PM      ugf    First     Ring   Reference  Deck
+                          deg     kHz    peak uV
+   =======  =====  =====  ======  =====  ========  =====  =========  ==========================
+   ss -40   1u     0      107.3   173.7  561.9     0      0          probe_ss_cold_1u_c0/run.sp
+   ss -40   1u     50p    85.4    159.9  416.8     0      0          probe_ss_cold_1u_c50p/run.sp
+   ss -40   20u    0      110.2   178.3  1740      0      0          probe_ss_cold_20u_c0/run.sp
+   ss -40   20u    50p    106.2   177.6  1553      0      0          probe_ss_cold_20u_c50p/run.sp
+   tt 27    1u     0      106.0   160.7  712.3     0      0          probe_tt_1u_c0/run.sp
+   tt 27    1u     50p    81.8    146.2  506.4     0      0          probe_tt_1u_c50p/run.sp
+   tt 27    20u    0      109.5   166.1  2021      0      0          probe_tt_20u_c0/run.sp
+   tt 27    20u    50p    105.4   165.5  1782      0      0          probe_tt_20u_c50p/run.sp
+   ff 125   1u     0      104.6   151.6  934.3     0      0          probe_ff_hot_1u_c0/run.sp
+   ff 125   1u     50p    76.8    133.7  628.9     0      0          probe_ff_hot_1u_c50p/run.sp
+   ff 125   20u    0      108.9   157.6  2483      0      0          probe_ff_hot_20u_c0/run.sp
+   ff 125   20u    50p    104.1   156.9  2154      0      0          probe_ff_hot_20u_c50p/run.sp
+   =======  =====  =====  ======  =====  ========  =====  =========  ==========================
+
+No run swings back after either edge. Every margin is above 76.3 degrees, the
+margin above which the reference of Section 9.1 does not swing back either, by
+0.5 degree at ff, 125 C, 1 uA and 50 pF. The case is wrong for the second
+sizing in these conditions too, with the limits of Section 9.2.
