@@ -78,6 +78,8 @@ regulation-table:
 
 study:
 	tclsh benches/study/transient_path.tcl
+	tclsh benches/study/loop_isolation.tcl
+	tclsh benches/study/clamp_gm.tcl
 
 clean:
 	rm -rf build spec

@@ -2,9 +2,10 @@
 * ldo_guard.inc  Guarded operating point of the LDO benches
 * ==============================================================================
 
-* nodesets against the false operating points
+* nodesets against the false operating points, the clamp's nodes in its off state
 .nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.fb)=0.6 v(xdut.gate)={vdd-1} v(xdut.rcc)={vdd-1}
-+ v(xdut.da)={vdd-1} v(xdut.tail)=0.45 v(xdut.dtail)=0.45
++ v(xdut.da)={vdd-1} v(xdut.tail)=0.45 v(xdut.dtail)=0.45 v(xdut.kout)={vdd} v(xdut.kmid)={vdd}
++ v(xdut.ksh)=0 v(xdut.kss)={vdd} v(xdut.kd)={vdd-1.1} v(xdut.ktail)=0.37 v(xdut.kg)=0.85
 
 * A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
 * overflow its expressions, which voids the run. A 100 GOhm shunt from every
@@ -17,15 +18,26 @@
 * stepping can reach while VOUT and fb look sound. A point is therefore
 * refused when any named node of the cell lies more than 0.1 V outside the
 * rails or fb is more than 50 mV from half of VSNS, and is solved again,
-* by source stepping alone, by fixed gmin stepping and by source stepping in
-* finer steps, whose options the later analyses keep. A node that can't be
-* read counts as outside.
+* with a gmin of 1e-10 S, by source stepping alone, by fixed gmin stepping and
+* by source stepping in finer steps, whose options the later analyses keep.
+* Each solve starts from the state that the one before left.
+* A gmin of 1e-10 S found the point at ff, -40 C, VIN 3.3 V and 1 uA on the
+* schematic of the start-up clamp, where the default solve and the three
+* steppings reached VOUT of -82 V, 0.75 V, 3.30 V and 0.80 V. A node that
+* can't be read counts as outside.
 * Where the steppings fail, ngspice ends with a short transient that can stop
 * before the cell has settled, so a transient of 20 us from the point must
 * start within 1 mV of it, move VOUT and the dynamic tail node by less than
 * 2 mV together, a quarter of the 9 mV that the accuracy budget leaves for
 * line, load and gain, and by less than 0.2 mV over its last 10 us. A true
 * point can drift by about 1 mV in the first microseconds and then holds.
+* The analyses after the guard solve the point again, and ngspice starts each
+* solve from the state that the previous analysis left. With the options of
+* a later attempt a second solve can move elsewhere: on the extracted cell at
+* tt, -40 C, VIN 1.8 V and 20 uA, source stepping gave VOUT = 1.2002 V, then
+* 0.0902 V on every further solve. A point is therefore kept only when two
+* more solves after the transient reach it again, VOUT within 0.1 mV and
+* every node within the rails, so that the next analysis starts on it.
 * tolerances of the benches
 * The benches' transients run at reltol 1e-4, and a change of reltol after
 * the guard can let the next analysis converge on another point, so the
@@ -33,17 +45,22 @@
 option reltol=1e-4 trtol=1
 
 let attempt = 1
-repeat 4
+repeat 5
   if attempt eq 2
+    echo "note: operating point rejected, found again with gmin at 1e-10"
+    option gmin=1e-10
+  end
+  if attempt eq 3
     echo "note: operating point rejected, found again by source stepping"
+    option gmin=1e-12
     option noopiter
     option gminsteps=0
   end
-  if attempt eq 3
+  if attempt eq 4
     echo "note: operating point rejected, found again by gmin stepping"
     option gminsteps=100
   end
-  if attempt eq 4
+  if attempt eq 5
     echo "note: operating point rejected, found again by finer source stepping"
     option gminsteps=0
     option srcsteps=1000
@@ -84,6 +101,30 @@ repeat 4
     if bad
       echo "note: VOUT started $&start V off the point, VOUT and dtail moved $&moved V in 20 us, $&late V in the last 10 us"
     end
+  end
+
+  * solved again
+  if bad eq 0
+    set point = "$&v(vout)"
+    repeat 2
+      op
+      let again = 1e9
+      let again = abs(v(vout) - $point)
+      let rails = v(vin) + 0.1
+      let bad = again gt 0.1m
+      foreach node $cell_nodes
+        let level = 1e9
+        let level = v($node)
+        if (level lt -0.1) | (level gt rails)
+          let bad = 1
+        end
+      end
+      if bad
+        echo "note: a second solve moved VOUT by $&again V or left a node outside the rails"
+        break
+      end
+    end
+    set op_plot = $curplot
   end
   if bad eq 0
     break

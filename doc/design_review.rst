@@ -52,9 +52,11 @@ The findings are listed below with the test or run that covers each.
        predicted with Rc = 0 before layout.
      - the Rc-shorted [[fault]] on spec:phase_margin, and the sizing's
        Rc = 0 printout (LDO Hand Sizing, Section 9.2)
-     - Fault pending (rimtune:fault_rc_shorted), not catchable while the rise
-       detector damps the loop. The printout is made (43.77 to 55.26 deg,
-       3 of 14 points below 45 deg) and has no test.
+     - Pass. The fault (Rc drawn with 1 um strips, since a metal bar fails
+       LVS and loses the net names) gives 41.78 deg at worst after
+       extraction, 6 of 108 points below 45 deg, in the sign-off run of the
+       start-up clamp. The printout is made (43.16 to 55.15 deg, 3 of 14
+       points below 45 deg) and has no test.
    * - 3
      - The sequencer is powered by the rail it enables
      - At power-up with VIN 3.3 V the sequencer on VOUT holds ldo_en low, EN
@@ -162,13 +164,14 @@ The findings are listed below with the test or run that covers each.
      - high, as finding 4 (the review gives none)
      - OTA tail and transient path held off until the release, and a pull-up
        on the pass gate for a fast-rising VOUT. Built as the tail switch on
-       rel and the rise detector (LDO Hand Sizing, Section 8.1).
+       rel and the rise detector (LDO Hand Sizing, Section 8.1), whose place
+       the start-up clamp has taken (Section 12.1).
      - rows startup_en_peak (enable bench) and vin_step_peak (vinstep bench)
        at nine corners after extraction, and the end checks of
        tests/startup.test
-     - Pass, 1.2030 V and 1.7849 V worst in the sign-off run of 85a38a6
-       (Sign-off Budget, Section 2), 15 mV under 1.8 V on the VIN step.
-       Tests pass.
+     - Pass, 1.3395 V and 1.5030 V worst in the sign-off run of the start-up
+       clamp (LDO Hand Sizing, Section 12.2), 297 mV under 1.8 V on the VIN
+       step. Tests pass.
    * - 12
      - The rise detector is a second path of the small-signal loop
      - The detector's standing current makes XMU1 a path from VOUT to the
@@ -180,12 +183,18 @@ The findings are listed below with the test or run that covers each.
        enough to leave the loop let VOUT reach 1.91 V to 2.35 V on a
        1.5 V/us VIN step (LDO Hand Sizing, Section 8.3).
      - high
-     - A clamp that is cut off at the operating point and pulls the gate up
-       only when VOUT rises past a threshold above 1.2 V. The loop criterion
-       holds at every point of the phase_margin row with every capacitor of
-       the transient path and of the clamp opened.
-     - pending: start-up clamp of the present work
-     - Pending (rimtune:loop_isolation, rimtune:fault_rc_shorted).
+     - The start-up clamp: a comparator on fb with a 1:4 pair that turns on a
+       pull-up into the Cc node and a VOUT shunt past 70 mV to 130 mV above
+       1.2 V, cut off in regulation (LDO Hand Sizing, Section 12).
+     - benches/study/clamp_gm.tcl and benches/study/loop_isolation.tcl at
+       the 108 points on the schematic; the Rc-shorted fault and the rows
+       vin_step_peak, startup_en_peak and ring_back in the sign-off run of
+       the start-up clamp
+     - Fixed: the clamp leaves at most 49 pA at the gate and 0.42 % of beta
+       G; with Rc shorted 6 points fall below 45 deg and the fault is caught.
+       The loop criterion (9.37 deg, 1.099) is shown at 104 of 108 points, so
+       rimtune:loop_isolation stays pending for the 4 points that the opened
+       and shorted copies did not solve.
    * - 13
      - A linear OTA bounds the undershoot once Rc and Cc set the loop
      - The plateau of VOUT is dVSG / (1 + beta G Rc), at least half of dVSG
@@ -199,7 +208,8 @@ The findings are listed below with the test or run that covers each.
        device. None is built.
      - row undershoot after extraction at 36 points
      - Listed miss (ldo:spec:undershoot), 166.35 mV worst in the sign-off run
-       of 511b3b0 (Per-corner Regulation).
+       of 511b3b0 (Per-corner Regulation) and 159.54 mV, 7 of 36 points above
+       150 mV, in the sign-off run of the start-up clamp.
    * - 14
      - A level-driven sink fires at every start
      - The error is largest at VOUT = 0 V, so after the release the sink is
@@ -291,19 +301,25 @@ Section 8.5). They are listed below with their state on the present cell.
      - VIN step in regulation
      - VIN rising from 1.8 V to 3.3 V at 1.5 V/us drove VOUT to 1.98 V to
        2.12 V on the first sizing and 1.91 V to 2.08 V on the second.
-     - fixed by the rise detector
+     - fixed by the rise detector, then by the start-up clamp
      - vinstep bench and row vin_step_peak at 0.33 V/us and 1.5 V/us, 1 uA
        and 200 uA
      - Pass, 1.7849 V worst at ff_hot_rchigh, 200 uA, 1.5 V/us in the
-       sign-off run of 85a38a6 (Sign-off Budget, Section 2).
+       sign-off run of 85a38a6 (Sign-off Budget, Section 2), and 1.5030 V at
+       ss_hot, 1 uA, 1.5 V/us in the sign-off run of the start-up clamp.
    * - 3
      - Fast inner loop through the transient path
      - The Tian probe opens the loop only between VOUT and VSNS, so an inner
        loop of the transient path could ring while the margin reads high.
      - wrong on the first and second sizings, open on the start-up repair,
-       whose rise detector closes a local loop that the probe does not break
-     - a small-step ringing check at the points of the phase_margin row
-     - Pending (rimtune:ringing_check).
+       whose rise detector closes a local loop that the probe does not break;
+       with the start-up clamp the dynamic tail is the only such loop left
+     - the ring bench and its row ring_back at the 108 points of the
+       phase_margin row, a 10 % load step against the 0.233 swing-back of a
+       45-degree loop (Transient Path Study, Section 9.4), and
+       tests/ring.test
+     - Pass, 0.0945 worst at ss_hot, 1 uA, 50 pF, 3.3 V in the sign-off run
+       of the start-up clamp. Tests pass.
    * - 4
      - Quiescent current with the resistor temperature correction
      - ngspice-45 leaves out the temperature coefficient of res_xhigh_po, so

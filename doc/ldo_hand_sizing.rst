@@ -802,7 +802,8 @@ row is a stretch row and stays missed.
 The third sizing let the OTA pull the pass gate down before the release and
 had nothing that pulled the gate up while VOUT rose fast (Section 8.5). The
 start-up repair gates the OTA tail with the release signal and adds a rise
-detector, which cells/ldo.spice now holds.
+detector, which cells/ldo.spice held until the start-up clamp of Section 12
+took its place.
 
 8.1 Changes
 -----------
@@ -1052,23 +1053,30 @@ divider.
 ----------
 
 On the default specification the code reproduces the cell of Section 8 in
-every size. Its printout (build/size.txt of ``make``) gives the figures below.
+every size, and since Section 12 the cell with the start-up clamp. Its
+printout (build/size.txt of ``make``) for the cell with the clamp gives the
+figures below.
 
 ==============================================  ================================================
 Figure                                          Value
 ==============================================  ================================================
 divider half                                    384.7 kOhm needed, l 260.4 um, drawn 270 um
 pass floor                                      43.5 um (5.05 uA/um at VSG 1.40 V, ss, -40 C)
-load regulation at ss, -40 C, 1.8 V             47.23 mV at 30 um, 7.81 mV at 40 um, 3.70 mV
-                                                at 50 um, 2.36 mV at 80 um
-width for 10 mV                                 38.5 um; drawn 50 um, below twice that
+load regulation at ss, -40 C, 1.8 V             45.40 mV at 30 um, 6.59 mV at 40 um, 2.57 mV
+                                                at 50 um, 1.44 mV at 80 um
+width for 10 mV                                 37.8 um; drawn 50 um, below twice that
 compensation                                    Cc 2 squares (1.998 pF), Rc 38 um (280.1 kOhm)
-predicted worst margin                          63.43 deg, tt, 125 C, VIN 3.3 V, 1 uA, 50 pF
-predicted margin with Rc shorted, light load    43.77 to 55.26 deg, 3 of 14 points below 45 deg
-quiescent at ff, 125 C, VIN 3.3 V, 1 uA         2.640 uA simulated, 3.429 uA at 0.77
+predicted worst margin                          63.09 deg, ss, 125 C, VIN 3.3 V, 1 uA, 50 pF
+predicted margin with Rc shorted, light load    43.16 to 55.15 deg, 3 of 14 points below 45 deg
+quiescent at ff, 125 C, VIN 3.3 V, 1 uA         2.836 uA simulated, 3.684 uA at 0.77
 ==============================================  ================================================
 
-The model leaves out the rise detector. Entered as an admittance gd from VOUT
+With the rise detector the same printout gave 47.23 mV, 7.81 mV, 3.70 mV and
+2.36 mV, a width of 38.5 um, 63.43 deg at tt, 125 C, 43.77 to 55.26 deg with
+Rc shorted and 2.640 uA (3.429 uA at 0.77); the sizes were the same.
+
+The model leaves out the rise detector, which the start-up clamp of Section
+12 has since replaced. Entered as an admittance gd from VOUT
 onto the gate, with gd the gm of XMU1 and the time constant of XRU and the
 detector capacitors, it predicted 72 deg for one Cc square, where the loop
 bench on the schematic gave 50 deg at the hot corners, so the term was taken
@@ -1080,8 +1088,9 @@ built yet.
 
 tests/size.test compares the output pole at tt, 27 C, 1.8 V, 1 uA and 50 pF
 with the 132.3 kHz of Section 7.2 within 5 %, and the predicted margin with
-the loop bench on a copy of the cell without the detector's capacitors within
-5 deg. ``make bench-size`` builds the tables and the sizing from nothing; on
+the loop bench within 5 deg, on a copy of the cell without the detector's
+capacitors until the start-up clamp and on the cell itself since, because the
+clamp is cut off at the operating point. ``make bench-size`` builds the tables and the sizing from nothing; on
 this machine it took 72.3 s for the tables and 97.2 s for the sizing, with 36
 and 22 ngspice processes.
 
@@ -1551,3 +1560,139 @@ the cell must be checked against this figure.
 The items of Section 10.4 were left out again. In addition, the 3 us ramp at
 ss, -40 C was run at 1 ns only by hand, and the EN edges were not run with a
 load or a load capacitor.
+
+12 Start-up clamp
+=================
+
+The rise detector of Section 8 made a second small-signal path from VOUT to
+the pass gate and damped the loop on its own (Section 8.3). A start-up clamp
+that conducts only past a threshold takes its place; Transient Path Study,
+Section 10 records the seven candidates that led to it.
+
+12.1 Changes
+------------
+
+The detector's devices XCU1 to XCU4, XRU and XMU1 to XMU4 are removed. The
+added devices are listed below, with their sizes from the fixed list of
+rimtune/size.tcl.
+
+========  ==================  ==============  ==================================================
+Instance  Device              Size (um)       Role
+========  ==================  ==============  ==================================================
+XMK1      nfet_05v0_nvt       W/L 1/1         comparator input on fb
+XMK2      nfet_05v0_nvt       W/L 4/1         comparator input on VREF, four times wider
+XMK3/4    pfet_g5v0d10v5      W/L 0.5/1       mirror load, output kout
+XMK5      nfet_g5v0d10v5      W/L 1/0.5       tail switch on rel
+XMK6      nfet_g5v0d10v5      W/L 4/2         tail, 16 times the kg diode
+XMK7      pfet_g5v0d10v5      W/L 0.5/0.5     holds kout at VIN until the release
+XMK10     pfet_g5v0d10v5      W/L 0.5/16      11 nA from pbias into kg
+XMK11     nfet_g5v0d10v5      W/L 1/8         kg diode
+XMK12     nfet_05v0_nvt       W/L 6/6         MOS capacitor from VOUT onto kg
+XMK8      pfet_g5v0d10v5      20 x 2/4        pull-up source, 20 units of XMB1
+XMK9      pfet_g5v0d10v5      W/L 1/0.5       pull-up switch into the Cc node
+XMK13     pfet_g5v0d10v5      10 x 2/4        shunt source, 10 units of XMB1
+XMK14     pfet_g5v0d10v5      W/L 1/0.5       shunt switch
+XMK15/16  nfet_g5v0d10v5      W/L 1/1, 10/1   shunt mirror, XMK16 on VOUT
+========  ==================  ==============  ==================================================
+
+The comparator flips when fb is n Ut ln 4 above VREF, some 70 mV (-40 C) to
+130 mV (125 C) of VOUT above 1.2 V. In regulation XMK1 carries a fifth of the
+tail, XMK4 holds kout at VIN, and XMK9 and XMK14 sit at a gate-source voltage
+of zero.
+
+12.2 Sign-off figures
+---------------------
+
+``signoff run signoff/ldo.toml`` on the extracted layout of the start-up
+clamp (the run of the commit that brought it, on this machine with 8 cores)
+gives the figures below. It ends SIGNOFF OPEN, with the undershoot row
+standing on the pending list, and the planted Rc-shorted fault caught.
+
+===============  ======  ==================================  ==================================
+Row              Points  Least                               Greatest
+===============  ======  ==================================  ==================================
+startup_peak     18      1.2007 V, ss_cold_rclow, 1.8 V      1.4050 V, ss_hot, 3.3 V
+startup_en_peak  18      1.2007 V, ss_cold_rclow, 100 ns     1.3395 V, ff_cold, 10 us
+vin_step_peak    36      1.3206 V, ff_cold, 200 uA,          1.5030 V, ss_hot, 1 uA, 1.5 V/us
+                         0.33 V/us
+start_time_ramp  18      7.39 us, ff_hot, 3.3 V              81.58 us, ss_cold, 1.8 V
+start_time_en    18      5.74 us, ss_cold_rclow, 10 us       27.76 us, ss_cold, 100 ns
+phase_margin     108     58.53 deg, ss_hot, 1 uA, 50 pF,     115.29 deg, ff_hot_rchigh, 200 uA,
+                         3.3 V                               0 pF, 3.3 V
+ring_back        108     0, 90 points                        0.0945, ss_hot, 1 uA, 50 pF, 3.3 V
+quiescent        18      2.376 uA, ff_cold, 1.8 V            2.922 uA, ss_cold_rclow, 3.3 V
+undershoot       36      89.3 mV, ff_cold, 50 pF, 3.3 V      159.5 mV, ff_hot_rchigh, 0 pF, 1.8 V
+overshoot        36      193.6 mV, ff_cold, 50 pF, 3.3 V     407.0 mV, ss_hot, 0 pF, 1.8 V
+===============  ======  ==================================  ==================================
+
+The margin of vin_step_peak to 1.8 V is 297 mV, against 15 mV for the rise
+detector. The slowest start comes 81.6 us after the start of a VIN ramp and
+27.8 us after an EN edge, before the read windows of the benches at 240 us
+and 290 us. The worst quiescent current is 2.922 uA against 2.700 uA in
+Section 8.2: the detector's 0.19 uA is gone, and the comparator's tail,
+16 times the 11 nA of the kg diode, comes in with that diode. No split by
+branch was run. The block measures 38,776 um2.
+
+12.3 Effect on the loop
+-----------------------
+
+``tclsh benches/study/clamp_gm.tcl`` runs the loop bench on a copy of the
+cell with 0 V sources in series with XMK9 and XMK16, at the 108 points of the
+phase_margin row on the schematic. It prints the clamp's current at the
+operating point and its small-signal current per volt of VSNS at 1 Hz with
+the loop broken, against beta G, the pair's gm times fb over VSNS. Its
+figures are listed below.
+
+================================================  =====================================
+Figure                                            Value
+================================================  =====================================
+largest current of XMK9 at the operating point    49.25 pA, ss_hot, 1 uA, 0 pF, 3.3 V
+largest transconductance of XMK9 against beta G   0.423 %, ff_hot_rchigh, 200 uA, 0 pF,
+                                                  3.3 V
+largest current of the shunt XMK16                756.5 pA, ff_hot, 1 uA, 0 pF, 3.3 V
+largest conductance of the shunt XMK16            0.065 nS, ff_hot, 1 uA, 0 pF, 3.3 V
+================================================  =====================================
+
+The clamp leaves some 50 pA at the gate against the 10 nA of the design
+review's finding 16, and a path of at most 0.42 % of beta G. The largest
+figures come from the drain leakage of the off devices; the 7.14 nS that the
+script prints at that point is that leakage's conductance times the swing of
+the gate and the Cc node, which follows from the loop, not a path from VOUT.
+
+``tclsh benches/study/loop_isolation.tcl`` runs the loop bench on the cell, on
+a copy without the dynamic tail's capacitors, the clamp's capacitor XMK12 and
+its outputs XMK9 and XMK16, and on a copy with Rc replaced by 1 mOhm, at the
+108 points on the schematic. Its figures are listed below.
+
+==================================================  ======================================
+Figure                                              Value
+==================================================  ======================================
+worst margin of the cell                            60.11 deg, ss_hot, 1 uA, 50 pF, 3.3 V
+largest margin shift, transient path and clamp      9.37 deg, ss_hot, 1 uA, 0 pF, 3.3 V
+open
+largest crossover ratio                             1.099, ss_hot, 1 uA, 0 pF, 3.3 V
+worst margin with Rc shorted                        41.66 deg, ss_hot, 1 uA, 50 pF, 3.3 V
+points below 45 deg with Rc shorted                 6 of 104
+==================================================  ======================================
+
+The shift and the ratio stay inside the loop criterion at the 104 points that
+all three copies solved. The opened copy found no operating point at ss_cold,
+200 uA and VIN 3.3 V, and the Rc-shorted copy none at ss_cold, 200 uA and VIN
+1.8 V, both loads each: every attempt of the guard ended on a point with nodes
+outside the rails, VOUT at 7.35 V or -0.18 V, or on one from which the
+transient started 1.0 V to 1.6 V away. The criterion therefore
+stands on the pending list, shown at 104 of 108 points.
+
+With Rc shorted the margin falls below 45 degrees at the six hot light-load
+points with 50 pF, so the Rc-Cc network now sets the margin. The planted
+fault of the sign-off run (tests/faults/rc_shorted.patch, Rc drawn with 1 um
+strips, about 14 kOhm) gives 41.78 deg at ss_hot, 1 uA, 50 pF and VIN 3.3 V
+after extraction, 6 of 108 points below 45 deg, and so fails phase_margin.
+
+The dynamic tail's capacitors still couple VOUT into the OTA tail, a local
+loop that the Tian probe does not open. Its effect is common mode and its
+share of the margin shift above is below 9.4 deg, but the operating point
+does not show that no local loop is left, so the ringing check is built as
+the ring bench of the sign-off (Transient Path Study, Section 9.4). Its worst
+swing-back after extraction is 0.0945 at ss_hot, 1 uA, 50 pF and VIN 3.3 V,
+against 0.233 for a 45-degree loop.

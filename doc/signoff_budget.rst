@@ -101,7 +101,7 @@ The dc, loop, step, line, load and PSRR benches include the same guard
 cell's named nodes in benches/ldo_nodes.inc. The res_xhigh_po segments have
 false DC solutions, some with VOUT and fb inside the rails and only the inner
 nodes far off them, so the guard judges every named node of the cell. A point
-is solved up to four times at the benches' tolerances (reltol 1e-4), and the
+is solved up to five times at the benches' tolerances (reltol 1e-4), and the
 options of the accepted attempt stay set for the bench's analyses, which
 solve the same point again. A change of reltol after the guard once let the
 load bench's transient converge on a point with VOUT at -4.3 V.
@@ -110,10 +110,17 @@ load bench's transient converge on a point with VOUT at -4.3 V.
 Attempt  Solver
 =======  ===============================================================
 1        op with the nodesets of the include, Newton then dynamic gmin
-2        source stepping alone (noopiter, gminsteps=0)
-3        fixed gmin stepping of 100 steps, then source stepping
-4        source stepping alone in 1000 steps
+2        as 1 with gmin at 1e-10 S
+3        source stepping alone (noopiter, gminsteps=0), gmin back at
+         1e-12 S
+4        fixed gmin stepping of 100 steps, then source stepping
+5        source stepping alone in 1000 steps
 =======  ===============================================================
+
+Attempt 2 came with the start-up clamp. At ff, -40 C, VIN 3.3 V and 1 uA on
+the schematic of the clamp's candidate 7 (Transient Path Study, Section 10.1)
+the other four solves reached VOUT of -82 V, 0.75 V, 3.30 V and 0.80 V, and a
+gmin of 1e-10 S found 1.2006 V.
 
 An attempt is accepted only when every limit below holds.
 
@@ -125,7 +132,19 @@ fb against half of VSNS                            50 mV
 VOUT at the start of a 20 us transient             1 mV
 VOUT and dtail moved over the 20 us                2 mV
 VOUT and dtail moved over its last 10 us           0.2 mV
+VOUT on each of two more solves after the          0.1 mV
+transient, and every named node within the rails
 =================================================  ===========
+
+ngspice starts each solve from the state that the analysis before it left,
+so the same options can reach another point on a second solve. On the
+extracted start-up clamp at tt, -40 C, VIN 1.8 V and 20 uA, source stepping
+gave VOUT = 1.2002 V and then 0.0902 V on every further solve, and the loop
+bench, whose ac analysis solves the point again, measured no crossover. The
+two more solves keep only a point that solves to itself, so the bench's
+analysis starts on it. The guard's accepted point was not compared with the
+solve of the bench's analysis before this check; the runs before the start-up
+clamp that took attempt 2 or later may have measured another point.
 
 The 2 mV is a quarter of the 9 mV that the accuracy budget leaves for line,
 load and gain. A true point drifts by up to about 1.3 mV in the first
@@ -135,6 +154,10 @@ read counts as outside the rails. tests/rails.test runs the guard on a toy
 cell with each limit just met and just missed, and the three start-up
 benches, which have no operating point, judge the same node list at the end
 of their transient (tests/startup.test, with two nodes of the cell renamed).
+
+The draw below was made with four attempts and without the two more
+solves, on the cell with the rise detector; Section 4.1 repeats it on the
+start-up clamp.
 
 The guard was checked against a Monte Carlo draw that CI does not run,
 ``signoff sim signoff/ldo.toml dc --samples 200 --seed 20261227 -j 3``
@@ -164,3 +187,39 @@ these points. Each is a copy of the sample's deck with VIN and EN ramped from
 0.1 mV of the guard's point (1.1843 V, 1.19167 V, 1.19286 V and 1.21041 V).
 Without the later load, the power-ups at 200 uA pull VOUT below 0 V before
 the regulator starts and end on a false point near -6 V.
+
+4.1 Draw on the start-up clamp
+------------------------------
+
+The same draw, ``signoff sim signoff/ldo.toml dc --samples 200 --seed
+20261227 -j 4 --out /work/scratch/mc1``, was run again on the extracted
+start-up clamp with the five attempts and the two more solves, before the
+commit that brought this section. The table below counts its 854 runs by the
+attempt that was accepted.
+
+=======================================  ========
+Runs                                     Count
+=======================================  ========
+accepted at attempt 1                    781
+accepted at attempt 2 (gmin 1e-10)       57
+accepted at attempt 3 (source stepping)  16
+reached attempt 4 or 5                   0
+refused by the two more solves           0
+no point accepted (error)                0
+=======================================  ========
+
+Every run gave a value: 1.1979 V to 1.2018 V at the nine corners and
+1.1824 V to 1.2163 V in the 800 runs at tt, the least at sample 612270067
+(200 uA, 1.8 V). The quiescent current of the corners is 2.3763 uA to
+2.9221 uA, the most at ss_cold_rclow and VIN 3.3 V. Of the 16 runs accepted
+by source stepping, 15 are samples at tt and one is ss_cold_rclow at 200 uA
+and 3.3 V. Power-ups of four of them, copies of the run's deck with VIN and
+EN ramped from 0 V to VIN in 100 us and the load applied from 150 us, end at
+299 us within 0.25 mV of the guard's point: sample 612270106 (200 uA, 3.3 V)
+at 1.19053 V against 1.19071 V, sample 612270157 (200 uA, 1.8 V) at 1.19210 V
+against 1.19224 V, sample 612270162 (1 uA, 3.3 V) at 1.19725 V against
+1.19749 V, and ss_cold_rclow at 1.19944 V against 1.19961 V. The five samples
+of the table above were accepted at attempt 1, at 1.20019 V (612270194),
+1.20060 V (612270052), 1.19616 V (612270188), 1.20619 V (612270031) and
+1.20138 V (612270199). Their points differ from the table's last column
+because the cell is another one. The other 850 runs were not powered up.

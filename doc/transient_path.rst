@@ -365,3 +365,129 @@ No run swings back after either edge. Every margin is above 76.3 degrees, the
 margin above which the reference of Section 9.1 does not swing back either, by
 0.5 degree at ff, 125 C, 1 uA and 50 pF. The case is wrong for the second
 sizing in these conditions too, with the limits of Section 9.2.
+
+9.4 Ring bench
+--------------
+
+The study runs of Sections 9.2 and 9.3 were made once; the ring bench of the
+sign-off configuration (benches/ldo_ring.sp with benches/ldo_ring.inc) now
+makes the check at every point of the phase_margin row, after extraction. The
+load steps up by 10 % of its value at 20 us, and the figure is the swing-back
+of VOUT above its settled level over the dip below it. The row ring_back
+holds it to 0.233, the swing-back of the reference of Section 9.1 at 45
+degrees, exp(-pi z / sqrt(1 - z^2)) with z = 0.4204. A load step up makes VOUT
+dip first, so the swing-back is the first peak of the opposite sign and its
+ratio is the square root of the same-sign ratio of Sections 9.2 and 9.3.
+
+On copies of the start-up clamp's cell with Rc replaced by 1 mOhm, run on the
+schematic with ``signoff sim`` at ss_hot, tt_hot and tt, the ring bench and
+the loop bench agree with the reference, as listed below.
+
+=========  =====  =========  ==========  =================
+Corner     VIN    Margin     Swing-back  Reference
+                  deg                    at the margin
+=========  =====  =========  ==========  =================
+ss_hot     3.3 V  41.66      0.246       0.273
+ss_hot     1.8 V  43.72      0.224       0.247
+tt_hot     3.3 V  42.16      0.241       0.266
+tt_hot     1.8 V  44.17      0.219       0.241
+tt         3.3 V  46.50      0.193       0.216
+tt         1.8 V  48.79      0.170       0.190
+=========  =====  =========  ==========  =================
+
+All points are at 1 uA and 50 pF. The bench reads 9 % to 11 % below the
+reference, and both cross 0.233 between 43.7 and 44.2 degrees against 45
+degrees for the reference. tests/ring.test holds the bench within 25 % of
+the reference at ss_hot, 3.3 V with Rc shorted, and within 0.005 of a scan of
+its own VOUT at tt, 27 C, 1.8 V, 1 uA and 50 pF.
+
+10. Start-up clamp
+==================
+
+The rise detector of the start-up repair (LDO Hand Sizing, Section 8) was a
+second small-signal path from VOUT to the pass gate (design review, finding
+12). The start-up clamp that replaces it is cut off in regulation and conducts
+only when VOUT rises past a threshold. It has a comparator on fb against
+VREF, with the VREF side four times wider, so that it flips when fb is
+n Ut ln 4 above VREF, about 70 mV (-40 C) to 130 mV (125 C) of VOUT above
+1.2 V. Its output kout sits at VIN in regulation and turns on a pull-up of 20
+units of the beta multiplier's PMOS into the Cc node, and a shunt of ten
+times 10 units on VOUT. LDO Hand Sizing, Section 12 lists the devices and the
+sign-off figures.
+
+10.1 Attempts
+-------------
+
+Each candidate was a copy of the cell run with ``signoff sim`` at the nine
+corners on the schematic, outside the project tree. Where marked "wired",
+the copy also had the wiring capacitance of the extracted kout and kd nets
+of candidate 3e added as capacitors, about 57 fF and 60 fF. Three
+candidates were laid out and run through ``signoff run`` (marked "extracted").
+The worst vin_step_peak of each is listed below, all at 1.5 V/us; its limit
+is 1.8 V, and 100 mV of margin is asked for.
+
+===  ==============================================  ==========  =====================  ==========
+No.  Candidate                                       Peak        Point                  Run
+===  ==============================================  ==========  =====================  ==========
+1    comparator on a divider tap at 0.444 VOUT,      2.072 V     ff_hot_rchigh, 200 uA  schematic
+     tail 41 nA, 12 units into the gate
+2    tail 176 nA, pair 1/1 um, 20 units into the     1.648 V     ff_hot_rchigh, 1 uA    schematic
+     Cc node, same tap
+3    as 2 on fb with a 1:4 pair, no tap              1.619 V     ff_hot_rchigh, 1 uA    schematic
+3e   candidate 3                                     2.113 V     ss_cold, 1 uA          extracted
+4    as 3, tail lifted by a MOS capacitor from       1.742 V     ss_hot, 1 uA           wired
+     VOUT, biased through a res_xhigh_po
+5    as 4 with a VOUT shunt of 10 x 10 units         1.594 V     ss_cold, 1 uA          wired
+6    as 5, tail bias by a diode fed from pbias       1.395 V     ss_hot, 1 uA           schematic
+6w   candidate 6                                     1.511 V     ss_hot, 1 uA           wired
+6e   candidate 6                                     1.503 V     ss_hot, 1 uA           extracted
+7    10 units into the gate, no shunt                1.625 V     ss_hot, 200 uA         schematic
+7w   candidate 7                                     1.559 V     ff_cold, 200 uA        wired
+7e   candidate 7                                     2.020 V     ff_hot_rchigh, 200 uA  extracted
+===  ==============================================  ==========  =====================  ==========
+
+Candidate 6 is the one drawn. The reasons for each change are these:
+
+* The comparator of candidate 1 and of its copies with other pull-ups
+  flipped 150 ns to 250 ns after VOUT crossed its threshold, because its
+  41 nA tail slewed kout over a volt, and the pull-up then drove the gate
+  past the point, so VOUT relaxed between 1.05 V and 1.69 V at tt and
+  200 uA. The divider tap between two res_xhigh_po segments also gave the dc
+  bench false operating points at tt_cold, with the tap at 730 V.
+* After extraction the kout and kd nets of candidate 3 carry about 57 fF and
+  60 fF of wiring capacitance, to nbias, kmid, ktail and the gate, against
+  some 10 fF of device capacitance on the schematic. The pull-up turned on
+  only at VOUT of about 1.82 V at ss_cold, 1 uA, against 1.33 V on the
+  schematic. A tail eight times larger brought the extracted copy only to
+  1.772 V.
+* The MOS capacitor XMK12 from VOUT lifts the tail bias kg while VOUT rises,
+  which multiplies the tail current for the edge and leaves it as it is in
+  regulation. Biased through a res_xhigh_po, kg gave false operating points
+  of its own (VOUT at 0.38 V at tt_cold, 200 uA); a diode fed with 11 nA from
+  pbias replaces the resistor.
+* Lifting the gate by dV moves Cc dV of charge through Rc-Cc into VOUT, about
+  3 pC for the 1.5 V of a VIN step, which the 2.5 uA of the divider and a
+  1 uA load drain only over a microsecond. The shunt takes that charge while
+  the comparator is on.
+* Fed into the gate instead of the Cc node, the pull-up rang against the pass
+  device at ff, 125 C and 200 uA: within the comparator's delay it moves the
+  bare gate, about 0.2 pF, by volts. A copy with 15 units and the shunt swung
+  VOUT between 0.83 V and 1.68 V on the schematic. Into the Cc node the
+  current meets Cc first and reaches the gate through Rc.
+* Into the Cc node, the extracted candidate 6 gave no operating point at 14
+  of the dc, loop and psrr points at the cold corners, with rcc at -270 V in
+  the res_xhigh_po of Rc, and a point reached by source stepping moved on a
+  second solve. The guard of the benches now tries a gmin of 1e-10 S and
+  keeps a point only when two more solves reach it (Sign-off Budget,
+  Section 4); with it every point of the three benches was found.
+
+10.2 Effect on the load step
+----------------------------
+
+The comparator also flips on the overshoot of the load step, which reaches
+some 100 mV to 170 mV above 1.2 V. The pull-up into the Cc node then carries
+its charge into VOUT before the shunt takes it, and the overshoot after
+extraction rises from 168.6 mV (sign-off run of 511b3b0) to 407.0 mV at
+ss_hot, 0 pF and VIN 1.8 V, against the stretch limit of 600 mV. The worst
+undershoot falls from 166.4 mV to 159.5 mV (ff_hot_rchigh, 0 pF, VIN 1.8 V),
+with 7 of the 36 points above 150 mV against 12.

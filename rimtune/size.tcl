@@ -8,6 +8,9 @@ namespace eval ::rimtune::size {
     # Devices that carry no static current in regulation, and the bias and
     # transient-path devices chosen by the Transient Path Study and the start-up
     # repair, keep these sizes (um, or a count for the _N and _NF entries).
+    # The clamp's pull-up XMK8 is 20 units of XMB1, about 3.5 uA at tt, above
+    # the 3.0 uA that Cc needs to follow VIN at 1.5 V/us; its shunt XMK16 takes
+    # ten times the 10 units of XMK13 (Transient Path Study, Section 10).
     variable fixed {
         MIE1_W 1    MIE1_L 0.5  MIE2_W 0.5  MIE2_L 0.5
         MB1_W  2    MB1_L  4    MB3_W  4    MB3_L  2    MB4_W 16   MB4_NF 4
@@ -18,8 +21,11 @@ namespace eval ::rimtune::size {
         MP4_W  1    MP4_L  1    MRP_W  1    MRN_W  0.5  MR_L   0.5
         MH_W   1    MH_L   0.5
         MX1_W  8    MX1_L  0.5  MT_W   6    CD_N   6    CO_N   6
-        CU_N   4    MU3_W  0.5  MU3_L  16   MU2_W  1    MU2_L  2
-        RU_L   130  MU1_W  4
+        MK1_W  1    MK1_L  1    MK2_W  4    MK3_W  0.5  MK3_L  1
+        MK5_W  1    MK5_L  0.5  MK6_W  4    MK7_W  0.5  MK7_L  0.5
+        MK8_W  40   MK8_NF 20   MK9_W  1    MK9_L  0.5
+        MK10_W 0.5  MK10_L 16   MK11_W 1    MK11_L 8    MK12_W 6
+        MK13_W 20   MK13_NF 10  MK15_W 1    MK15_L 1    MK16_W 10
         MIM_W  22.2
     }
 
@@ -433,7 +439,7 @@ proc ::rimtune::size::report {spec rows} {
 
 proc ::rimtune::size::budgets {spec sizes operating} {
     set unit [mim [dict get $sizes MIM_W] [dict get $sizes MIM_W]]
-    set squares [expr {[dict get $sizes CC_N] + [dict get $sizes CD_N] + [dict get $sizes CO_N] + [dict get $sizes CU_N]}]
+    set squares [expr {[dict get $sizes CC_N] + [dict get $sizes CD_N] + [dict get $sizes CO_N]}]
     set pitch [expr {[dict get $sizes MIM_W] + 1.6}]
     say "MiM: %d squares, %.2f pF, %.0f um2 with their spacing" $squares \
         [expr {$squares * $unit * 1e12}] [expr {$squares * $pitch * $pitch}]

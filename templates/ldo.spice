@@ -92,19 +92,47 @@ XR2 fb VSS VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=@RD_L@
 XCO{1..@CO_N@} VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
 
 * ------------------------------------------------------------------------------
-* Rise detector
+* Start-up clamp
 * ------------------------------------------------------------------------------
 
-* A fast rise of VOUT (a VIN step or an EN edge at high VIN) lifts du through
-* the capacitors, and XMU1 then draws current from the mirror's diode side,
-* which pulls the pass gate up. XRU holds du at the diode's level between
-* events, and XMU4 draws the same static current from the gate so that the
-* standing current of XMU1 leaves no offset.
-XCU{1..@CU_N@} du VOUT sky130_fd_pr__cap_mim_m3_1 w=@MIM_W@ l=@MIM_W@
-XMU3 ub pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MU3_W@ l=@MU3_L@
-XMU2 ub ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MU2_W@ l=@MU2_L@
-XRU ub du VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=@RU_L@
-XMU1 da du VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MU1_W@ l=@MU2_L@
-XMU4 gate ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MU1_W@ l=@MU2_L@
+* A comparator on fb, its VREF side four times wider, flips when VOUT is
+* some 70 mV (-40 C) to 130 mV (125 C) above 1.2 V. Its output kout then
+* turns on XMK9, which feeds a fixed current from the beta multiplier's PMOS
+* side into the Cc node and lifts the pass gate through Rc, and XMK14, whose
+* current XMK16 mirrors as a shunt from VOUT. This holds VOUT on a fast rise
+* (a VIN step or an EN edge at high VIN). In regulation kout sits at VIN, so
+* XMK9 and XMK14 are cut off and leave no small-signal path from VOUT to the
+* gate. The tail switch and XMK7 keep the clamp off until the gate release.
+
+* comparator
+XMK1 kout fb ktail VSS sky130_fd_pr__nfet_05v0_nvt w=@MK1_W@ l=@MK1_L@
+XMK2 kd VREF ktail VSS sky130_fd_pr__nfet_05v0_nvt w=@MK2_W@ l=@MK1_L@
+XMK3 kd kd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK3_W@ l=@MK3_L@
+XMK4 kout kd VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK3_W@ l=@MK3_L@
+XMK5 ktail rel kts VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MK5_W@ l=@MK5_L@
+XMK6 kts kg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MK6_W@ l=@MB3_L@
+XMK7 kout rel VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK7_W@ l=@MK7_L@
+
+* tail bias, lifted by a VOUT rise through the MOS capacitor XMK12
+* The parasitic capacitance of the extracted kout and kd nets slowed the
+* comparator past the VOUT rise of a 1.5 V/us VIN step; the lift multiplies
+* the tail current while VOUT rises and leaves it unchanged in regulation.
+XMK10 kg pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK10_W@ l=@MK10_L@
+XMK11 kg kg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MK11_W@ l=@MK11_L@
+XMK12 kg VOUT kg VSS sky130_fd_pr__nfet_05v0_nvt w=@MK12_W@ l=@MK12_W@
+
+* gate pull-up into the Cc node
+* Fed into the gate itself, the same current rang against the pass device at
+* ff, 125 C and 200 uA (Transient Path Study, Section 10).
+XMK8 kmid pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK8_W@ l=@MB1_L@ nf=@MK8_NF@
+XMK9 rcc kout kmid VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK9_W@ l=@MK9_L@
+
+* VOUT shunt
+* Rc-Cc carries the charge of a lifted gate into VOUT, which the shunt takes
+* while the comparator is on.
+XMK13 kss pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK13_W@ l=@MB1_L@ nf=@MK13_NF@
+XMK14 ksh kout kss VIN sky130_fd_pr__pfet_g5v0d10v5 w=@MK9_W@ l=@MK9_L@
+XMK15 ksh ksh VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MK15_W@ l=@MK15_L@
+XMK16 VOUT ksh VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=@MK16_W@ l=@MK15_L@
 
 .ends

@@ -157,15 +157,16 @@ test load_against_dc {reg_mv against two dc runs at 1 uA and 200 uA} -body {
 # 50 mV window
 # ------------------------------------------------------------------------------
 
-# VOUT follows twice the reference. On the line ramp it peaks 32 mV above
-# 1.2 V, so a reference 8 mV or 10 mV high puts the peak 48 mV or 52 mV
-# above. On the load ramp it dips 23.5 mV below, so a reference 12.3 mV or
-# 14.3 mV low puts the dip 48 mV or 52 mV below.
+# VOUT follows twice the reference. On the line ramp of the cell with the
+# start-up clamp it peaks about 34.3 mV above 1.2 V, so a reference 7.1 mV or
+# 8.6 mV high puts the peak 48.5 mV or 51.5 mV above. On the load ramp it dips
+# about 25.6 mV below, so a reference 11.45 mV or 12.94 mV low puts the dip
+# 48.5 mV or 51.5 mV below.
 foreach {name bench vref arguments} {
-    line_high_inside benches/ldo_line.sp 0.608  {vdd 1.8 iload 100u}
-    line_high_past   benches/ldo_line.sp 0.610  {vdd 1.8 iload 100u}
-    load_low_inside  benches/ldo_load.sp 0.5877 {vdd 1.8}
-    load_low_past    benches/ldo_load.sp 0.5857 {vdd 1.8}
+    line_high_inside benches/ldo_line.sp 0.6071  {vdd 1.8 iload 100u}
+    line_high_past   benches/ldo_line.sp 0.6086  {vdd 1.8 iload 100u}
+    load_low_inside  benches/ldo_load.sp 0.58855 {vdd 1.8}
+    load_low_past    benches/ldo_load.sp 0.58706 {vdd 1.8}
 } {
     set shifted($name) [list $bench $vref $arguments]
 }
@@ -183,7 +184,7 @@ foreach {name figure side} {
     line_high_inside reg_mv_per_v above
     load_low_inside  reg_mv       below
 } {
-    test window_$name "VOUT 48 mV $side 1.2 V passes the window" -body {
+    test window_$name "VOUT 48.5 mV $side 1.2 V passes the window" -body {
         lassign [shifted_run $name] status output times values
         set off [window_scan $times $values]
         list $status [dict exists [figures $output] $figure] [expr {$off > 0.047 && $off < 0.050}]
@@ -194,7 +195,7 @@ foreach {name side} {
     line_high_past above
     load_low_past  below
 } {
-    test window_$name "VOUT 52 mV $side 1.2 V fails the window with no figure" -body {
+    test window_$name "VOUT 51.5 mV $side 1.2 V fails the window with no figure" -body {
         lassign [shifted_run $name] status output times values
         set off [window_scan $times $values]
         set excess [window_excess $output]

@@ -14,7 +14,8 @@ set guard_lines {
 # no level is listed but left out of the cell
 proc run_guard {args} {
     global root
-    set levels [dict merge {vout 1.2 fb 0.6 gate 0.8 rcc 0.8 da 0.8 tail 0.45 dtail {0.45}} $args]
+    set levels [dict merge {vout 1.2 fb 0.6 gate 0.8 rcc 0.8 da 0.8 tail 0.45 dtail {0.45}
+        kout 1.8 kmid 1.8 ksh 0 kss 1.8 kd 0.7 ktail 0.37 kg 0.85} $args]
     set nodes {}
     set sources {}
     dict for {node level} $levels {
@@ -148,7 +149,7 @@ test guard_node_list {ldo_nodes.inc names every net of the cell} -body {
     set listed [lsearch -all -inline -not -regexp $listed {^(vout|vsns)$}]
     list [llength $nets] [lmap net $nets { if {$net in $listed} continue; set net }] \
         [lmap net $listed { if {$net in $nets} continue; set net }]
-} -result {18 {} {}}
+} -result {24 {} {}}
 
 # every LDO bench with an operating point carries the same guard
 test guard_same {dc, step, loop, line, load and psrr benches include the guard} -body {

@@ -94,20 +94,15 @@ test size_output_pole {output pole within 5 % of the hand figure of 132.3 kHz} -
     list ok
 } -result ok
 
-# The model leaves out the rise detector, so the bench runs on a copy of the
-# cell without the detector's capacitors.
+# The model leaves out the start-up clamp, which is cut off at the operating
+# point, so the bench runs on the committed cell.
 test size_margin_bench {predicted margin within 5 deg of the loop bench} -body {
     lassign [::rimtune::size::margin $values [dict get $values Rc]] predicted
-    set handle [open cells/ldo.spice]
-    set quiet [regsub -all -line {^XCU\d+ .*$} [read $handle] {}]
-    close $handle
-    set cell [makeFile $quiet ldo_quiet.spice]
     set handle [open benches/ldo_loop.sp]
     set deck [string map {".param iload=1u cload=0" ".param iload=1u cload=50p"} [read $handle]]
     close $handle
     set deck [makeFile $deck loop_50p.sp]
-    lassign [run_deck_on $cell $deck tt 27 vdd 1.8] status output
-    removeFile ldo_quiet.spice
+    lassign [run_deck_on cells/ldo.spice $deck tt 27 vdd 1.8] status output
     removeFile loop_50p.sp
     if {$status} { error "loop bench failed: [string range $output end-300 end]" }
     set bench [figure $output pm_deg]

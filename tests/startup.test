@@ -4,10 +4,14 @@
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-# the committed cell starts and prints its figures
+# The committed cell starts and prints its figures. The start may come
+# before the 10 us ramp of VIN ends (7.7 us at tt, 27 C and 3.3 V with the
+# start-up clamp), but not within its first microsecond, and must come
+# before the bench's read window at 240 us.
 test startup_live {the startup bench prints peak_v and t_start_us} -body {
     set output [run_deck benches/ldo_startup.sp tt 27 vdd 3.3]
-    list [expr {[figure $output peak_v] < 1.8}] [expr {[figure $output t_start_us] > 10}]
+    set start [figure $output t_start_us]
+    list [expr {[figure $output peak_v] < 1.8}] [expr {$start > 1 && $start < 240}]
 } -result {1 1}
 
 # without its start-up device the bias core stays off and no figure is printed
@@ -40,11 +44,11 @@ foreach {bench args} {
     enable  {vdd 3.3 ten 10u}
     vinstep {vdd 1.8 slew 1.5 iload 1u}
 } {
-    test end_check_${bench}_renamed "a cell with du and ub renamed gives no peak_v in the $bench bench" -body {
+    test end_check_${bench}_renamed "a cell with kd and kts renamed gives no peak_v in the $bench bench" -body {
         set cell [patched_cell renamed_nodes.patch]
         lassign [run_deck_on $cell benches/ldo_$bench.sp tt 27 {*}$args] status output
-        list $status [regexp -nocase -line {^error: xdut.du ends at 1e\+09 V} $output] \
-            [regexp -nocase -line {^error: xdut.ub ends at 1e\+09 V} $output] [regexp -line {^peak_v = } $output]
+        list $status [regexp -nocase -line {^error: xdut.kd ends at 1e\+09 V} $output] \
+            [regexp -nocase -line {^error: xdut.kts ends at 1e\+09 V} $output] [regexp -line {^peak_v = } $output]
     } -result {1 1 1 0}
 }
 

@@ -41,7 +41,7 @@ meas tran peak     max v(vout)
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
 let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
-foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel xdut.du xdut.ub
+foreach node vout xdut.fb xdut.gate xdut.rcc xdut.tail xdut.dtail xdut.da xdut.nbias xdut.pbias xdut.rbs xdut.enb xdut.xst xdut.pa xdut.pc xdut.rel xdut.ktail xdut.kd xdut.kout xdut.kts xdut.kmid xdut.kg xdut.ksh xdut.kss
   let level = v($node)[last]
   if (level lt -0.1) | (level gt top)
     echo "error: $node ends at $&level V, outside the rails"

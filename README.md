@@ -4,7 +4,7 @@ rimtune sizes, draws and signs off a capacitor-less LDO for the SkyWater SKY130 
 
 ## 1. Design
 
-The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN and keep the OTA tail off until the bias has started, and a rise detector (MiM capacitors from VOUT onto the gate of a sink on the mirror's diode side) pulls the gate up while VOUT rises fast, on an EN edge at high VIN or a VIN step.
+The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN and keep the OTA tail off until the bias has started, and a start-up clamp (a comparator on the feedback node, cut off in regulation) pulls the gate up through the Cc node and shunts VOUT once VOUT rises some 70 mV to 130 mV above 1.2 V, on an EN edge at high VIN or a VIN step.
 
 The ports are listed in the table below.
 
@@ -36,13 +36,13 @@ Two commands build and test the project:
     make          # gm/ID tables, sizing of specs/sensor_node.tcl into build/cells/ldo.spice, and the LDO's views: build/ldo/ldo.mag, ldo.gds, ldo.lef
     make test     # tcltest cases; the last line reads "N passed, N failed"
 
-`make bench-size` times the tables and the sizing from nothing. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study). `.ci/run` runs the tests, builds the views from a clean tree, runs the sign-off whole and prints signoff/pending. It does not run the study.
+`make bench-size` times the tables and the sizing from nothing. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) and the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3. `.ci/run` runs the tests, builds the views from a clean tree, runs the sign-off whole and prints signoff/pending. It does not run the study.
 
 ## 3. Sign-off
 
 The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
 
-`make bench-ci` runs the sign-off on two cores and prints the cost of each bench. The run of the commit that brought the table below (signoff/ldo.toml with the dc, loop, step, startup, enable and vinstep benches, after the layout was built) took 278 s on cores 0 and 1 of this machine, 277 s of it in the spec check. The bench settings are in Sign-off Budget.
+`make bench-ci` runs the sign-off on two cores and prints the cost of each bench. The run of the commit that brought the table below (signoff/ldo.toml with the dc, loop, step, startup, enable and vinstep benches, after the layout was built) took 278 s on cores 0 and 1 of this machine, 277 s of it in the spec check. The bench settings are in Sign-off Budget. The ring bench (a small load step at the points of the phase margin row) came later and is not in the table.
 
 | bench | runs | seconds | per run |
 |---|---|---|---|
