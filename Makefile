@@ -80,6 +80,7 @@ study:
 	tclsh benches/study/transient_path.tcl
 	tclsh benches/study/loop_isolation.tcl
 	tclsh benches/study/clamp_gm.tcl
+	tclsh benches/study/pass_width.tcl
 
 clean:
 	rm -rf build spec

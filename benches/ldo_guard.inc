@@ -18,12 +18,16 @@
 * stepping can reach while VOUT and fb look sound. A point is therefore
 * refused when any named node of the cell lies more than 0.1 V outside the
 * rails or fb is more than 50 mV from half of VSNS, and is solved again,
-* with a gmin of 1e-10 S, by source stepping alone, by fixed gmin stepping and
-* by source stepping in finer steps, whose options the later analyses keep.
+* with a gmin of 1e-10 S and of 1e-11 S, by source stepping alone, by fixed
+* gmin stepping and by source stepping in finer steps, whose options the
+* later analyses keep.
 * Each solve starts from the state that the one before left.
 * A gmin of 1e-10 S found the point at ff, -40 C, VIN 3.3 V and 1 uA on the
 * schematic of the start-up clamp, where the default solve and the three
-* steppings reached VOUT of -82 V, 0.75 V, 3.30 V and 0.80 V. A node that
+* steppings reached VOUT of -82 V, 0.75 V, 3.30 V and 0.80 V. In the copy
+* with Rc drawn short (tests/faults/rc_shorted.patch) at tt, -40 C, VIN 1.8 V
+* and 200 uA, a gmin of 1e-11 S found the point where every other attempt
+* ended outside the rails or started its transient 0.57 V away. A node that
 * can't be read counts as outside.
 * Where the steppings fail, ngspice ends with a short transient that can stop
 * before the cell has settled, so a transient of 20 us from the point must
@@ -45,22 +49,26 @@
 option reltol=1e-4 trtol=1
 
 let attempt = 1
-repeat 5
+repeat 6
   if attempt eq 2
     echo "note: operating point rejected, found again with gmin at 1e-10"
     option gmin=1e-10
   end
   if attempt eq 3
+    echo "note: operating point rejected, found again with gmin at 1e-11"
+    option gmin=1e-11
+  end
+  if attempt eq 4
     echo "note: operating point rejected, found again by source stepping"
     option gmin=1e-12
     option noopiter
     option gminsteps=0
   end
-  if attempt eq 4
+  if attempt eq 5
     echo "note: operating point rejected, found again by gmin stepping"
     option gminsteps=100
   end
-  if attempt eq 5
+  if attempt eq 6
     echo "note: operating point rejected, found again by finer source stepping"
     option gminsteps=0
     option srcsteps=1000

@@ -203,13 +203,17 @@ The findings are listed below with the test or run that covers each.
        192.9 mV and the start-up repair 164.3 mV at worst, 12 of 36 points
        above 150 mV.
      - high
-     - Three routes past the bound: a level-driven sink cut off at the
-       operating point, a larger rate-driven dynamic tail, and a wider pass
-       device. None is built.
-     - row undershoot after extraction at 36 points
-     - Listed miss (ldo:spec:undershoot), 166.35 mV worst in the sign-off run
-       of 511b3b0 (Per-corner Regulation) and 159.54 mV, 7 of 36 points above
-       150 mV, in the sign-off run of the start-up clamp.
+     - The three routes past the bound were run as candidates and fell
+       short or broke the loop criterion (Transient Path Study, Sections
+       11.1 to 11.4). After extraction the worst point is a dip 40 ns into
+       the edge, set by the 102 fF of wiring on the pass gate, not the
+       plateau. The layout now keeps the gate's tracks short and two free
+       tracks from other nets (Section 11.5).
+     - row undershoot after extraction at 36 points, and the half-width
+       [[fault]] on spec:undershoot
+     - Fixed: 144.19 mV worst at ff_hot_rchigh, 0 pF, VIN 1.8 V in the
+       sign-off run of the gate routing, against 159.54 mV for the start-up
+       clamp; the half-width fault gives 182.51 mV and is caught.
    * - 14
      - A level-driven sink fires at every start
      - The error is largest at VOUT = 0 V, so after the release the sink is
@@ -219,8 +223,9 @@ The findings are listed below with the test or run that covers each.
      - The sink stays disabled after the release until the OTA first
        balances.
      - enable bench at VIN 3.3 V, ff, 125 C, 0 pF and 50 pF with the sink
-     - Pending. No sink is built, and the enable bench runs without a load
-       capacitor.
+     - Not applicable: no sink is drawn. The candidate sink of Transient
+       Path Study, Section 11.4 had no start-up interlock and was run only
+       with the step and loop benches.
    * - 15
      - A 20 uA sink overdrives the pass gate
      - Rc hides Cc for about Rc Cgate, so the bare gate of about 0.2 pF slews
@@ -233,7 +238,9 @@ The findings are listed below with the test or run that covers each.
      - stretch row overshoot of the step bench, at most 600 mV above the
        settled VOUT at VIN 1.8 V and 3.3 V, 0 pF and 50 pF
      - Pass without a sink, 309.15 mV worst at ff_hot_rchigh in the sign-off
-       run of 511b3b0 (Per-corner Regulation). Pending with the sink.
+       run of 511b3b0 (Per-corner Regulation), and 390.67 mV worst with the
+       row step_peak at 1.5756 V against 1.8 V (ss_hot, 0 pF, VIN 3.3 V) in
+       the sign-off run of the gate routing. No sink is drawn.
    * - 16
      - The gate-current allowance of the accuracy budget is too loose
      - The allowance used 15 uS of pair gm from the old 1.5 uA tail. With
@@ -243,7 +250,10 @@ The findings are listed below with the test or run that covers each.
      - At most 10 nA of unbalanced gate current from the sink and the clamp
        together, at every corner and sample.
      - a row of the dc bench at nine corners and in the 40 samples
-     - Pending. The dc bench prints only vout_v and iq_ua.
+     - Pending. The dc bench prints only vout_v and iq_ua. With no sink
+       drawn, the clamp leaves at most 49.25 pA at the gate at the 108 points
+       of the phase_margin row on the schematic (LDO Hand Sizing, Section
+       12.3); no sample was run.
    * - 17
      - The model's Cout leaves out the MiM capacitors on VOUT
      - The 6 pF output MiM and the 6 pF dynamic-tail MiM are missing. At tt,
@@ -267,7 +277,7 @@ The findings are listed below with the test or run that covers each.
        on through an offset of VREF, and held to the loop criterion or listed
        as a miss.
      - a loop run at the plateau point
-     - Pending. No sink and no such run are built.
+     - Not applicable: no sink is drawn, and no such run was made.
 
 2 Cases of the second review
 ============================

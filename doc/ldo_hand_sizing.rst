@@ -1606,7 +1606,9 @@ of zero.
 ``signoff run signoff/ldo.toml`` on the extracted layout of the start-up
 clamp (the run of the commit that brought it, on this machine with 8 cores)
 gives the figures below. It ends SIGNOFF OPEN, with the undershoot row
-standing on the pending list, and the planted Rc-shorted fault caught.
+standing on the pending list, and the planted Rc-shorted fault caught. The
+gate routing of Transient Path Study, Section 11.5 has since met the
+undershoot row; its figures are given there.
 
 ===============  ======  ==================================  ==================================
 Row              Points  Least                               Greatest
@@ -1632,6 +1634,14 @@ and 290 us. The worst quiescent current is 2.922 uA against 2.700 uA in
 Section 8.2: the detector's 0.19 uA is gone, and the comparator's tail,
 16 times the 11 nA of the kg diode, comes in with that diode. No split by
 branch was run. The block measures 38,776 um2.
+
+A clamp with a threshold has a second stable state in principle, with the
+clamp on and VOUT held low. The VIN ramp of the startup bench ends, averaged
+over 240 us to 250 us, within 0.058 mV of the dc bench's point at no load at
+each of the 18 points of the nine corners (the largest difference at
+ss_cold_rclow and VIN 1.8 V), as read from the run logs of the sign-off run
+of commit 12df331 on a clean clone. Every start therefore ends at the
+regulating point, and the dc bench's point is that one.
 
 12.3 Effect on the loop
 -----------------------

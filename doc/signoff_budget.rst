@@ -101,7 +101,7 @@ The dc, loop, step, line, load and PSRR benches include the same guard
 cell's named nodes in benches/ldo_nodes.inc. The res_xhigh_po segments have
 false DC solutions, some with VOUT and fb inside the rails and only the inner
 nodes far off them, so the guard judges every named node of the cell. A point
-is solved up to five times at the benches' tolerances (reltol 1e-4), and the
+is solved up to six times at the benches' tolerances (reltol 1e-4), and the
 options of the accepted attempt stay set for the bench's analyses, which
 solve the same point again. A change of reltol after the guard once let the
 load bench's transient converge on a point with VOUT at -4.3 V.
@@ -111,16 +111,23 @@ Attempt  Solver
 =======  ===============================================================
 1        op with the nodesets of the include, Newton then dynamic gmin
 2        as 1 with gmin at 1e-10 S
-3        source stepping alone (noopiter, gminsteps=0), gmin back at
+3        as 1 with gmin at 1e-11 S
+4        source stepping alone (noopiter, gminsteps=0), gmin back at
          1e-12 S
-4        fixed gmin stepping of 100 steps, then source stepping
-5        source stepping alone in 1000 steps
+5        fixed gmin stepping of 100 steps, then source stepping
+6        source stepping alone in 1000 steps
 =======  ===============================================================
 
 Attempt 2 came with the start-up clamp. At ff, -40 C, VIN 3.3 V and 1 uA on
 the schematic of the clamp's candidate 7 (Transient Path Study, Section 10.1)
 the other four solves reached VOUT of -82 V, 0.75 V, 3.30 V and 0.80 V, and a
-gmin of 1e-10 S found 1.2006 V.
+gmin of 1e-10 S found 1.2006 V. Attempt 3 came with the gate routing of
+Transient Path Study, Section 11.5. In the planted Rc-shorted copy of that
+layout at tt, -40 C, VIN 1.8 V and 200 uA, the five other attempts ended
+with nodes outside the rails or with a transient that started 0.57 V from
+the point (source stepping gave VOUT = 1.19886 V, from which the transient's
+own solve moved away), so the loop bench gave no value at two points and the
+fault counted as not caught. A gmin of 1e-11 S found the point.
 
 An attempt is accepted only when every limit below holds.
 
@@ -193,8 +200,9 @@ the regulator starts and end on a false point near -6 V.
 
 The same draw, ``signoff sim signoff/ldo.toml dc --samples 200 --seed
 20261227 -j 4 --out /work/scratch/mc1``, was run again on the extracted
-start-up clamp with the five attempts and the two more solves, before the
-commit that brought this section. The table below counts its 854 runs by the
+start-up clamp with the five attempts of that commit (attempt 3 above did not
+exist yet, so its attempts 3 to 5 are the steppings) and the two more
+solves, before the gate routing. It was not run again since. The table below counts its 854 runs by the
 attempt that was accepted.
 
 =======================================  ========

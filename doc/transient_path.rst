@@ -491,3 +491,229 @@ extraction rises from 168.6 mV (sign-off run of 511b3b0) to 407.0 mV at
 ss_hot, 0 pF and VIN 1.8 V, against the stretch limit of 600 mV. The worst
 undershoot falls from 166.4 mV to 159.5 mV (ff_hot_rchigh, 0 pF, VIN 1.8 V),
 with 7 of the 36 points above 150 mV against 12.
+
+11. Fourth attempt
+==================
+
+The undershoot row stands missed after the start-up clamp, 159.5 mV worst
+at ff_hot_rchigh, 0 pF and VIN 1.8 V. Section 7.4 bounds the plateau of a
+linear OTA and names three routes past the bound: a wider pass device, a
+level-driven sink, and a larger dynamic tail. This section gives the
+analysis of each in numbers and the runs of the candidates, and a fourth
+route that the runs found, the wiring of the pass gate, which is the one
+drawn.
+
+11.1 Pass width
+---------------
+
+``tclsh benches/study/pass_width.tcl`` writes copies of cells/ldo.spice with
+the pass device at 50 um to 200 um (5 um fingers), reads the VSG at which the
+device carries 2.5 uA and 201.5 uA from the gm/ID tables (|VDS| 0.6 V,
+L 0.5 um, by bisection), and runs the operating point of each copy at 1 uA
+and 200 uA at 125 C and VIN 1.8 V, where the change of the gate voltage is
+the same VSG change in the cell. The slope factor n is taken from the
+table's gm/ID at 2.5 uA, and the light-load margin from the sizing's model
+(LDO Hand Sizing, Section 9) with the cell's Rc and Cc. Its figures at ss,
+125 C are listed below; tt and ff differ by less than 10 mV in VSG and
+0.5 deg in margin.
+
+=====  ========  ========  ========  =====  ======  ==========  ======  ======
+Width  dVSG,     dVSG,     n Ut ln   n      beta G  Plateau     Margin  Margin
+um     table V   cell V    (80.6) V         Rc      bound mV    0 pF    50 pF
+=====  ========  ========  ========  =====  ======  ==========  ======  ======
+50     0.4204    0.4255    0.3014    2.001  0.522   279.5       107.17  64.26
+75     0.3800    0.3839    0.2985    1.982  0.522   252.2       107.17  64.22
+100    0.3594    0.3625    0.2966    1.970  0.522   238.1       107.14  64.10
+150    0.3380    0.3404    0.2939    1.952  0.522   223.6       107.03  63.77
+200    0.3271    0.3289    0.2920    1.939  0.522   216.0       106.89  63.39
+=====  ========  ========  ========  =====  ======  ==========  ======  ======
+
+The table and the cell agree within 1.3 % on the VSG change, which is the
+second calculation of this figure. Width alone cuts the plateau bound by
+23 % from 50 um to 200 um at a cost of 0.9 deg of light-load margin in the
+model. The gate capacitance of the model (C1, without wiring) grows from
+41 fF to 142 fF.
+
+11.2 Level-driven sink
+----------------------
+
+The same script prints the current that a sink on the gate needs to move
+the gate by the whole VSG change and Cc by the rest of it above the 150 mV
+limit within the 100 ns edge, (Cc (dVSG - 0.15 V) + C1 dVSG) / 100 ns, and
+the plateau current (dVSG - 0.15 V) / Rc that the sink must carry once Rc
+hides Cc. At 50 um and 125 C they are 5.5 uA to 5.7 uA and 0.95 uA to
+0.98 uA, against an OTA tail of 0.35 uA to 0.36 uA at the operating point.
+The static cost of a comparator-driven sink is its comparator's tail, and
+its small-signal gm at the operating point is that of an off switch.
+
+11.3 Where the worst point lies
+-------------------------------
+
+Every candidate below was run after extraction. In each of them the lowest
+VOUT of the worst point (ff_hot_rchigh, 0 pF, VIN 1.8 V) comes 39 ns to
+42 ns after the start of the 100 ns load edge, before the load has reached
+100 uA, and VOUT averaged from 0.2 us to 1 us after the edge, the plateau of
+Section 7.4, is 112 mV to 134 mV below the light-load level. On the
+schematic the cell as drawn gives 133.6 mV at this point, the same at 0 pF
+and 50 pF, and 134.4 mV at worst (ss_hot, 1.8 V), which is its plateau. The
+row is therefore missed by the first dip during the edge, which comes with
+the wiring of the layout, and not by the plateau that the bound of
+Section 7.4 describes.
+
+To find the net, the extracted deck of the worst point of the cell as drawn
+was run again with the wiring capacitors of one net or pair of nets taken
+out. The figures are listed below.
+
+=====================================================  ==========
+Capacitors taken out                                   Undershoot
+                                                       mV
+=====================================================  ==========
+none                                                   159.54
+every capacitor of the extraction (412)                133.46
+every capacitor on the pass gate (27, 102 fF)          136.91
+every capacitor on gate or fb (57)                     136.02
+the one from gate to fb (28.8 fF)                      152.47
+every capacitor on fb (31)                             153.26
+every capacitor on tail or dtail (42)                  156.51
+every capacitor on the Cc node rcc (28)                158.28
+=====================================================  ==========
+
+The wiring of the pass gate makes the dip: 102 fF against the 41 fF of the
+device's own gate capacitance in the sizing's model. The gate's tracks ran
+between those of fb and kd, whose names sort next to it, at 0.3 um spacing,
+and its track in the lowest channel spanned 122 um from the left-edge trunk
+to the pass device and Rc.
+
+11.4 Candidates
+---------------
+
+Each candidate was a copy of the committed cell with one change, laid out
+by ``make layout`` from the changed cell, and run with ``signoff sim
+signoff/ldo.toml step loop`` after extraction at tt_hot, ss_hot, ff_hot,
+ff_hot_rchigh and ss_cold (20 step and 60 loop points), outside the project
+tree. The copies are not kept, so each is described by its change. The
+table below lists the worst undershoot and the points above 150 mV of the
+20, the worst phase margin of the 60, and the block size.
+
+=====  ======================================  ==========  ========  ========  ==============
+Name   Change                                  Undershoot  Above     Margin    Block
+                                               mV          150 mV    deg       um
+=====  ======================================  ==========  ========  ========  ==============
+base   none (the committed cell)               159.54      7         58.53     209.77 x 184.65
+w100   pass device 100 um, 20 fingers          171.28      13        58.36     209.77 x 184.65
+dt12   12 sense capacitors XCD in place of 6   165.49      9         58.57     285.55 x 175.07
+co8    8 output capacitors XCO in place of 6   171.30      16        57.20     236.63 x 174.06
+mt8    OTA tail XMT 8/2 in place of 6/2        148.95      0         56.31     209.77 x 184.65
+mt9    OTA tail XMT 9/2                        144.89      0         55.63     209.77 x 184.65
+mt9s   XMT 9/2, sized again: Cc 3 squares,     163.08      16        55.61     236.63 x 174.76
+       Rc 22 um (162 kOhm)
+sink   level-driven sink into the Cc node      163.17      11        58.28     214.57 x 195.84
+gsp    layout: one free track on each side     154.05      1         58.58     212.17 x 190.25
+       of the gate's tracks and trunk
+gsp2   as gsp for gate, fb and kd              154.56      2         not run   214.57 x 194.45
+gsp3   as gsp with two free tracks             152.52      1         not run   214.57 x 195.85
+gloc   as gsp3, the gate's trunk at its        149.75      0         58.62     208.57 x 195.85
+       leftmost pin
+gord   as gloc, the blocks on the gate first   144.19      0         see 11.5  208.57 x 195.85
+       in their pool row
+=====  ======================================  ==========  ========  ========  ==============
+
+The worst undershoot of every candidate is at ff_hot_rchigh, 0 pF and VIN
+1.8 V, except mt9s (ss_hot, 0 pF, 1.8 V). The margin of base is that of the
+sign-off run of the start-up clamp at all 108 points, and that of gloc comes
+from a ``signoff run`` of its copy at all 108 points, in which the undershoot
+row was met at all 36 points with 149.755 mV at worst. The layout candidates
+gsp2, gsp3 and gord were run with the step bench alone. The reasons follow.
+
+* w100: the wider device doubles the gate capacitance that the OTA moves in
+  the first 40 ns, so the first dip deepens by 12 mV while the plateau falls
+  from 134 mV to 123 mV.
+  The plateau bound of Section 11.1 does not act on the worst point.
+* dt12: the sense capacitors lower the plateau to 112 mV, but the tail node
+  already follows VOUT to within about 10 % during the edge, so twice the
+  capacitance raises the tail current little, and the block grows 76 um wider, with
+  other wiring. co8 also changed the block's shape; both results mix the
+  change with the wiring of a new layout.
+* mt8 and mt9: a larger OTA tail raises the current from which the dynamic
+  tail multiplies, and both meet the row at the 20 points. They also raise
+  G by 1.33 and 1.5 times with Rc and Cc unchanged, so beta G Rc rises from
+  0.52 to about 0.70 and 0.78, past the 0.6 of the sizing's rule.
+  ``tclsh benches/study/loop_isolation.tcl`` on the schematic of mt9 gives a
+  margin shift of 13.59 deg (ss_cold_rclow, 1 uA, 0 pF, 3.3 V) with the
+  transient path and the clamp opened, so the loop criterion fails, and with
+  Rc shorted 18 of 104 points fall below 45 deg. The criterion was not run
+  on mt8.
+* mt9s: the sizing run again with XMT 9/2 keeps its rule by choosing Cc of 3
+  squares and Rc of 22 um, and the plateau, now the worst point at 0 pF and
+  50 pF alike, rises to 163 mV.
+* sink: a comparator on fb against VREF with the fb side twice as wide
+  (nvt 2/1 and 1/1 um, tail of one XMB3 unit from nbias, switched by rel)
+  turns on 3 units of XMB1 into an NMOS mirror that sinks twice that, about
+  1 uA, from the Cc node. It flips at n Ut ln 2 below VREF, some 60 mV of
+  VOUT at 125 C, and its tail slews its output too slowly for the first
+  40 ns, so it lowers the plateau (128 mV) and not the dip. It has no
+  start-up interlock, so it fires at every start; its static current and
+  its offset were not run.
+
+* gsp to gord: the layout rules cut the gate's wiring capacitance from
+  102 fF to 77 fF (gsp), 70 fF (gsp3) and 46.5 fF (gord) at the worst point;
+  the lowest track of the gate spans 5.6 um in gord against 122 um. Spacing
+  fb and kd as well (gsp2) gained nothing. The capacitance that remains is
+  mostly to VSS (12.3 fF) and VIN (9.3 fF). None of them changes the
+  schematic, so the loop and the loop criterion on the schematic are those
+  of the cell as drawn.
+
+11.5 Outcome
+------------
+
+The layout rules of gord are drawn (layout/ldo.tcl): the pass gate keeps two
+free tracks on both sides in every channel, its trunk stands at its leftmost
+pin, and the blocks on the gate come first in their pool row. The cell, its
+sizing and its loop are unchanged. This is a route that the analysis of
+Section 7.4 did not name, and no rule of the sizing chooses it, so the
+undershoot limit enters the design only through the sign-off row. The
+sign-off figures are given in Section 11.6.
+
+mt9 reached 144.89 mV as well but fails the loop criterion, which the
+prediction model of the next work needs. The hazard runs of the design
+review's findings 14, 15 and 18 belong to a level-driven sink, which is not
+drawn, and were not made; the overshoot against 1.8 V is a row of the
+sign-off (step_peak).
+
+11.6 Sign-off figures
+---------------------
+
+``signoff run signoff/ldo.toml`` on the extracted layout of the gate routing
+(the run of the commit that brought it, on this machine with 6 cores) meets
+every row of the specification and of the project, and catches both planted
+faults. Its figures for the rows that the routing could move are listed
+below, beside those of the sign-off run of the start-up clamp (commit
+12df331).
+
+===============  =========================================  ==========  ==========
+Row              Worst point                                Clamp       Routing
+===============  =========================================  ==========  ==========
+undershoot       ff_hot_rchigh, 0 pF, VIN 1.8 V             159.54 mV   144.19 mV
+overshoot        ss_hot, 0 pF, VIN 1.8 V                    407.02 mV   390.67 mV
+step_peak        ss_hot, 0 pF, VIN 3.3 V                    not a row   1.5756 V
+phase_margin     ss_hot, 1 uA, 50 pF, VIN 3.3 V             58.53 deg   58.78 deg
+ring_back        ss_hot, 1 uA, 50 pF, VIN 3.3 V             0.0945      0.0925
+vin_step_peak    ss_hot, 1 uA, 1.5 V/us                     1.5030 V    1.5147 V
+startup_en_peak  ff_cold, 10 us                             1.3395 V    1.3318 V
+quiescent        ss_cold_rclow, VIN 3.3 V                   2.922 uA    2.922 uA
+area             bounding box                               38,776 um2  40,890 um2
+===============  =========================================  ==========  ==========
+
+The undershoot row is met at all 36 points, by 5.8 mV at the worst. The
+planted Rc-shorted fault gives 41.83 deg at ss_hot, 1 uA, 50 pF and VIN
+3.3 V, 6 of 108 points below 45 deg. The half-width fault
+(tests/faults/pass_half_width.patch, 25 um in 5 fingers) gives an
+undershoot of 182.51 mV at ss_hot, 0 pF and VIN 1.8 V, 16 of 36 points above
+150 mV, and so fails the row. Its load regulation was not judged in that
+run, which simulates the undershoot row alone. A run of the load bench on a
+half-width copy of the layout before the routing (``signoff sim`` at the
+nine corners) gave 38.8 mV to 42.1 mV at tt, tt_cold and tt_hot and up to
+12.5 mV at ff_hot_rchigh, all at VIN 1.8 V, against 10 mV; at ss_cold,
+ss_hot and ss_cold_rclow at VIN 1.8 V VOUT left its 50 mV window by 91 mV to
+106 mV, where the bench ends with an error, so the row gave no value there
+and could not be the fault's row.

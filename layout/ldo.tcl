@@ -513,6 +513,33 @@ set status [catch {
         return [expr {$width - $gap}]
     }
 
+    # The pass gate moves by some 0.4 V within the first 40 ns of a load step,
+    # and on the layout before this rule its wiring capacitance of 102 fF,
+    # two and a half times the pass device's own gate capacitance, raised the
+    # worst undershoot from 134 mV on the schematic to 160 mV (Transient Path
+    # Study, Section 11.3). So each spaced net keeps two free tracks on both
+    # sides in every channel, and a local net's trunk stands at its leftmost
+    # pin instead of at the left edge, which shortens its tracks. The blocks
+    # on a local net come first in their pool row, next to that trunk.
+    set spaced {gate}
+    set local  {gate}
+    proc slots {nets spaced} {
+        set result {}
+        foreach net $nets {
+            if {$net in $spaced && [llength $result] > 0} {
+                lappend result "" ""
+            }
+            lappend result $net
+            if {$net in $spaced} {
+                lappend result "" ""
+            }
+        }
+        while {[llength $result] > 0 && [lindex $result end] eq ""} {
+            set result [lrange $result 0 end-1]
+        }
+        return $result
+    }
+
     # pool rows, tallest blocks first
     set target 0
     foreach row $mim_rows {
@@ -539,6 +566,28 @@ set status [catch {
     if {[llength $row] > 0} {
         lappend pool_rows $row
     }
+
+    # blocks on a local net first in their row
+    set ordered {}
+    foreach row $pool_rows {
+        set near {}
+        set far {}
+        foreach block $row {
+            set on 0
+            foreach pin [dict get $block pins] {
+                if {[lindex $pin 0] in $local} {
+                    set on 1
+                }
+            }
+            if {$on} {
+                lappend near $block
+            } else {
+                lappend far $block
+            }
+        }
+        lappend ordered [concat $near $far]
+    }
+    set pool_rows $ordered
 
     # ------------------------------------------------------------------------------
     # Rows and channels
@@ -613,7 +662,7 @@ set status [catch {
         incr index
     }
     foreach net [lsort $trunks] {
-        if {$net in $ports} continue
+        if {$net in $ports || $net in $local} continue
         dict set trunk_x $net [expr {[u 1.0] + $index * $trunk_pitch}]
         incr index
     }
@@ -707,7 +756,7 @@ set status [catch {
 
         # channel above, except over the lower MiM row
         if {$target_channel == [llength $channel_y]} {
-            set count [llength [lindex $channel_nets $target_channel]]
+            set count [llength [slots [lindex $channel_nets $target_channel] $spaced]]
             lappend channel_y [expr {$y + $channel_margin}]
             incr y [expr {2 * $channel_margin + $count * $track_pitch}]
         } else {
@@ -763,13 +812,29 @@ set status [catch {
     # Routing
     # ------------------------------------------------------------------------------
 
+    # local trunks at the leftmost pin of their net
+    foreach net $local {
+        if {$net ni $trunks} continue
+        set xs {}
+        foreach pins $channel_pins {
+            foreach pin $pins {
+                if {[lindex $pin 0] eq $net} {
+                    lappend xs [lindex $pin 1]
+                }
+            }
+        }
+        dict set trunk_x $net [tcl::mathfunc::min {*}$xs]
+    }
+
     set track_y [dict create]
     set channel 0
     foreach nets $channel_nets pins $channel_pins {
         set base [lindex $channel_y $channel]
         set index 0
-        foreach net $nets {
-            dict set track_y $channel $net [expr {$base + $index * $track_pitch + $track_half}]
+        foreach net [slots $nets $spaced] {
+            if {$net ne ""} {
+                dict set track_y $channel $net [expr {$base + $index * $track_pitch + $track_half}]
+            }
             incr index
         }
 
