@@ -202,7 +202,8 @@ The same draw, ``signoff sim signoff/ldo.toml dc --samples 200 --seed
 20261227 -j 4 --out /work/scratch/mc1``, was run again on the extracted
 start-up clamp with the five attempts of that commit (attempt 3 above did not
 exist yet, so its attempts 3 to 5 are the steppings) and the two more
-solves, before the gate routing. It was not run again since. The table below counts its 854 runs by the
+solves, before the gate routing. Section 4.2 repeats it on the gate routing
+with the six attempts. The table below counts its 854 runs by the
 attempt that was accepted.
 
 =======================================  ========
@@ -231,3 +232,35 @@ of the table above were accepted at attempt 1, at 1.20019 V (612270194),
 1.20060 V (612270052), 1.19616 V (612270188), 1.20619 V (612270031) and
 1.20138 V (612270199). Their points differ from the table's last column
 because the cell is another one. The other 850 runs were not powered up.
+
+4.2 Draw on the gate routing
+----------------------------
+
+The draw was run a third time, ``signoff sim signoff/ldo.toml dc --samples
+200 --seed 20261227 -j 5 --out /work/scratch/mc2``, on the extracted layout
+of the gate routing (commit 9be3804) with the six attempts. The samples draw
+their mismatch by device, and the extracted devices are another list on the
+new layout, so a sample number does not name the same draw as in
+Section 4.1. The table below counts its 854 runs by the attempt that was
+accepted.
+
+=======================================  ========
+Runs                                     Count
+=======================================  ========
+accepted at attempt 1                    791
+accepted at attempt 2 (gmin 1e-10)       55
+accepted at attempt 3 (gmin 1e-11)       8
+reached attempt 4 or later               0
+refused by the two more solves           0
+no point accepted (error)                0
+=======================================  ========
+
+Every run gave a value: 1.1979 V to 1.2018 V at the nine corners and
+1.1821 V to 1.2170 V in the 800 runs at tt, the least at sample 612270153
+(200 uA, 1.8 V). Power-ups of five of the eight runs accepted at attempt 3,
+made as in Section 4.1, end within 0.21 mV of the guard's point:
+ss_cold_rclow at 200 uA and 3.3 V at 1.19944 V against 1.19958 V, and
+samples 612270096 (1 uA, 3.3 V) at 1.18968 V against 1.18988 V, 612270165
+(1 uA, 3.3 V) at 1.21674 V against 1.21695 V, 612270103 (200 uA, 1.8 V) at
+1.19972 V against 1.19982 V and 612270130 (200 uA, 3.3 V) at 1.19519 V
+against 1.19535 V. The other 849 runs were not powered up.

@@ -508,14 +508,14 @@ drawn.
 
 ``tclsh benches/study/pass_width.tcl`` writes copies of cells/ldo.spice with
 the pass device at 50 um to 200 um (5 um fingers), reads the VSG at which the
-device carries 2.5 uA and 201.5 uA from the gm/ID tables (|VDS| 0.6 V,
+device carries 2.5 uA and 201.5 uA from the gm/ID tables (VDS of -0.6 V,
 L 0.5 um, by bisection), and runs the operating point of each copy at 1 uA
 and 200 uA at 125 C and VIN 1.8 V, where the change of the gate voltage is
 the same VSG change in the cell. The slope factor n is taken from the
 table's gm/ID at 2.5 uA, and the light-load margin from the sizing's model
 (LDO Hand Sizing, Section 9) with the cell's Rc and Cc. Its figures at ss,
-125 C are listed below; tt and ff differ by less than 10 mV in VSG and
-0.5 deg in margin.
+125 C are listed below; at tt and ff the VSG change differs from these by
+less than 10 mV and the margin by less than 0.7 deg.
 
 =====  ========  ========  ========  =====  ======  ==========  ======  ======
 Width  dVSG,     dVSG,     n Ut ln   n      beta G  Plateau     Margin  Margin
@@ -549,11 +549,13 @@ its small-signal gm at the operating point is that of an off switch.
 11.3 Where the worst point lies
 -------------------------------
 
-Every candidate below was run after extraction. In each of them the lowest
-VOUT of the worst point (ff_hot_rchigh, 0 pF, VIN 1.8 V) comes 39 ns to
-42 ns after the start of the 100 ns load edge, before the load has reached
-100 uA, and VOUT averaged from 0.2 us to 1 us after the edge, the plateau of
-Section 7.4, is 112 mV to 134 mV below the light-load level. On the
+Every candidate of Section 11.4 was run after extraction. The worst point
+(ff_hot_rchigh, 0 pF, VIN 1.8 V) of five of them (base, w100, dt12, mt9 and
+sink) was run again with its waveform written out. In each of the five the
+lowest VOUT comes 39 ns to 42 ns after the start of the 100 ns load edge,
+before the load has reached 100 uA, and VOUT averaged from 0.2 us to 1 us
+after the edge, the plateau of Section 7.4, is 112 mV to 134 mV below the
+light-load level. On the
 schematic the cell as drawn gives 133.6 mV at this point, the same at 0 pF
 and 50 pF, and 134.4 mV at worst (ss_hot, 1.8 V), which is its plateau. The
 row is therefore missed by the first dip during the edge, which comes with
@@ -629,8 +631,9 @@ gsp2, gsp3 and gord were run with the step bench alone. The reasons follow.
   the first 40 ns, so the first dip deepens by 12 mV while the plateau falls
   from 134 mV to 123 mV.
   The plateau bound of Section 11.1 does not act on the worst point.
-* dt12: the sense capacitors lower the plateau to 112 mV, but the tail node
-  already follows VOUT to within about 10 % during the edge, so twice the
+* dt12: the sense capacitors lower the plateau to 112 mV, but in the
+  waveforms of w100 and dt12 the tail node already follows VOUT to within
+  about 10 % during the edge, so twice the
   capacitance raises the tail current little, and the block grows 76 um wider, with
   other wiring. co8 also changed the block's shape; both results mix the
   change with the wiring of a new layout.
@@ -644,8 +647,8 @@ gsp2, gsp3 and gord were run with the step bench alone. The reasons follow.
   Rc shorted 18 of 104 points fall below 45 deg. The criterion was not run
   on mt8.
 * mt9s: the sizing run again with XMT 9/2 keeps its rule by choosing Cc of 3
-  squares and Rc of 22 um, and the plateau, now the worst point at 0 pF and
-  50 pF alike, rises to 163 mV.
+  squares and Rc of 22 um, and its worst figure, the same at 0 pF and
+  50 pF, rises to 163 mV.
 * sink: a comparator on fb against VREF with the fb side twice as wide
   (nvt 2/1 and 1/1 um, tail of one XMB3 unit from nbias, switched by rel)
   turns on 3 units of XMB1 into an NMOS mirror that sinks twice that, about
@@ -684,9 +687,10 @@ sign-off (step_peak).
 ---------------------
 
 ``signoff run signoff/ldo.toml`` on the extracted layout of the gate routing
-(the run of the commit that brought it, on this machine with 6 cores) meets
-every row of the specification and of the project, and catches both planted
-faults. Its figures for the rows that the routing could move are listed
+(the run of commit 9be3804 by .ci/run on a clean clone with an empty HOME,
+cores 0 and 1) meets every row of the specification and of the project,
+catches both planted faults and ends SIGNOFF PASS; the parts of the
+specification not built yet stay on the pending list. Its figures for the rows that the routing could move are listed
 below, beside those of the sign-off run of the start-up clamp (commit
 12df331).
 
