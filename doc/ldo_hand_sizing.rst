@@ -1640,8 +1640,10 @@ clamp on and VOUT held low. The VIN ramp of the startup bench ends, averaged
 over 240 us to 250 us, within 0.058 mV of the dc bench's point at no load at
 each of the 18 points of the nine corners (the largest difference at
 ss_cold_rclow and VIN 1.8 V), as read from the run logs of the sign-off run
-of commit 12df331 on a clean clone. Every start therefore ends at the
-regulating point, and the dc bench's point is that one.
+of commit 12df331 on a clean clone. Each of these VIN ramps therefore ends at
+the regulating point, and the dc bench's point is that one. The EN edges of
+the enable bench were not compared with the dc bench; their end check holds
+VOUT within 3 % of 1.2 V.
 
 12.3 Effect on the loop
 -----------------------

@@ -627,16 +627,17 @@ from a ``signoff run`` of its copy at all 108 points, in which the undershoot
 row was met at all 36 points with 149.755 mV at worst. The layout candidates
 gsp2, gsp3 and gord were run with the step bench alone. The reasons follow.
 
-* w100: the wider device doubles the gate capacitance that the OTA moves in
-  the first 40 ns, so the first dip deepens by 12 mV while the plateau falls
-  from 134 mV to 123 mV.
-  The plateau bound of Section 11.1 does not act on the worst point.
+* w100: the wider device nearly doubles its own gate capacitance, from
+  41 fF to 75 fF in the model at ss, 125 C, which the OTA moves in the first
+  40 ns, so the first dip deepens by 12 mV while the plateau falls from
+  134 mV to 123 mV. The plateau bound of Section 11.1 does not act on the
+  worst point.
 * dt12: the sense capacitors lower the plateau to 112 mV, but in the
   waveforms of w100 and dt12 the tail node already follows VOUT to within
-  about 10 % during the edge, so twice the
-  capacitance raises the tail current little, and the block grows 76 um wider, with
-  other wiring. co8 also changed the block's shape; both results mix the
-  change with the wiring of a new layout.
+  about 10 % during the edge, so twice the capacitance raises the tail
+  current little, and the block grows 76 um wider, with other wiring. co8
+  also changed the block's shape; both results mix the change with the
+  wiring of a new layout.
 * mt8 and mt9: a larger OTA tail raises the current from which the dynamic
   tail multiplies, and both meet the row at the 20 points. They also raise
   G by 1.33 and 1.5 times with Rc and Cc unchanged, so beta G Rc rises from
@@ -655,9 +656,9 @@ gsp2, gsp3 and gord were run with the step bench alone. The reasons follow.
   1 uA, from the Cc node. It flips at n Ut ln 2 below VREF, some 60 mV of
   VOUT at 125 C, and its tail slews its output too slowly for the first
   40 ns, so it lowers the plateau (128 mV) and not the dip. It has no
-  start-up interlock, so it fires at every start; its static current and
-  its offset were not run.
-
+  start-up interlock, so by its design it would fire at each start; no
+  start-up run was made, and its static current and its offset were not
+  run.
 * gsp to gord: the layout rules cut the gate's wiring capacitance from
   102 fF to 77 fF (gsp), 70 fF (gsp3) and 46.5 fF (gord) at the worst point;
   the lowest track of the gate spans 5.6 um in gord against 122 um. Spacing
@@ -688,11 +689,12 @@ sign-off (step_peak).
 
 ``signoff run signoff/ldo.toml`` on the extracted layout of the gate routing
 (the run of commit 9be3804 by .ci/run on a clean clone with an empty HOME,
-cores 0 and 1) meets every row of the specification and of the project,
-catches both planted faults and ends SIGNOFF PASS; the parts of the
-specification not built yet stay on the pending list. Its figures for the rows that the routing could move are listed
-below, beside those of the sign-off run of the start-up clamp (commit
-12df331).
+cores 0 and 1) meets every row of the specification and of the project
+except the stretch rows psrr_10k and area, catches both planted faults and
+ends SIGNOFF PASS; the two stretch rows and the parts of the specification
+not built yet stay on the pending list. Its figures for the rows that the
+routing could move are listed below, beside those of the sign-off run of the
+start-up clamp (commit 12df331).
 
 ===============  =========================================  ==========  ==========
 Row              Worst point                                Clamp       Routing
