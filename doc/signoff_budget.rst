@@ -199,8 +199,9 @@ the regulator starts and end on a false point near -6 V.
 ------------------------------
 
 The same draw, ``signoff sim signoff/ldo.toml dc --samples 200 --seed
-20261227 -j 4 --out /work/scratch/mc1``, was run again on the extracted
-start-up clamp with the five attempts of that commit (attempt 3 above did not
+20261227 -j 4`` with its output outside the project tree, was run again on
+the extracted start-up clamp with the five attempts of that commit (attempt 3
+above did not
 exist yet, so its attempts 3 to 5 are the steppings) and the two more
 solves, before the gate routing. Section 4.2 repeats it on the gate routing
 with the six attempts. The table below counts its 854 runs by the
@@ -237,8 +238,9 @@ because the cell is another one. The other 850 runs were not powered up.
 ----------------------------
 
 The draw was run a third time, ``signoff sim signoff/ldo.toml dc --samples
-200 --seed 20261227 -j 5 --out /work/scratch/mc2``, on the extracted layout
-of the gate routing (commit 9be3804) with the six attempts. The samples draw
+200 --seed 20261227 -j 5`` with its output outside the project tree, on the
+extracted layout of the gate routing (commit 9be3804) with the six attempts.
+The samples draw
 their mismatch by device, and the extracted devices are another list on the
 new layout, so a sample number does not name the same draw as in
 Section 4.1. The table below counts its 854 runs by the attempt that was

@@ -209,6 +209,51 @@ test study_run_empty {a run of no decks fails} -body {
 } -returnCodes error -result {study: no decks to run}
 
 # ------------------------------------------------------------------------------
+# Configuration copies of the study scripts
+# ------------------------------------------------------------------------------
+
+set study_toml "\[\[cell\]\]\nname = \"ldo\"\nschematic = \"cells/ldo.spice\"\n\n\[\[bench\]\]\nname = \"loop\"\ndeck = \"benches/ldo_loop.sp\"\n"
+
+proc study_config {source args} {
+    set folder [file join [tcltest::temporaryDirectory] study_config]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder source.toml] $source
+    try {
+        study::config [file join $folder copy.toml] {*}$args [file join $folder source.toml]
+        return [read_text [file join $folder copy.toml]]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test study_config_good {the schematic and a deck are replaced} -body {
+    study_config $study_toml build/x/probe.spice {benches/ldo_loop.sp benches/study/clamp_gm.sp}
+} -result "\[\[cell\]\]\nname = \"ldo\"\nschematic = \"build/x/probe.spice\"\n\n\[\[bench\]\]\nname = \"loop\"\ndeck = \"benches/study/clamp_gm.sp\"\n"
+
+test study_config_no_schematic {a configuration without a schematic line fails} -body {
+    study_config [string map {schematic layout} $study_toml] build/x/probe.spice {}
+} -returnCodes error -match glob -result {study: *source.toml has 0 schematic lines, not one}
+
+test study_config_two_schematics {a configuration with two schematic lines fails} -body {
+    study_config "$study_toml\nschematic = \"cells/other.spice\"\n" build/x/probe.spice {}
+} -returnCodes error -match glob -result {study: *source.toml has 2 schematic lines, not one}
+
+test study_config_no_deck {a deck that the configuration does not name fails} -body {
+    study_config $study_toml build/x/probe.spice {benches/ldo_step.sp benches/study/clamp_gm.sp}
+} -returnCodes error -match glob -result {study: *source.toml names the deck benches/ldo_step.sp 0 times, not once}
+
+test study_config_dot {a dot of the old deck matches only a dot} -body {
+    study_config [string map {ldo_loop.sp ldo_loopxsp} $study_toml] build/x/probe.spice \
+        {benches/ldo_loop.sp benches/study/clamp_gm.sp}
+} -returnCodes error -match glob -result {study: *names the deck benches/ldo_loop.sp 0 times, not once}
+
+test study_config_missing {a missing configuration fails} -body {
+    study::config [file join [tcltest::temporaryDirectory] none.toml] x.spice {} \
+        [file join [tcltest::temporaryDirectory] no_such.toml]
+} -returnCodes error -match glob -result {couldn't open *no_such.toml*}
+
+# ------------------------------------------------------------------------------
 # Output of signoff sim
 # ------------------------------------------------------------------------------
 

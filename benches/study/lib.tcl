@@ -59,6 +59,43 @@ proc study::spiceinit {output writer {extra {}}} {
     set env(OMP_NUM_THREADS)    1
 }
 
+# the nine corners of the LDO's sign-off, as signoff sim takes them
+proc study::corners {} {
+    return tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rclow,ff_hot_rchigh
+}
+
+# lines of a text file, such as the committed cell
+proc study::lines {path} {
+    set handle [open $path]
+    set lines [split [read -nonewline $handle] \n]
+    close $handle
+    return $lines
+}
+
+# Copy of the sign-off configuration at path with the cell's schematic set to
+# schematic and each deck of the dict decks, old path to new path, replaced.
+# The schematic line and each old deck must stand in the source exactly once.
+proc study::config {path schematic {decks {}} {source signoff/ldo.toml}} {
+    set handle [open $source]
+    set config [read $handle]
+    close $handle
+    set count [regsub -all -line {^schematic = .*$} $config "schematic = \"$schematic\"" config]
+    if {$count != 1} {
+        error "study: $source has $count schematic lines, not one"
+    }
+    dict for {old new} $decks {
+        set pattern "^deck = \"[string map {. \\.} $old]\"\$"
+        set count [regsub -all -line $pattern $config "deck = \"$new\"" config]
+        if {$count != 1} {
+            error "study: $source names the deck $old $count times, not once"
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $config
+    close $handle
+    return $path
+}
+
 # ------------------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------------------

@@ -6,9 +6,9 @@ set here   [file dirname [file normalize [info script]]]
 set root   [file dirname [file dirname $here]]
 set output [file join $root build isolation]
 set jobs   [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
-set corners tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_rclow,ff_hot_rchigh
 cd $root
 source [file join $here lib.tcl]
+set corners [study::corners]
 
 # ------------------------------------------------------------------------------
 # Cell copies
@@ -20,9 +20,7 @@ source [file join $here lib.tcl]
 # the clamp can act on the loop; shorted: Rc replaced by 1 mOhm
 file delete -force $output
 file mkdir $output
-set handle [open cells/ldo.spice]
-set lines [split [read -nonewline $handle] \n]
-close $handle
+set lines [study::lines cells/ldo.spice]
 
 foreach copy {drawn open shorted} {
     set netlist [file join $output $copy.spice]
@@ -53,13 +51,7 @@ foreach copy {drawn open shorted} {
         }
     }
 
-    set handle [open signoff/ldo.toml]
-    set config [read $handle]
-    close $handle
-    regsub -line {^schematic = .*$} $config "schematic = \"build/isolation/$copy.spice\"" config
-    set handle [open [file join $output $copy.toml] w]
-    puts -nonewline $handle $config
-    close $handle
+    study::config [file join $output $copy.toml] build/isolation/$copy.spice
 }
 
 # ------------------------------------------------------------------------------

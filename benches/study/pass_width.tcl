@@ -47,13 +47,17 @@ proc table_vsg {process temp width current} {
     return [expr {($low + $high) / 2}]
 }
 
+# kT/q at the temperature in C
+proc thermal_voltage {temp} {
+    return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+}
+
 # slope factor n from the gm/ID of the table at the light current
 proc slope_factor {process temp width current} {
     global length
     set vsg [table_vsg $process $temp $width $current]
     set gm_id [::rimtune::gmid::lookup pfet_g5v0d10v5 $process $temp $length vgs $vsg gm_id]
-    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
-    return [expr {1 / ($gm_id * $ut)}]
+    return [expr {1 / ($gm_id * [thermal_voltage $temp])}]
 }
 
 # ------------------------------------------------------------------------------
@@ -120,8 +124,7 @@ foreach width $widths {
         set gate_heavy [dict get $points [lindex $loads 1] nodes gate]
         set op_change [expr {$gate_light - $gate_heavy}]
         set n [slope_factor $process $hot $width $light]
-        set ut [expr {1.380649e-23 * ($hot + 273.15) / 1.602176634e-19}]
-        set floor [expr {$n * $ut * log($heavy / $light)}]
+        set floor [expr {$n * [thermal_voltage $hot] * log($heavy / $light)}]
         set point [dict get $points [lindex $loads 0]]
         set values0  [::rimtune::size::model_values $point $sizes 0]
         set values50 [::rimtune::size::model_values $point $sizes 50e-12]
