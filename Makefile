@@ -11,7 +11,8 @@ SPEC     := specs/sensor_node.tcl
 SIZED    := build/cells/ldo.spice
 TABLES   := build/gmid/tables.done
 
-.PHONY: all tables size cell layout test signoff bench-ci bench-size regulation-table study clean
+.PHONY: all tables size cell layout test signoff bench-ci bench-size regulation-table study clean \
+        prediction check-prediction
 
 all: layout
 
@@ -78,6 +79,21 @@ regulation-table:
 
 study:
 	tclsh benches/study/transient_path.tcl
+
+# ------------------------------------------------------------------------------
+# Prediction
+# ------------------------------------------------------------------------------
+
+# The check has no prerequisites, so that a copy with a changed model is
+# judged on the stored runs and is not sized and drawn again; the runs are
+# made again when the cell, the layout or the bench changes.
+PREDICTION_JOBS ?= 2
+
+prediction: layout
+	bin/rimtune prediction -jobs $(PREDICTION_JOBS) -commit $$(git rev-parse --short HEAD)
+
+check-prediction:
+	bin/rimtune check-prediction -jobs $(PREDICTION_JOBS)
 	tclsh benches/study/loop_isolation.tcl
 	tclsh benches/study/clamp_gm.tcl
 	tclsh benches/study/pass_width.tcl

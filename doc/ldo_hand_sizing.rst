@@ -473,8 +473,10 @@ threaded from the project root, at tt and 27 C unless the change says
 otherwise. The copies in build/hand/ change only the title and the lines
 given. They are written by ``sh benches/study/hand/run_ops.sh``,
 ``sh benches/study/hand/run_loops.sh`` and ``sh benches/study/hand/run_dc.sh``.
-The arithmetic of Sections 2 to 4 is ``python3 benches/study/hand/hand_calc.py
-LOG``, where LOG holds the output of run O1.
+The arithmetic of Sections 2 to 4 was made by a Python script,
+benches/study/hand/hand_calc.py, on the output of run O1. The script was
+retired when rimtune/model.tcl took over the model (Section 9), and it stands
+at commit 32a4296 of the project's history.
 The loop and dc copies are made from the benches as committed at a7d25fb, and
 the loop copies also set num_threads=1 and measure the gain at 1 Hz.
 
@@ -610,7 +612,7 @@ of Section 2.6, so the differentiator's own pole moves from 223.5 kHz to
 gx / (2 pi CD) = 448.1 kHz. The doubled current through XMX1 also raises g1
 from 33.45 nS to 37.88 nS, so Rop falls to 26.4 MOhm and the loop gain to
 70.3 dB. G, gp, g2 and C1 move by less than 1 %. The hand model of Section 3 and the full model of Section 4.1,
-evaluated by ``python3 benches/study/hand/hand_calc.py`` on the log of run O7,
+evaluated by the retired script of Section 5 on the log of run O7,
 are compared below with the loop bench on the schematic at tt, 27 C, VIN
 1.8 V, 1 uA and 50 pF.
 
@@ -694,11 +696,11 @@ Sections 2.1 and 2.5, so Rc is 2000 x 37.94 / 0.2712 + 2 x 112.0 = 280.1 kOhm.
 
 The model of Section 3.2 is evaluated at tt, 27 C, VIN 1.8 V, 1 uA and 50 pF
 from the operating point of ``ngspice -b benches/study/hand_op.sp`` (log in
-build/hand/hand_op3.log) by ``python3 benches/study/hand/third_calc.py
-build/hand/hand_op3.log``. The dynamic tail has no term of its own, and the
-output capacitor adds to C2. The script of Sections 2 to 6,
-benches/study/hand/hand_calc.py, reads devices that the third sizing no longer
-has and does not run on this log. The values and results are listed below.
+build/hand/hand_op3.log) by benches/study/hand/third_calc.py, a Python script
+retired with the one of Section 5 and kept at commit 32a4296. The dynamic
+tail has no term of its own, and the output capacitor adds to C2. The script
+of Sections 2 to 6 read devices that the third sizing no longer has and did
+not run on this log. The values and results are listed below.
 
 ==============  ======================================================  ============
 Symbol          Arithmetic                                              Value
@@ -1042,20 +1044,33 @@ other devices           the sizes of Sections 1, 6, 7 and 8, fixed in the code
 ======================  ===============================================================
 
 The pass width and the compensation read operating points of trial cells,
-one ngspice process for each trial width and for each of the seven process
-and temperature corners at both VIN, with the three loads of the
-phase_margin row as instances of one netlist. The model is the two-node model
-of Section 3.2 solved in full, with C1 from the pass device's cgg, cgso and
-the drains at the gate, and C2 from the load, the output capacitor and the
-divider.
+one ngspice process for each trial width and for each of the nine corners of
+the phase_margin row at both VIN, with the three loads of the row as
+instances of one netlist. The two passive corners load the kit's low and high
+resistor and capacitor files in place of the typical ones. Each run also
+reads the divider current, a copy of Rc at 0.1 V and the capacitance of one
+MiM unit, so that the model takes the passives of the corner; Rc is kept as
+its corner's factor on the kit equation, which each candidate length then
+takes.
+
+The model is rimtune/model.tcl, which the prediction report also uses (LDO
+Prediction Report). It solves the two-node loop of Section 3.2 in full, with
+C1 from the pass device's cgg, cgso and the drains at the gate, the pass
+device's cgd and cgdo as a bridge beside Rc-Cc, and C2 from the load, the
+output capacitor and the pass drain. The dynamic tail's capacitor enters as a
+series branch at VOUT, with R the sum of 1/(gm + gmbs) of both pair devices
+and the on-resistance of XMX1 (design review, finding 17).
 
 9.2 Output
 ----------
 
 On the default specification the code reproduces the cell of Section 8 in
-every size, and since Section 12 the cell with the start-up clamp. Its
-printout (build/size.txt of ``make``) for the cell with the clamp gives the
-figures below.
+every size, and since Section 12 the cell with the start-up clamp. With the
+model of the prediction report and the nine corners it still writes the
+committed cell. Its printout (build/size.txt of ``make`` on the working tree
+of the prediction report) gives the figures below; before that change the
+predicted worst margin was 63.09 deg and the Rc-shorted range 43.16 to
+55.15 deg, 3 of 14 points below 45 deg, at seven corners.
 
 ==============================================  ================================================
 Figure                                          Value
@@ -1066,8 +1081,8 @@ load regulation at ss, -40 C, 1.8 V             45.40 mV at 30 um, 6.59 mV at 40
                                                 at 50 um, 1.44 mV at 80 um
 width for 10 mV                                 37.8 um; drawn 50 um, below twice that
 compensation                                    Cc 2 squares (1.998 pF), Rc 38 um (280.1 kOhm)
-predicted worst margin                          63.09 deg, ss, 125 C, VIN 3.3 V, 1 uA, 50 pF
-predicted margin with Rc shorted, light load    43.16 to 55.15 deg, 3 of 14 points below 45 deg
+predicted worst margin                          62.08 deg, ss, 125 C, VIN 3.3 V, 1 uA, 50 pF
+predicted margin with Rc shorted, light load    43.00 to 54.66 deg, 4 of 18 points below 45 deg
 quiescent at ff, 125 C, VIN 3.3 V, 1 uA         2.836 uA simulated, 3.684 uA at 0.77
 ==============================================  ================================================
 
@@ -1083,14 +1098,15 @@ bench on the schematic gave 50 deg at the hot corners, so the term was taken
 out again. Without it the model is pessimistic by the 4 to 5 deg that the
 detector adds at light load, and its Rc-shorted prediction (3 of 14 points
 below 45 deg) disagrees with the loop bench (0 of 18, Section 8.3). The
-prediction report that compares the model with ngspice point by point is not
-built yet.
+prediction report compares the model with ngspice at every point of the
+phase_margin row.
 
-tests/size.test compares the output pole at tt, 27 C, 1.8 V, 1 uA and 50 pF
-with the 132.3 kHz of Section 7.2 within 5 %, and the predicted margin with
-the loop bench within 5 deg, on a copy of the cell without the detector's
-capacitors until the start-up clamp and on the cell itself since, because the
-clamp is cut off at the operating point. ``make bench-size`` builds the tables and the sizing from nothing; on
+tests/size.test holds the predicted margin and crossover at tt, 27 C, 1.8 V,
+1 uA and 50 pF against the loop bench on the committed cell within the
+report's 10 deg and 1.5x, since the clamp is cut off at the operating point.
+tests/predict.test holds the model's output pole at the same point against a
+hand calculation, Rx (Cout + Ct) with Ct taken as a plain capacitor, within
+5 %. ``make bench-size`` builds the tables and the sizing from nothing; on
 this machine it took 72.3 s for the tables and 97.2 s for the sizing, with 36
 and 22 ngspice processes.
 

@@ -9,7 +9,7 @@ namespace eval ::rimtune {
 }
 
 proc ::rimtune::main {arguments} {
-    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? | rimtune table ?VALUES? -commit ID ?-out FILE?"
+    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? | rimtune table ?VALUES? -commit ID ?-out FILE? | rimtune prediction -commit ID | rimtune check-prediction"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     switch -- $command {
@@ -48,6 +48,24 @@ proc ::rimtune::main {arguments} {
                 error "rimtune table: -commit names the commit of the run"
             }
             ::rimtune::table::write $values $option(out) $option(commit)
+        }
+        prediction - check-prediction {
+            set options {{folder.arg build/prediction "runs of the predict bench"} {jobs.arg 2 "corners at once"}
+                         {out.arg doc/prediction.rst "report"} {plot.arg doc/prediction_bode.png "Bode plot"}
+                         {commit.arg "" "commit of the runs"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune $command: unexpected argument '[lindex $arguments 0]'"
+            }
+            if {$command eq "prediction" && $option(commit) eq ""} {
+                error "rimtune prediction: -commit names the commit of the runs"
+            }
+            set mode [expr {$command eq "prediction" ? "report" : "check"}]
+            set status [::rimtune::predict::run $mode -folder $option(folder) -jobs $option(jobs) \
+                -out $option(out) -plot $option(plot) -commit $option(commit)]
+            if {$status} {
+                exit $status
+            }
         }
         default {
             error $usage

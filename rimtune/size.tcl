@@ -3,8 +3,6 @@
 # ==============================================================================
 
 namespace eval ::rimtune::size {
-    variable pi [expr {acos(-1)}]
-
     # Devices that carry no static current in regulation, and the bias and
     # transient-path devices chosen by the Transient Path Study and the start-up
     # repair, keep these sizes (um, or a count for the _N and _NF entries).
@@ -55,15 +53,13 @@ namespace eval ::rimtune::size {
 # Kit equations
 # ------------------------------------------------------------------------------
 
-# res_xhigh_po body and heads at 2000 Ohm per square
+# kit equations of the model
 proc ::rimtune::size::xhigh {width length} {
-    set effective [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0)}]
-    return [expr {2000.0 * ($length - 0.0592) / $effective + 2 * 188.2 / ($effective + 1.41)}]
+    return [::rimtune::model::xhigh $width $length]
 }
 
-# cap_mim_m3_1 unit at 2 fF/um2 with the kit's 0.15 um growth of each side
 proc ::rimtune::size::mim {width length} {
-    return [expr {2e-15 * ($width + 0.15) * ($length + 0.15)}]
+    return [::rimtune::model::mim $width $length]
 }
 
 proc ::rimtune::size::round_up {value grid} {
@@ -134,125 +130,22 @@ proc ::rimtune::size::write_cell {path text} {
 }
 
 # ------------------------------------------------------------------------------
-# Prediction model
-# ------------------------------------------------------------------------------
-
-# Small-signal values of one operating point, as the two-node model of the
-# Rc-Cc paper takes them. The dynamic tail acts in common mode and has no
-# term. The rise detector is left out too: taken as an admittance gd from
-# VOUT onto the gate it predicted 72 deg for one Cc square where the loop
-# bench gave 50 deg, so the model stays pessimistic by the 4 to 5 deg that
-# the detector adds at light load instead (LDO Hand Sizing, Section 9).
-proc ::rimtune::size::model_values {point sizes cload} {
-    set devices [dict get $point devices]
-    set gm_a [dict get $devices XMA gm]
-    set gm_b [dict get $devices XMB gm]
-    set values [dict create]
-    dict set values G    [expr {($gm_a + $gm_b) / 2}]
-    dict set values g1   [expr {[dict get $devices XML2 gds] + [dict get $devices XMB gds]}]
-    dict set values gp   [dict get $devices XMP gm]
-    set half [xhigh 1.41 [dict get $sizes RD_L]]
-    dict set values g2   [expr {[dict get $devices XMP gds] + 1 / (2 * $half)}]
-    # BSIM4's cgg leaves out the overlaps, and its cgd is the intrinsic part
-    # toward VOUT, which the model carries in Cc's place.
-    set C1 [expr {[dict get $devices XMP cgg] - [dict get $devices XMP cgd] + [dict get $devices XMP cgso]}]
-    foreach device {XML2 XMB} {
-        set C1 [expr {$C1 + [dict get $devices $device cgdo] + [dict get $devices $device capbd]}]
-    }
-    dict set values C1 $C1
-    set unit [mim [dict get $sizes MIM_W] [dict get $sizes MIM_W]]
-    dict set values C2   [expr {$cload + [dict get $sizes CO_N] * $unit}]
-    dict set values Cc   [expr {[dict get $sizes CC_N] * $unit}]
-    dict set values Rc   [xhigh 0.35 [dict get $sizes RC_L]]
-    set nodes [dict get $point nodes]
-    dict set values beta [expr {[dict get $nodes fb] / [dict get $nodes VOUT]}]
-    return $values
-}
-
-# Hand poles and zero of the model, in Hz
-proc ::rimtune::size::poles {values} {
-    variable pi
-    dict with values {}
-    return [dict create \
-        p1 [expr {$g1 * $g2 / (2 * $pi * $gp * $Cc)}] \
-        fu [expr {$beta * $G / (2 * $pi * $Cc)}] \
-        p2 [expr {$gp * $Cc / (2 * $pi * ($C1 * $C2 + $Cc * ($C1 + $C2)))}] \
-        z  [expr {1 / (2 * $pi * $Cc * ($Rc - 1 / $gp))}] \
-        p3 [expr {1 / (2 * $pi * $Rc * $C1)}]]
-}
-
-proc ::rimtune::size::loop_gain {values frequency resistance} {
-    variable pi
-    dict with values {}
-    set w [expr {2 * $pi * $frequency}]
-    # yc = jw Cc / (1 + jw Rc Cc)
-    set denominator_re 1.0
-    set denominator_im [expr {$w * $resistance * $Cc}]
-    set scale [expr {$denominator_re ** 2 + $denominator_im ** 2}]
-    set yc_re [expr {$w * $Cc * $denominator_im / $scale}]
-    set yc_im [expr {$w * $Cc * $denominator_re / $scale}]
-    set y11 [list [expr {$g1 + $yc_re}] [expr {$w * $C1 + $yc_im}]]
-    set y22 [list [expr {$g2 + $yc_re}] [expr {$w * $C2 + $yc_im}]]
-    set forward [list [expr {$gp - $yc_re}] [expr {-$yc_im}]]
-    set product [complex_multiply $y11 $y22]
-    set coupling [complex_multiply [list $yc_re $yc_im] $forward]
-    set denominator [list [expr {[lindex $product 0] + [lindex $coupling 0]}] \
-        [expr {[lindex $product 1] + [lindex $coupling 1]}]]
-    set numerator [list [expr {$beta * $G * [lindex $forward 0]}] [expr {$beta * $G * [lindex $forward 1]}]]
-    return [complex_divide $numerator $denominator]
-}
-
-proc ::rimtune::size::complex_multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc ::rimtune::size::complex_divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set scale [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]]
-}
-
-# Phase margin and crossover of the model; fails when the gain never crosses 1
-proc ::rimtune::size::margin {values resistance} {
-    set low 1.0
-    set high 1e9
-    lassign [loop_gain $values $low $resistance] re im
-    if {hypot($re, $im) <= 1} {
-        error "size: loop gain below 1 at 1 Hz"
-    }
-    lassign [loop_gain $values $high $resistance] re im
-    if {hypot($re, $im) >= 1} {
-        error "size: loop gain above 1 at 1 GHz"
-    }
-    for {set step 0} {$step < 200} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        lassign [loop_gain $values $middle $resistance] re im
-        if {hypot($re, $im) > 1} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    lassign [loop_gain $values $middle $resistance] re im
-    variable pi
-    set phase [expr {atan2($im, $re) * 180 / $pi}]
-    if {$phase > 0} {
-        set phase [expr {$phase - 360}]
-    }
-    return [list [expr {180 + $phase}] $middle]
-}
-
-# ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
 
-# process and temperature of each corner of the phase_margin row that the
-# combined library reaches by its section alone
+# name, process, temperature and passives of each corner of the phase_margin row
 proc ::rimtune::size::corners {} {
-    return {tt 27 tt -40 tt 125 ss -40 ss 125 ff -40 ff 125}
+    return {
+        tt            tt  27  typ
+        tt_cold       tt  -40 typ
+        tt_hot        tt  125 typ
+        ss_cold       ss  -40 typ
+        ss_hot        ss  125 typ
+        ff_cold       ff  -40 typ
+        ff_hot        ff  125 typ
+        ss_cold_rclow ss  -40 low
+        ff_hot_rchigh ff  125 high
+    }
 }
 
 proc ::rimtune::size::say {format args} {
@@ -343,12 +236,19 @@ proc ::rimtune::size::row_points {spec sizes template work} {
     write_cell $cell [fill $template $sizes "* Trial cell of rimtune size, compensation"]
     set points {1e-6 20e-6 200e-6}
     set result {}
-    foreach {process temperature} [corners] {
+    foreach {name process temperature passive} [corners] {
         foreach vdd [list [dict get $spec vin_min] [dict get $spec vin_max]] {
             set found [::rimtune::spice::operating_points $cell $process $temperature $vdd $points \
-                -dir [file join $work op_${process}_${temperature}_$vdd]]
+                -passive $passive -dir [file join $work op_${name}_$vdd]]
+            # Rc as simulated at the trial length, kept as its corner's factor
+            # on the kit equation, which each candidate length then takes
             dict for {load point} $found {
-                dict set result "$process $temperature $vdd $load" $point
+                if {[dict exists $point passives rc]} {
+                    dict set point passives rc_factor [expr {[dict get $point passives rc]
+                        / [xhigh 0.35 [dict get $sizes RC_L]]}]
+                    dict unset point passives rc
+                }
+                dict set result "$name $temperature $vdd $load" $point
             }
         }
     }
@@ -360,9 +260,13 @@ proc ::rimtune::size::predict {spec sizes operating} {
     set rows {}
     dict for {where point} $operating {
         foreach cload [list [dict get $spec cload_min] [dict get $spec cload_max]] {
-            set values [model_values $point $sizes $cload]
-            lassign [margin $values [dict get $values Rc]] pm ugf
-            lassign [margin $values 1e-3] shorted shorted_ugf
+            set passives [expr {[dict exists $point passives] ? [dict get $point passives] : {}}]
+            if {[dict exists $passives rc_factor]} {
+                dict set passives rc [expr {[dict get $passives rc_factor] * [xhigh 0.35 [dict get $sizes RC_L]]}]
+            }
+            set values [::rimtune::model::values $point $sizes $cload $passives]
+            lassign [::rimtune::model::margin $values] pm ugf
+            lassign [::rimtune::model::margin $values 1e-3] shorted shorted_ugf
             set product [expr {[dict get $values beta] * [dict get $values G] * [dict get $values Rc]}]
             lappend rows [list {*}$where $cload $pm $ugf $shorted $product]
         }
@@ -413,15 +317,15 @@ proc ::rimtune::size::worst_row {rows} {
 }
 
 proc ::rimtune::size::report {spec rows} {
-    say "%-4s %5s %4s %6s %5s %9s %9s %9s %6s" process temp vin load cload pm_deg ugf_khz rc0_deg bGRc
+    say "%-13s %5s %4s %6s %5s %9s %9s %9s %6s" corner temp vin load cload pm_deg ugf_khz rc0_deg bGRc
     foreach row [lsort -index 5 -real $rows] {
         lassign $row process temperature vdd load cload pm ugf shorted product
-        say "%-4s %5s %4s %6s %5s %9.2f %9.1f %9.2f %6.3f" $process $temperature $vdd \
+        say "%-13s %5s %4s %6s %5s %9.2f %9.1f %9.2f %6.3f" $process $temperature $vdd \
             [format %gu [expr {$load * 1e6}]] [format %gp [expr {$cload * 1e12}]] $pm \
             [expr {$ugf / 1e3}] $shorted $product
     }
     set worst [worst_row $rows]
-    say "predicted worst margin: %.2f deg at %s %s C, VIN %s, %s A, %s F" [lindex $worst 5] \
+    say "predicted worst margin: %.2f deg at %s (%s C), VIN %s, %s A, %s F" [lindex $worst 5] \
         [lindex $worst 0] [lindex $worst 1] [lindex $worst 2] [lindex $worst 3] [lindex $worst 4]
     set light [lsearch -all -inline -index 3 -real $rows [dict get $spec iload_min]]
     set light [lsearch -all -inline -index 4 -real $light [dict get $spec cload_max]]
@@ -443,7 +347,7 @@ proc ::rimtune::size::budgets {spec sizes operating} {
     set pitch [expr {[dict get $sizes MIM_W] + 1.6}]
     say "MiM: %d squares, %.2f pF, %.0f um2 with their spacing" $squares \
         [expr {$squares * $unit * 1e12}] [expr {$squares * $pitch * $pitch}]
-    set key "ff 125 [dict get $spec vin_max] [lindex [lsort -real [lmap k [dict keys $operating] {lindex $k 3}]] 0]"
+    set key "ff_hot 125 [dict get $spec vin_max] [lindex [lsort -real [lmap k [dict keys $operating] {lindex $k 3}]] 0]"
     if {[dict exists $operating $key] && [dict exists $operating $key supply]} {
         set point [dict get $operating $key]
         set load [lindex $key 3]

@@ -27,16 +27,21 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
     variable optional
 
     set options [options operating_points args {
-        {devices.arg {XMA XMB XML1 XML2 XMP XMT} "devices whose parameters are read"}
+        {devices.arg {XMA XMB XML1 XML2 XMP XMT XMX1} "devices whose parameters are read"}
         {nodes.arg   {gate rcc tail dtail da nbias} "internal nodes read besides VOUT and fb"}
         {dir.arg     {}   "folder of the deck and its log, kept after the run"}
         {vout.arg    1.2  "VOUT target"}
         {vref.arg    0.6  "reference voltage"}
         {plain            "plain op, without nodeset, shunt or second pass"}
+        {passive.arg typ  "corner of the resistors and capacitors: typ, low or high"}
     }]
     set target [dict get $options vout]
     set vref   [dict get $options vref]
     set plain  [dict get $options plain]
+    set passive [dict get $options passive]
+    if {$passive ni {typ low high}} {
+        error "operating_points: passive corner '$passive' is not typ, low or high"
+    }
 
     # arguments
     if {![regexp {^[A-Za-z0-9_]+$} $process]} {
@@ -81,9 +86,15 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
         }
     }
 
+    # Rc copy and MiM unit, so that the model takes them at the corner
+    set replica [replica_of $cell]
+
     # deck and run
     set corner "$process, $temp C, VDD $vdd V"
-    set deck [deck $cell $process $temp $vdd $points $models $nodes $target $vref $plain]
+    if {$passive ne "typ"} {
+        set corner "$process, passives $passive, $temp C, VDD $vdd V"
+    }
+    set deck [deck $cell $process $temp $vdd $points $models $nodes $target $vref $plain $passive $replica]
     set output [run $deck [dict get $options dir] $corner]
 
     # node voltages, checked before any device is read
@@ -122,7 +133,23 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
                 dict set parameters $device $parameter [dict get $values $vector]
             }
         }
-        dict set result $point [dict create nodes $voltages supply $supply devices $parameters]
+        # passives at the corner: divider half, Rc and the MiM unit
+        set passives {}
+        set divider [expr {abs([dict get [parse $output [list vsns$index#branch]] vsns$index#branch])}]
+        if {$divider > 0} {
+            dict set passives rhalf [expr {[dict get $voltages VOUT] / $divider / 2}]
+        }
+        if {[dict exists $replica rc]} {
+            set current [expr {abs([dict get [parse $output {vrcr#branch}] vrcr#branch])}]
+            if {$current > 0} {
+                dict set passives rc [expr {0.1 / $current}]
+            }
+        }
+        if {[dict exists $replica mim]} {
+            set vector "@c.xpoint$index.[dict get $replica mim].c1\[capacitance\]"
+            dict set passives cunit [dict get [parse $output [list $vector]] $vector]
+        }
+        dict set result $point [dict create nodes $voltages supply $supply devices $parameters passives $passives]
     }
     return $result
 }
@@ -302,6 +329,35 @@ proc ::rimtune::spice::read_cell {cell} {
     return [dict create devices $devices nodes $nets]
 }
 
+# Rc (XRC) and the first Cc unit (XCC1) of a cell, where it has them
+proc ::rimtune::spice::replica_of {cell} {
+    set handle [open $cell]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string toupper [lindex $words 0]]
+        if {$name eq "XRC" && [llength $words] >= 5} {
+            set model [lindex $words 4]
+            foreach word [lrange $words 5 end] {
+                regexp -nocase {^(w|l)=(\S+)$} $word -> key value
+                if {[info exists key]} {
+                    dict set result rc_[string tolower $key] $value
+                    unset key
+                }
+            }
+            if {[dict exists $result rc_w] && [dict exists $result rc_l]} {
+                dict set result rc $model
+            }
+        }
+        if {$name eq "XCC1" && [string match -nocase *cap_mim* [lindex $words 3]]} {
+            dict set result mim xcc1
+        }
+    }
+    return $result
+}
+
 proc ::rimtune::spice::model_of {netlist cell device} {
     set key [string toupper $device]
     if {![dict exists $netlist devices $key]} {
@@ -330,7 +386,37 @@ proc ::rimtune::spice::device_vector {index device model parameter} {
     return "@m.xpoint$index.[string tolower $device].m$model\[$parameter\]"
 }
 
-proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vref plain} {
+# The kit's combined library has sections for the transistor corners only;
+# a low or high passive corner takes the same files with the passives'
+# parameters and models of that corner in place of the typical ones.
+proc ::rimtune::spice::library_lines {library process passive} {
+    if {$passive eq "typ"} {
+        return [list ".lib $library $process"]
+    }
+    set folder [file dirname $library]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$passive.spice \
+                      continuous/parameters_cap_$passive.spice continuous/models_global.spice \
+                      continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
+                      continuous/models_resistors.spice continuous/models_capacitors.spice \
+                      corners/$process.spice corners/$process/specialized_cells.spice \
+                      rescap/res_${passive}__cap_$passive.spice rescap/res_${passive}__cap_${passive}__lin.spice] {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            error "operating_points: no kit file $path"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vref plain {passive typ} {replica {}}} {
     global env
     variable required
     variable optional
@@ -350,13 +436,19 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
         "Operating points of ldo, written by rimtune" \
         "* $process, $temp C, VDD $vdd V, loads [join $points {, }] A" \
         "" \
-        ".lib $library $process" \
+        {*}[library_lines $library $process $passive] \
         ".temp $temp" \
         ".include [file normalize $cell]"]
     if {!$plain} {
         # The shunt keeps Newton iterates of res_xhigh_po finite and draws
         # at most 33 pA at 3.3 V.
         lappend lines "" ".options rshunt=1e11"
+    }
+
+    # Rc copy at 0.1 V
+    if {[dict exists $replica rc]} {
+        lappend lines "" "Vrcr prc 0 0.1" \
+            "XRCR prc 0 0 [dict get $replica rc] w=[dict get $replica rc_w] l=[dict get $replica rc_l]"
     }
 
     # one regulator per load point
@@ -420,7 +512,10 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
         foreach node [concat VOUT $nodes] {
             lappend vectors [node_vector $i $node]
         }
-        lappend lines "print [join $vectors]" "print vin$i#branch"
+        lappend lines "print [join $vectors]" "print vin$i#branch" "print vsns$i#branch"
+        if {[dict exists $replica mim]} {
+            lappend lines "print @c.xpoint$i.[dict get $replica mim].c1\[capacitance\]"
+        }
         dict for {device model} $models {
             set vectors {}
             foreach parameter $required {
@@ -431,6 +526,9 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
                 lappend lines "print [device_vector $i $device $model $parameter]"
             }
         }
+    }
+    if {[dict exists $replica rc]} {
+        lappend lines "print vrcr#branch"
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n

@@ -86,18 +86,13 @@ test size_worst_empty {no point is an error} -body {
 # tt, 27 C, VIN 1.8 V, 1 uA, 50 pF on the committed cell
 set point [dict get [::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6}] 1e-6]
 set sizes [dict merge $::rimtune::size::fixed {RD_L 270 RC_L 38 CC_N 2}]
-set values [::rimtune::size::model_values $point $sizes 50e-12]
-
-test size_output_pole {output pole within 5 % of the hand figure of 132.3 kHz} -body {
-    set pole [dict get [::rimtune::size::poles $values] p2]
-    if {abs($pole / 132.3e3 - 1) > 0.05} { error "p2 $pole Hz" }
-    list ok
-} -result ok
+set values [::rimtune::model::values $point $sizes 50e-12]
 
 # The model leaves out the start-up clamp, which is cut off at the operating
-# point, so the bench runs on the committed cell.
-test size_margin_bench {predicted margin within 5 deg of the loop bench} -body {
-    lassign [::rimtune::size::margin $values [dict get $values Rc]] predicted
+# point, so the bench runs on the committed cell. The targets are the
+# prediction report's: 10 deg and a factor of 1.5.
+test size_margin_bench {predicted margin and crossover of the sizing within the targets of the loop bench} -body {
+    lassign [::rimtune::model::margin $values] predicted crossover
     set handle [open benches/ldo_loop.sp]
     set deck [string map {".param iload=1u cload=0" ".param iload=1u cload=50p"} [read $handle]]
     close $handle
@@ -106,8 +101,12 @@ test size_margin_bench {predicted margin within 5 deg of the loop bench} -body {
     removeFile loop_50p.sp
     if {$status} { error "loop bench failed: [string range $output end-300 end]" }
     set bench [figure $output pm_deg]
-    if {abs($predicted - $bench) > 5} { error "predicted $predicted deg against $bench deg" }
-    format %.1f [expr {$predicted - $bench}]
+    set bench_crossover [figure $output ugf_hz]
+    set ratio [expr {$crossover / $bench_crossover}]
+    if {abs($predicted - $bench) > 10 || max($ratio, 1 / $ratio) > 1.5} {
+        error "predicted $predicted deg at $crossover Hz against $bench deg at $bench_crossover Hz"
+    }
+    format "%+.1f deg %.3fx" [expr {$predicted - $bench}] $ratio
 } -match glob -result *
 
 # ------------------------------------------------------------------------------

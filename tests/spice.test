@@ -36,7 +36,7 @@ test opread_cell_layout {every point holds its nodes and every device parameter}
     set point [dict get $points 20e-6]
     list [dict keys [dict get $point nodes]] [dict keys [dict get $point devices]] \
         [dict keys [dict get $point devices XMP]]
-} -result {{VOUT fb gate rcc tail dtail da nbias} {XMA XMB XML1 XML2 XMP XMT} {gm gds cgg cgs cgd id gmbs capbd cgso cgdo}}
+} -result {{VOUT fb gate rcc tail dtail da nbias} {XMA XMB XML1 XML2 XMP XMT XMX1} {gm gds cgg cgs cgd id gmbs capbd cgso cgdo}}
 
 # The rough design of the first review lands on its second DC solution
 # when the op runs without nodeset, shunt and second pass.
@@ -65,13 +65,31 @@ test opread_second_pass {a point off target is solved again, then rejected namin
     removeDirectory opread_second
 } -result {1 1 1}
 
+# The typical passives against the kit equations of the sizing, and the
+# high corner's Rc above the typical one
+test opread_passives {Rc, the divider half and the MiM unit at tt against the kit equations} -body {
+    lappend auto_path $root
+    package require rimtune
+    set typical [dict get [::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6}] 1e-6 passives]
+    set high [dict get [::rimtune::spice::operating_points cells/ldo.spice ff 27 1.8 {1e-6} -passive high] 1e-6 passives]
+    list [expr {abs([dict get $typical rc] / [::rimtune::model::xhigh 0.35 38] - 1) < 0.002}] \
+        [expr {abs([dict get $typical rhalf] / [::rimtune::model::xhigh 1.41 270] - 1) < 0.002}] \
+        [expr {abs([dict get $typical cunit] / [::rimtune::model::mim 22.2 22.2] - 1) < 0.002}] \
+        [expr {[dict get $high rc] > 1.05 * [dict get $typical rc]}] \
+        [expr {[dict get $high cunit] > 1.05 * [dict get $typical cunit]}]
+} -result {1 1 1 1 1}
+
+test opread_passive_unknown {a passive corner other than typ, low or high fails} -body {
+    ::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6} -passive nokit
+} -returnCodes error -result {operating_points: passive corner 'nokit' is not typ, low or high}
+
 # ------------------------------------------------------------------------------
 # Arguments and cell
 # ------------------------------------------------------------------------------
 
 test opread_bad_option {an unknown option fails in one line} -body {
     ::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6} -bogus 1
-} -returnCodes error -result {operating_points: bad option in '-bogus 1', the options are -devices, -nodes, -dir, -vout, -vref, -plain}
+} -returnCodes error -result {operating_points: bad option in '-bogus 1', the options are -devices, -nodes, -dir, -vout, -vref, -plain, -passive}
 
 test opread_bad_point {a load point that is no number fails} -body {
     ::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1u}
