@@ -55,8 +55,9 @@ The findings are listed below with the test or run that covers each.
      - Pass. The fault (Rc drawn with 1 um strips, since a metal bar fails
        LVS and loses the net names) gives 41.78 deg at worst after
        extraction, 6 of 108 points below 45 deg, in the sign-off run of the
-       start-up clamp. The printout is made (43.16 to 55.15 deg, 3 of 14
-       points below 45 deg) and has no test.
+       start-up clamp. The printout is made (43.00 to 54.66 deg, 4 of 18
+       points below 45 deg, at nine corners with the model of the prediction
+       report) and has no test.
    * - 3
      - The sequencer is powered by the rail it enables
      - At power-up with VIN 3.3 V the sequencer on VOUT holds ldo_en low, EN
@@ -128,9 +129,10 @@ The findings are listed below with the test or run that covers each.
        rule of a 20 uA peak was removed with finding 15.
      - row undershoot at nine corners after extraction, and the Transient
        Path Study
-     - Listed miss (ldo:spec:undershoot), 166.35 mV worst at ff_hot_rchigh,
-       0 pF, VIN 1.8 V in the sign-off run of 511b3b0 (Per-corner
-       Regulation).
+     - Pass since the gate routing, 144.19 mV worst at ff_hot_rchigh, 0 pF,
+       VIN 1.8 V in the sign-off run of 9be3804 (Per-corner Regulation and
+       Transient Path Study, Section 11). Before it the row was a listed miss
+       at 166.35 mV (sign-off run of 511b3b0).
    * - 9
      - Model loading nearly fills the CI budget
      - Each deck that loads the kit library takes about 3 s before it
@@ -142,8 +144,12 @@ The findings are listed below with the test or run that covers each.
        reruns counted, and the budget corrected from a timed full run.
      - the timed ``.ci/run`` on two cores
      - Partly. The first timed run at 6272398 took 8 min 51 s, and the run of
-       the README, Section 3 took 355 s on cores 0 and 1. The prediction step
-       and the fault reruns are pending, so no timed run holds them.
+       the README, Section 3 took 355 s on cores 0 and 1. The prediction
+       check runs a command bench through signoff sim, one run a corner and
+       view with 24 decks of single points, 432 ngspice processes in all,
+       and stores them; ``make prediction`` of 5cd5fe9 took 4 min 28 s on
+       cores 2 and 3 from no stored runs, with the layout built. The
+       swapped-poles fault reads the stored runs and simulates nothing.
    * - 10
      - The Pierce bias misses the gain margin at 125 C
      - nfet_01v8 at 160 nA gives 3.82 uS at 27 C but 2.96 uS at 125 C. With
@@ -263,9 +269,12 @@ The findings are listed below with the test or run that covers each.
      - Cout includes the output MiM, and the dynamic-tail capacitor enters as
        a series R-C branch with R from the operating point.
      - the prediction report at the 0 pF points
-     - Pending (rimtune:prediction_report). The sizing's model holds the
-       output capacitor in C2 but no dynamic-tail branch, and
-       tests/size.test checks its output pole at 50 pF only.
+     - Pass. The model of rimtune/model.tcl carries both, with R the sum of
+       1/(gm + gmbs) of the pair and the on-resistance of XMX1 (about
+       116 kOhm at tt, 27 C). Its output pole lies within 1.15x of the stage
+       bench at all 108 points on the schematic and after extraction, 34.0 kHz
+       against 37.7 kHz at tt, 27 C, 1 uA, 0 pF and VIN 1.8 V on the
+       schematic (LDO Prediction Report of 5cd5fe9).
    * - 18
      - The loop is not measured while the sink conducts
      - Passing the bound needs an incremental sink gm of about 5 uS over the
@@ -340,3 +349,48 @@ Section 8.5). They are listed below with their state on the present cell.
        0.77 of its value (LDO Hand Sizing, Sections 8.4, 10.3 and 11.3)
      - Study only, 3.42 uA against 6 uA at ff, 125 C and VIN 3.3 V. No
        sign-off row judges it.
+
+3 Misses of the prediction report
+=================================
+
+LDO Prediction Report of 5cd5fe9 holds the model against ngspice at the 108
+points of the phase_margin row on the schematic and after extraction. Every
+named pole, crossover and margin is inside its target, with the margin at
+most 4.98 deg (schematic) and 9.40 deg (extracted) above ngspice and the
+crossover within 1.058x. The 44 misses are compensated poles and zeros that
+the fit of the ngspice curve cannot judge, and each is a row of
+signoff/pending. They are listed below with their cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 20 30 30 17
+
+   * - No.
+     - Miss
+     - Points
+     - Cause
+     - State
+   * - 1
+     - p2 beyond the fit's band
+     - 200 uA and 0 pF at every corner and both VIN on both views (36
+       rows), and after extraction 1 uA, 0 pF, VIN 1.8 V at tt and
+       ss_cold_rclow and 20 uA, 0 pF, VIN 1.8 V at tt_cold, ss_cold and
+       ff_cold (5 rows). The model's p2 is 0.83x to 1.62x the fitted one.
+     - With no load capacitor p2 of the two-node model lies near gp / C2, at
+       9 MHz to 23 MHz at 200 uA, past the 5 MHz to 18 MHz where the loop
+       gain falls to 0.1. There the cell's poles that the paper's model
+       leaves out set the curve, which the fit's extra pole px takes at
+       1.2 MHz to 2.9 MHz at 200 uA. The mirror pole at da, gm of XML1 over
+       the capacitance of da, is 6.9 MHz at tt, 27 C, VIN 1.8 V and 200 uA by
+       hand from the operating point; no run separated it from the other
+       terms.
+     - Listed miss. No model term was added for it.
+   * - 2
+     - fit off the curve
+     - ss_hot, 200 uA, 50 pF, VIN 1.8 V on the schematic (p1, p2 and the
+       zero, 3 rows). The model's values are 1.011x, 1.205x and 0.949x the
+       fitted ones.
+     - The fit misses the phase by 11.7 deg at the band's top, 7.9 MHz,
+       where more than one pole of the cell beyond the model acts and the
+       single extra pole px cannot follow.
+     - Listed miss. The cause past 5 MHz was not traced further.

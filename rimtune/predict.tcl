@@ -640,7 +640,8 @@ proc ::rimtune::predict::point_rows {sizes cload view_decks schematic_decks wher
         }
         lappend rows [list $figure [dict get $model $figure] [dict get $simulated $figure] $inside $measure $note]
     }
-    return [list $rows $values $loop]
+    set details [dict create px [::rimtune::model::section_frequency $fitted px] fit_error $fit_error]
+    return [list $rows $values $loop $details]
 }
 
 # ------------------------------------------------------------------------------
@@ -701,11 +702,11 @@ proc ::rimtune::predict::evaluate {folder cell} {
                     lappend failures "$where: $found"
                     continue
                 }
-                lassign $found point_rows values loop
+                lassign $found point_rows values loop details
                 foreach row $point_rows {
                     lappend rows [list $view $corner $point {*}$row]
                 }
-                dict set curves $view,$corner,$point [list $loop $values]
+                dict set curves $view,$corner,$point [list $loop $values $details]
             }
         }
     }
@@ -880,7 +881,7 @@ proc ::rimtune::predict::table {caption header rows} {
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
     set lines [list $caption "" $rule]
-    lappend lines [join [lmap column $header width $widths {format %-*s $width $column}] "  "]
+    lappend lines [string trimright [join [lmap column $header width $widths {format %-*s $width $column}] "  "]]
     lappend lines $rule
     foreach row $rows {
         lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
@@ -922,7 +923,8 @@ proc ::rimtune::predict::summary {rows view} {
     return [list $count [dict size $inside] $worst_pm $worst_ugf]
 }
 
-proc ::rimtune::predict::report {rows failures commit plot} {
+proc ::rimtune::predict::report {rows failures commit plot {curves {}}} {
+    variable fit_limit
     variable names
     variable targets
     variable views
@@ -949,13 +951,28 @@ proc ::rimtune::predict::report {rows failures commit plot} {
         "the loop bench. The gain-stage pole is the -3 dB frequency of the pass gate's" \
         "response to VREF with VOUT held at its operating point, and the output pole that" \
         "of VOUT with the pass gate driven at its operating point, both on a copy of the" \
-        "cell with Cc left out. The compensated poles and the zero are those of a" \
-        "one-zero, two-pole fit (iterated linear least squares) to the loop gain from 1 Hz" \
-        "until the gain falls to 0.1. The same fit is applied to the model's loop gain" \
-        "over the same frequencies, so the two columns are read alike. An ngspice .pz" \
-        "analysis of the opened loop was tried at tt, 27 C, 1 uA and 0 pF on the schematic" \
-        "and returned 284 poles and zeros, most of them in the resistor segments, so it" \
-        "is not used." \
+        "cell with Cc left out." \
+        "" \
+        "The model's compensated poles p1 and p2 and its Rc zero are roots of the" \
+        "two-node system. On the ngspice side they come from a fit of the model's" \
+        "product form (gain, p1, the tail pole, p2 and p3 or a complex pair p2, the Rc" \
+        "zero, the tail zero and the zero of Cgd) to the Tian loop gain from 1 Hz until" \
+        "the gain falls to 0.1, by Levenberg-Marquardt on log magnitude and phase. The fit" \
+        "starts at the model's values, so each singularity keeps its name, and it moves" \
+        "the gain, p1, p2, p3, the Rc zero (whose sign is free) and one real pole px more" \
+        "than the model has, started at twice the band's top, which takes the cell's" \
+        "poles that the model leaves out. The tail pole and zero and the zero of Cgd stay" \
+        "at the model's values. A pole or zero is not judged, and counts as a miss, where" \
+        "the fit misses the curve's phase by more than $fit_limit deg anywhere in the band" \
+        "or where it lies beyond the band's top, since the curve then hardly sets it. An" \
+        "ngspice .pz analysis of the opened loop was tried at tt, 27 C, 1 uA and 0 pF on" \
+        "the schematic and returned 284 poles and 284 zeros, most of them in the resistor" \
+        "segments, so it is not used." \
+        "" \
+        "On the extracted netlist the model adds the wiring capacitance of the gate and" \
+        "rcc nets and of VOUT, read from that netlist: the rcc net's capacitance to VOUT" \
+        "beside Cc, the rest at the gate or at VOUT, and VOUT to dtail beside the tail" \
+        "capacitor." \
         "" \
         "The targets are listed below. A miss is a row of signoff/pending under" \
         "rimtune:predict:CORNER/LOAD/VIEW/FIGURE, and make check-prediction fails when a" \
@@ -1015,24 +1032,33 @@ proc ::rimtune::predict::report {rows failures commit plot} {
             set table_rows {}
             dict for {place figures} $by {
                 set row [split $place]
+                lassign $row corner label
                 set chosen [expr {$kind eq "poles" ? {gain_stage output p1 p2 zero} : {ugf pm}}]
                 foreach figure $chosen {
                     lassign [dict get $figures $figure] model simulated ok measure
                     set mark [expr {$ok ? "" : " *"}]
                     if {$figure eq "pm"} {
                         lappend row [format %.1f $model] [format %.1f $simulated] "[format %+.1f $measure]$mark"
-                    } elseif {$figure eq "zero"} {
-                        lappend row [khz $model] [khz $simulated] "[format %.2f $measure]$mark"
+                    } elseif {$figure eq "p1"} {
+                        lappend row [format %.1f $model] [format %.1f $simulated] "[format %.2f $measure]$mark"
                     } else {
                         lappend row [khz $model] [khz $simulated] "[format %.2f $measure]$mark"
+                    }
+                }
+                if {$kind eq "poles"} {
+                    foreach key [dict keys $curves "$view,$corner,*"] {
+                        if {[label [lindex [split $key ,] 2]] eq $label} {
+                            set details [lindex [dict get $curves $key] 2]
+                            lappend row [khz [dict get $details px]] [format %.1f [dict get $details fit_error]]
+                        }
                     }
                 }
                 lappend table_rows $row
             }
             if {$kind eq "poles"} {
                 set header {corner point "fg m" "fg s" ratio "fo m" "fo s" ratio "p1 m" "p1 s" ratio
-                            "p2 m" "p2 s" ratio "z m" "z s" ratio}
-                set caption "The poles and the zero on the $view, in kHz (m for the model, s for ngspice, a negative zero in the left half-plane, * outside the target), are these."
+                            "p2 m" "p2 s" ratio "z m" "z s" ratio "px s" "fit deg"}
+                set caption "The poles and the zero on the $view are these, in kHz and p1 in Hz: fg the gain-stage pole, fo the output pole, m the model, s ngspice, a negative zero in the left half-plane, * outside the target, px the fit's pole beyond the model and fit deg its largest phase error."
             } else {
                 set header {corner point "ugf m" "ugf s" ratio "pm m" "pm s" difference}
                 set caption "The crossover in kHz and the margin in degrees on the $view are these."
@@ -1064,7 +1090,7 @@ proc ::rimtune::predict::bode {folder plot title loop values} {
     set script [file join $folder bode.gp]
     set handle [open $script w]
     puts $handle "# Generated by rimtune/predict.tcl"
-    puts $handle "set terminal pngcairo size 900,700 font 'Sans,10'"
+    puts $handle "set terminal pngcairo size 900,700 font 'Sans,10' noenhanced"
     puts $handle "set output '$plot'"
     puts $handle "set multiplot layout 2,1 title '$title'"
     puts $handle "set logscale x"
@@ -1112,7 +1138,7 @@ proc ::rimtune::predict::run {mode args} {
                 "Loop gain at $corner, [string map {_ {, }} [label $point]], extracted" $loop $values
         }
         set handle [open $option(-out) w]
-        puts -nonewline $handle [report $rows $failures $option(-commit) $plot]
+        puts -nonewline $handle [report $rows $failures $option(-commit) $plot $curves]
         close $handle
         puts "prediction: wrote $option(-out)"
     }

@@ -268,4 +268,45 @@ test predict_swapped_patch {the swapped-poles patch applies and swaps the named 
     namespace delete ::swapped
 } -result {1 ok ok}
 
+# ------------------------------------------------------------------------------
+# Predict bench against the loop bench
+# ------------------------------------------------------------------------------
+
+# The predict bench run as signoff runs it, at tt on the schematic; its Tian
+# curve at 1 uA, 50 pF and VIN 1.8 V against the loop bench of the sign-off.
+test predict_bench_loop {crossover and margin of the predict bench against the loop bench} -body {
+    global env
+    set folder [makeDirectory predict_bench]
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    puts $handle ".temp 27"
+    puts $handle ".param vdd=1.8"
+    close $handle
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file normalize cells/ldo.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_CORNER tt]
+    set status [catch {exec tclsh benches/ldo_predict.tcl schematic 2>@1} output]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} { unset env($name) }
+    array set env $saved
+    if {$status} { error "predict bench failed: $output" }
+    set results [::rimtune::predict::read_results [file join $folder prediction.txt]]
+    lassign [::rimtune::predict::crossover [::rimtune::predict::read_curve \
+        [file join $folder 1u_50p_1.8 loop.txt]] bench] margin crossover
+
+    set handle [open benches/ldo_loop.sp]
+    set deck [string map {".param iload=1u cload=0" ".param iload=1u cload=50p"} [read $handle]]
+    close $handle
+    set deck [makeFile $deck loop_50p.sp]
+    lassign [run_deck_on cells/ldo.spice $deck tt 27 vdd 1.8] status output
+    removeFile loop_50p.sp
+    if {$status} { error "loop bench failed: [string range $output end-300 end]" }
+    set bench_margin [figure $output pm_deg]
+    set bench_crossover [figure $output ugf_hz]
+    list [llength [dict keys $results]] [expr {abs($margin - $bench_margin) < 0.2}] \
+        [near $crossover $bench_crossover 0.01]
+} -cleanup {
+    removeDirectory predict_bench
+} -result {12 1 ok}
+
 cleanupTests
