@@ -79,6 +79,9 @@ regulation-table:
 
 study:
 	tclsh benches/study/transient_path.tcl
+	tclsh benches/study/loop_isolation.tcl
+	tclsh benches/study/clamp_gm.tcl
+	tclsh benches/study/pass_width.tcl
 
 # ------------------------------------------------------------------------------
 # Prediction
@@ -94,9 +97,6 @@ prediction: layout
 
 check-prediction:
 	bin/rimtune check-prediction -jobs $(PREDICTION_JOBS)
-	tclsh benches/study/loop_isolation.tcl
-	tclsh benches/study/clamp_gm.tcl
-	tclsh benches/study/pass_width.tcl
 
 clean:
 	rm -rf build spec

@@ -1034,19 +1034,26 @@ divider                 shortest half on a 10 um grid that keeps the divider wit
                         a third of iq_max at 125 C, with res_xhigh_po at 0.780
 pass floor              width that carries 1.1 x iload_max at ss, -40 C with VSG =
                         vin_min - 0.4 V, from the gm/ID table of pfet_g5v0d10v5
-pass width              narrowest of 20 to 80 um whose load regulation at ss, -40 C
-                        and vin_min stays within 4.5 mV, half of the 9 mV share of
-                        Section 3.5 of the plan, checked below twice the 10 mV width
+pass width              narrowest of 20 to 80 um, at or above the floor, whose load
+                        regulation at ss, -40 C and vin_min stays within 4.5 mV, half
+                        of the 9 mV share of Section 3.5 of the plan, checked below
+                        twice the 10 mV width; where every trial width holds 10 mV
+                        there is no such width to check, and where none holds 4.5 mV
+                        the sizing stops with the best width and its figure
 compensation            smallest Cc of 1 to 4 squares, then the longest Rc of 10 to
                         50 um, whose predicted worst margin is pm_min + 10 deg while
-                        beta G Rc stays at or below 0.6 at every point
+                        beta G Rc stays at or below 0.6 at every point; where none
+                        does, the sizing stops with the best margin
 other devices           the sizes of Sections 1, 6, 7 and 8, fixed in the code
 ======================  ===============================================================
 
 The pass width and the compensation read operating points of trial cells,
 one ngspice process for each trial width and for each of the nine corners of
-the phase_margin row at both VIN, with the three loads of the row as
-instances of one netlist. The two passive corners load the kit's low and high
+the phase_margin row at both VIN, with the loads of the row (iload_min, a
+tenth of iload_max and iload_max) as instances of one netlist, all at the
+specification's vout and vref. The specification's reader refuses a vref
+that is not half of vout within 0.05 %, because the template draws the
+divider as two equal halves. The two passive corners load the kit's low and high
 resistor and capacitor files in place of the typical ones. Each run also
 reads the divider current, a copy of Rc at 0.1 V and the capacitance of one
 MiM unit, so that the model takes the passives of the corner; Rc is kept as

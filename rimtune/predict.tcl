@@ -659,7 +659,7 @@ proc ::rimtune::predict::evaluate {folder cell} {
     set failures {}
     foreach view $views {
         foreach corner $corners {
-            set path [file join $folder run_$view spec predict $corner prediction.txt]
+            set path [file join $folder $view $corner prediction.txt]
             if {[catch {read_results $path} found]} {
                 lappend failures "$view $corner: $found"
                 continue
@@ -676,7 +676,7 @@ proc ::rimtune::predict::evaluate {folder cell} {
             }
             set wiring {}
             if {$view eq "extracted"} {
-                set netlist [file join $folder run_$view spec predict $corner cells.spice]
+                set netlist [file join $folder $view $corner cells.spice]
                 if {[catch {wiring $netlist} wiring]} {
                     lappend failures "$view $corner: $wiring"
                     continue
@@ -692,7 +692,7 @@ proc ::rimtune::predict::evaluate {folder cell} {
                     lappend failures "$where: no schematic result for the model"
                     continue
                 }
-                set directory [file join $folder run_$view spec predict $corner $point]
+                set directory [file join $folder $view $corner $point]
                 set curve_of [list apply {{directory name} {
                     ::rimtune::predict::read_curve [file join $directory $name.txt]
                 }} $directory]
@@ -821,6 +821,8 @@ proc ::rimtune::predict::stamp {} {
 
 # Runs of the predict bench through signoff sim, on each view whose sources
 # changed since its last run. The bench joins a copy of the configuration.
+# signoff leaves its own run folders out of the copies that its faults run
+# in, so the results are kept in a folder of their own, VIEW/CORNER.
 proc ::rimtune::predict::measure {folder jobs} {
     variable corners
     variable views
@@ -829,10 +831,10 @@ proc ::rimtune::predict::measure {folder jobs} {
     foreach view $views {
         set stamp_path [file join $folder stamp_$view]
         if {[file readable $stamp_path] && [read_text $stamp_path] eq $stamp} {
-            puts "prediction: the $view runs of [file join $folder run_$view] are current"
+            puts "prediction: the $view runs of [file join $folder $view] are current"
             continue
         }
-        file delete -force $stamp_path [file join $folder run_$view]
+        file delete -force $stamp_path [file join $folder run_$view] [file join $folder $view]
         set config [file join $folder $view.toml]
         set handle [open $config w]
         puts $handle [read_text signoff/ldo.toml]
@@ -853,9 +855,30 @@ proc ::rimtune::predict::measure {folder jobs} {
         if {$status} {
             puts "prediction: signoff sim ended with a failure on the $view, see [file join $folder signoff_$view.txt]"
         }
+        keep [file join $folder run_$view spec predict] [file join $folder $view]
         set handle [open $stamp_path w]
         puts -nonewline $handle $stamp
         close $handle
+    }
+}
+
+# copy of what the check reads from each corner of a run: the results, the
+# extracted netlist and each point's curves
+proc ::rimtune::predict::keep {run store} {
+    foreach corner [glob -nocomplain -directory $run -type d *] {
+        set target [file join $store [file tail $corner]]
+        file mkdir $target
+        foreach name {prediction.txt cells.spice} {
+            if {[file exists [file join $corner $name]]} {
+                file copy -force [file join $corner $name] $target
+            }
+        }
+        foreach point [glob -nocomplain -directory $corner -type d *] {
+            file mkdir [file join $target [file tail $point]]
+            foreach curve [glob -nocomplain -directory $point *.txt] {
+                file copy -force $curve [file join $target [file tail $point]]
+            }
+        }
     }
 }
 

@@ -179,10 +179,8 @@ proc ::rimtune::size::pass_floor {spec rules gmid} {
     return $floor
 }
 
-# Load regulation at ss, -40 C and VIN minimum for each candidate width, and
-# the width at which it reaches 10 mV by interpolation on a log scale. The
-# drawn width is the narrowest candidate within half of the 9 mV that the
-# accuracy budget leaves for line, load and finite gain.
+# Load regulation at ss, -40 C and VIN minimum for each candidate width,
+# then the choice of pass_choice.
 proc ::rimtune::size::pass_width {spec rules sizes template work floor} {
     set points [list [dict get $spec iload_min] [dict get $spec iload_max]]
     set table {}
@@ -192,6 +190,7 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor} {
         set cell [file join $work pass_$width.spice]
         write_cell $cell [fill $template $sizes "* Trial cell of rimtune size, pass width $width um"]
         if {[catch {::rimtune::spice::operating_points $cell ss -40 [dict get $spec vin_min] $points \
+                -vout [dict get $spec vout] -vref [dict get $spec vref] \
                 -dir [file join $work op_pass_$width]} result]} {
             say "pass %4s um: no valid operating point (%s)" $width [lindex [split $result \n] 0]
             continue
@@ -201,31 +200,70 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor} {
         set regulation [expr {abs($light - $heavy) * 1e3}]
         say "pass %4s um: load regulation %.2f mV" $width $regulation
         lappend table $width $regulation
-        if {$regulation <= [dict get $rules pass_regulation] * 1e3 && $width >= $floor && ![info exists chosen]} {
+    }
+    lassign [pass_choice $table $floor [expr {[dict get $rules pass_regulation] * 1e3}]] width crossing below
+    if {$crossing eq ""} {
+        say "pass: every trial width holds 10 mV, drawn %s um" [number $width]
+    } else {
+        say "pass: 10 mV at %.1f um, drawn %s um, %s twice that width" $crossing [number $width] \
+            [expr {$below ? "below" : "NOT below"}]
+    }
+    return [list $width $crossing $below]
+}
+
+# Choice of the pass width from a table of width and load regulation (mV):
+# the narrowest width at or above the floor whose regulation is within the
+# limit, and the width at which the regulation crosses 10 mV, by
+# interpolation on a log scale between the trial widths. Where every trial
+# width holds 10 mV the crossing is empty; where none holds the limit the
+# choice fails with the best figure.
+proc ::rimtune::size::pass_choice {table floor limit} {
+    if {[llength $table] == 0} {
+        error "size: no trial width has a valid operating point"
+    }
+    set table [lsort -real -stride 2 -index 0 $table]
+    set chosen {}
+    set best {}
+    foreach {width regulation} $table {
+        if {$best eq "" || $regulation < [lindex $best 1]} {
+            set best [list $width $regulation]
+        }
+        if {$chosen eq "" && $regulation <= $limit && $width >= $floor} {
             set chosen $width
         }
     }
+    if {$chosen eq ""} {
+        error [format "size: no trial width at or above the floor of %.1f um keeps load regulation within %g mV;\
+            the best is %.2f mV at %s um" $floor $limit [lindex $best 1] [number [lindex $best 0]]]
+    }
     set target 10.0
     set crossing {}
+    set last {}
     foreach {width regulation} $table {
-        if {[info exists last_width] && $last_regulation > $target && $regulation <= $target} {
-            set fraction [expr {log($last_regulation / $target) / log($last_regulation / $regulation)}]
-            set crossing [expr {$last_width + $fraction * ($width - $last_width)}]
+        if {$last ne "" && [lindex $last 1] > $target && $regulation <= $target} {
+            lassign $last last_width last_regulation
+            if {$regulation <= 0} {
+                set crossing $width
+            } else {
+                set fraction [expr {log($last_regulation / $target) / log($last_regulation / $regulation)}]
+                set crossing [expr {$last_width + $fraction * ($width - $last_width)}]
+            }
+            break
         }
-        set last_width $width
-        set last_regulation $regulation
+        set last [list $width $regulation]
     }
-    if {$crossing eq ""} {
-        error "size: load regulation does not cross 10 mV between the trial widths"
+    if {$crossing eq "" && [lindex $table 1] > $target} {
+        error "size: load regulation does not fall to 10 mV at any trial width"
     }
-    if {![info exists chosen]} {
-        error "size: no trial width keeps load regulation within [expr {[dict get $rules pass_regulation] * 1e3}] mV"
-    }
-    set width $chosen
-    set below [expr {$width < 2 * $crossing}]
-    say "pass: 10 mV at %.1f um, drawn %s um, %s twice that width" $crossing [number $width] \
-        [expr {$below ? "below" : "NOT below"}]
-    return [list $width $crossing $below]
+    set below [expr {$crossing eq "" || $chosen < 2 * $crossing}]
+    return [list $chosen $crossing $below]
+}
+
+# loads of the phase_margin row: the lightest, a tenth of the heaviest and
+# the heaviest, each once
+proc ::rimtune::size::row_loads {spec} {
+    set loads [list [dict get $spec iload_min] [expr {[dict get $spec iload_max] / 10}] [dict get $spec iload_max]]
+    return [lsort -real -unique $loads]
 }
 
 # Operating points of the sized cell at every corner, VIN and load of the
@@ -234,11 +272,12 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor} {
 proc ::rimtune::size::row_points {spec sizes template work} {
     set cell [file join $work compensation.spice]
     write_cell $cell [fill $template $sizes "* Trial cell of rimtune size, compensation"]
-    set points {1e-6 20e-6 200e-6}
+    set points [row_loads $spec]
     set result {}
     foreach {name process temperature passive} [corners] {
         foreach vdd [list [dict get $spec vin_min] [dict get $spec vin_max]] {
             set found [::rimtune::spice::operating_points $cell $process $temperature $vdd $points \
+                -vout [dict get $spec vout] -vref [dict get $spec vref] \
                 -passive $passive -dir [file join $work op_${name}_$vdd]]
             # Rc as simulated at the trial length, kept as its corner's factor
             # on the kit equation, which each candidate length then takes
@@ -274,28 +313,56 @@ proc ::rimtune::size::predict {spec sizes operating} {
     return $rows
 }
 
-# Smallest Cc, then the longest Rc, whose predicted worst margin holds the
-# row with its margin while beta G Rc stays below the limit everywhere, so
-# that the Rc zero lies above the crossover.
+# Predicted worst margin and largest beta G Rc of every candidate, then the
+# choice of compensation_choice.
 proc ::rimtune::size::compensation {spec rules sizes operating} {
     set needed [expr {[dict get $spec pm_min] + [dict get $rules pm_margin]}]
+    set trials {}
+    set all {}
     foreach squares [dict get $rules cc_squares] {
-        set best {}
         foreach length [dict get $rules rc_lengths] {
             dict set sizes CC_N $squares
             dict set sizes RC_L $length
             set rows [predict $spec $sizes $operating]
             set worst [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 5}]]
             set product [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 8}]]
-            if {$worst >= $needed && $product <= [dict get $rules loop_gain_limit]} {
-                set best [list $squares $length $rows]
-            }
-        }
-        if {$best ne ""} {
-            return $best
+            lappend trials [list $squares $length $worst $product]
+            dict set all "$squares $length" $rows
         }
     }
-    error "size: no Cc of [dict get $rules cc_squares] squares and Rc of [dict get $rules rc_lengths] um holds $needed deg"
+    lassign [compensation_choice $trials $needed [dict get $rules loop_gain_limit]] squares length
+    return [list $squares $length [dict get $all "$squares $length"]]
+}
+
+# Smallest Cc, then the longest Rc, whose predicted worst margin is at least
+# the margin needed while beta G Rc stays at or below the limit everywhere,
+# so that the Rc zero lies above the crossover. trials is a list of {squares
+# length worst_margin largest_product}, in any order.
+proc ::rimtune::size::compensation_choice {trials needed limit} {
+    if {[llength $trials] == 0} {
+        error "size: no compensation candidate"
+    }
+    set chosen {}
+    set best {}
+    foreach trial $trials {
+        lassign $trial squares length worst product
+        if {$best eq "" || $worst > [lindex $best 2]} {
+            set best $trial
+        }
+        if {$worst < $needed || $product > $limit} {
+            continue
+        }
+        if {$chosen eq "" || $squares < [lindex $chosen 0]
+            || ($squares == [lindex $chosen 0] && $length > [lindex $chosen 1])} {
+            set chosen $trial
+        }
+    }
+    if {$chosen eq ""} {
+        lassign $best squares length worst product
+        error [format "size: no candidate holds the phase_margin row with %g deg and beta G Rc at most %g;\
+            the best margin is %.2f deg at %s Cc squares and Rc %s um" $needed $limit $worst $squares [number $length]]
+    }
+    return [lrange $chosen 0 1]
 }
 
 # ------------------------------------------------------------------------------
@@ -329,6 +396,9 @@ proc ::rimtune::size::report {spec rows} {
         [lindex $worst 0] [lindex $worst 1] [lindex $worst 2] [lindex $worst 3] [lindex $worst 4]
     set light [lsearch -all -inline -index 3 -real $rows [dict get $spec iload_min]]
     set light [lsearch -all -inline -index 4 -real $light [dict get $spec cload_max]]
+    if {[llength $light] == 0} {
+        error "size: no predicted point at the lightest load and the largest load capacitor"
+    }
     set low 0
     foreach row $light {
         if {[lindex $row 7] < 45} { incr low }

@@ -40,6 +40,9 @@ namespace eval ::rimtune::spec {
         <   {below}
     }
 
+    # largest difference of vref / vout from the divider's 0.5
+    variable ratio_tolerance 0.5e-3
+
     # A spec file that loops is stopped after this many seconds.
     variable seconds 5
 }
@@ -138,6 +141,14 @@ proc ::rimtune::spec::check {spec} {
         if {![::tcl::mathop::$relation $value $limit]} {
             error "$key = $value must be [dict get $wording $relation] $named"
         }
+    }
+
+    # The template draws the divider as two equal halves.
+    variable ratio_tolerance
+    set ratio [expr {double([dict get $spec vref]) / [dict get $spec vout]}]
+    if {abs($ratio - 0.5) > $ratio_tolerance} {
+        error [format "vref = %s and vout = %s ask for a divider ratio of %.4f, but the template draws two equal halves, 0.5" \
+            [dict get $spec vref] [dict get $spec vout] $ratio]
     }
     return $spec
 }

@@ -110,6 +110,84 @@ test size_margin_bench {predicted margin and crossover of the sizing within the 
 } -match glob -result *
 
 # ------------------------------------------------------------------------------
+# Selection of the pass width and the compensation
+# ------------------------------------------------------------------------------
+
+set widths {30 45.40 35 16.88 40 6.59 50 2.57 60 1.87 80 1.44}
+
+test size_pass_sized {the trial widths of the sizing give 50 um and 10 mV at 37.8 um} -body {
+    lassign [::rimtune::size::pass_choice $widths 43.5 4.5] width crossing below
+    list $width [format %.1f $crossing] $below
+} -result {50 37.8 1}
+
+test size_pass_order {the same table in reverse order gives the same choice} -body {
+    set reversed {}
+    foreach {width regulation} $widths { set reversed [linsert $reversed 0 $width $regulation] }
+    lrange [::rimtune::size::pass_choice $reversed 43.5 4.5] 0 0
+} -result 50
+
+test size_pass_at_limit {a width at exactly 4.5 mV is taken, one at 4.501 mV is not} -body {
+    list [lindex [::rimtune::size::pass_choice {30 20 40 4.5 50 2} 0 4.5] 0] \
+        [lindex [::rimtune::size::pass_choice {30 20 40 4.501 50 2} 0 4.5] 0]
+} -result {40 50}
+
+test size_pass_at_floor {a width at exactly the floor is taken, one just below it is not} -body {
+    list [lindex [::rimtune::size::pass_choice {30 20 40 3 50 2} 40 4.5] 0] \
+        [lindex [::rimtune::size::pass_choice {30 20 40 3 50 2} 40.01 4.5] 0]
+} -result {40 50}
+
+test size_pass_all_met {where every width holds 10 mV the narrowest within the limit is taken} -body {
+    ::rimtune::size::pass_choice {20 5 30 3 40 2} 0 4.5
+} -result {30 {} 1}
+
+test size_pass_never_met {where no width holds the limit the choice fails with the best figure} -body {
+    ::rimtune::size::pass_choice {20 30 30 20 40 12} 0 4.5
+} -returnCodes error -result {size: no trial width at or above the floor of 0.0 um keeps load regulation within 4.5 mV; the best is 12.00 mV at 40 um}
+
+test size_pass_zero {a regulation of 0 mV crosses 10 mV at its own width} -body {
+    ::rimtune::size::pass_choice {30 20 40 0} 0 4.5
+} -result {40 40 1}
+
+test size_pass_empty {no trial width is an error} -body {
+    ::rimtune::size::pass_choice {} 0 4.5
+} -returnCodes error -result {size: no trial width has a valid operating point}
+
+test size_cc_margin_edge {a worst margin of 55 deg is taken, 54.99 deg is not} -body {
+    list [::rimtune::size::compensation_choice {{1 10 55.0 0.3} {2 10 60 0.3}} 55 0.6] \
+        [::rimtune::size::compensation_choice {{1 10 54.99 0.3} {2 10 60 0.3}} 55 0.6]
+} -result {{1 10} {2 10}}
+
+test size_cc_product_edge {beta G Rc of 0.6 is taken, 0.601 is not} -body {
+    list [::rimtune::size::compensation_choice {{2 38 60 0.6} {2 34 60 0.55}} 55 0.6] \
+        [::rimtune::size::compensation_choice {{2 38 60 0.601} {2 34 60 0.55}} 55 0.6]
+} -result {{2 38} {2 34}}
+
+test size_cc_longest_any_order {the longest passing Rc is taken in either order} -body {
+    set trials {{2 30 60 0.5} {2 38 58 0.58} {2 34 59 0.55} {2 42 57 0.64}}
+    list [::rimtune::size::compensation_choice $trials 55 0.6] \
+        [::rimtune::size::compensation_choice [lreverse $trials] 55 0.6]
+} -result {{2 38} {2 38}}
+
+test size_cc_smallest_first {the smallest Cc is taken before a longer Rc of a larger Cc} -body {
+    list [::rimtune::size::compensation_choice {{3 50 70 0.5} {2 10 56 0.1}} 55 0.6] \
+        [::rimtune::size::compensation_choice {{2 10 56 0.1} {3 50 70 0.5}} 55 0.6]
+} -result {{2 10} {2 10}}
+
+test size_cc_tie {two equal candidates give one choice} -body {
+    ::rimtune::size::compensation_choice {{2 38 60 0.5} {2 38 60 0.5}} 55 0.6
+} -result {2 38}
+
+test size_cc_none {no passing candidate fails with the best margin} -body {
+    ::rimtune::size::compensation_choice {{1 10 50 0.3} {2 10 54 0.3} {2 50 53 0.7}} 55 0.6
+} -returnCodes error -result {size: no candidate holds the phase_margin row with 55 deg and beta G Rc at most 0.6; the best margin is 54.00 deg at 2 Cc squares and Rc 10 um}
+
+test size_row_loads {the loads of the phase_margin row follow the specification} -body {
+    list [::rimtune::size::row_loads {iload_min 1e-6 iload_max 200e-6}] \
+        [::rimtune::size::row_loads {iload_min 2e-6 iload_max 1e-3}] \
+        [::rimtune::size::row_loads {iload_min 20e-6 iload_max 200e-6}]
+} -result {{1e-6 2e-5 200e-6} {2e-6 0.0001 1e-3} {2e-5 200e-6}}
+
+# ------------------------------------------------------------------------------
 # Bad specification
 # ------------------------------------------------------------------------------
 

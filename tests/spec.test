@@ -98,6 +98,18 @@ test spec_vout_below_vin {VOUT just below the VIN minimum passes} -body {
     dict get [::rimtune::spec::read [case spec_vout_below_vin]] vout
 } -result 1.799
 
+test spec_divider_inside {a VREF 0.02 % of VOUT above its half passes} -body {
+    dict get [::rimtune::spec::read [case spec_divider_inside]] vref
+} -result 0.5002
+
+test spec_divider_past {a VREF 0.06 % of VOUT above its half fails} -body {
+    refusal {::rimtune::spec::read [case spec_divider_past]}
+} -result {spec file tests/cases/spec_divider_past.tcl: vref = 0.5006 and vout = 1.0 ask for a divider ratio of 0.5006, but the template draws two equal halves, 0.5}
+
+test spec_divider_below {a VREF 0.06 % of VOUT below its half fails} -body {
+    refusal {::rimtune::spec::read [case spec_divider_below]}
+} -result {spec file tests/cases/spec_divider_below.tcl: vref = 0.4994 and vout = 1.0 ask for a divider ratio of 0.4994, but the template draws two equal halves, 0.5}
+
 test spec_vref_at_vout {VREF equal to VOUT fails} -body {
     refusal {::rimtune::spec::read [case spec_vref_at_vout]}
 } -result {spec file tests/cases/spec_vref_at_vout.tcl: vref = 1.2 must be below vout = 1.2}
@@ -125,18 +137,18 @@ foreach {number value} {1 0x10  2 nan  3 inf  4 {1.2 }  5 010  6 {}} {
 # ------------------------------------------------------------------------------
 
 # Each row holds a key, a value just past its limit, a value just inside it
-# and the changes to other keys that keep the rest of the dict valid.
+# and the changes to other keys that keep the rest of the dict valid. VREF
+# just below VOUT is refused by the divider, so that edge has its own test.
 set edges {
     iload_min       -1e-12      0          {}
     iload_max       -1e-12      0          {iload_min 0}
     cload_min       -1e-18      0          {}
     cload_max       -1e-18      0          {}
     iq_max          0           1e-12      {}
-    vin_min         0           1e-3       {vout 5e-4 vref 2e-4}
+    vin_min         0           1e-3       {vout 5e-4 vref 2.5e-4}
     vin_max         1.799       1.8        {}
-    vout            1.8         1.799      {}
-    vref            0           1e-3       {}
-    vref            1.2         1.199      {}
+    vout            1.8         1.799      {vref 0.8995}
+    vref            0           1e-3       {vout 2e-3}
     iload_min       200.1e-6    200e-6     {}
     cload_min       50.1e-12    50e-12     {}
     pm_min          0           1e-3       {}
@@ -157,5 +169,9 @@ foreach {key past inside changes} $edges {
         dict get [::rimtune::spec::check [dict replace $base $key $inside]] $key
     } -result $inside
 }
+
+test spec_vref_below_vout {VREF just below VOUT passes the limit and fails on the divider} -body {
+    refusal {::rimtune::spec::check [dict replace $default vref 1.199]}
+} -match glob -result {vref = 1.199 and vout = 1.2 ask for a divider ratio of 0.9992, *}
 
 cleanupTests
