@@ -1033,7 +1033,8 @@ Step                    Rule
 divider                 shortest half on a 10 um grid that keeps the divider within
                         a third of iq_max at 125 C, with res_xhigh_po at 0.780
 pass floor              width that carries 1.1 x iload_max at ss, -40 C with VSG =
-                        vin_min - 0.4 V, from the gm/ID table of pfet_g5v0d10v5
+                        vin_min - 0.4 V and VSD = vin_min - vout, from the gm/ID
+                        table of pfet_g5v0d10v5
 pass width              narrowest of 20 to 80 um, at or above the floor, whose load
                         regulation at ss, -40 C and vin_min stays within 4.5 mV, half
                         of the 9 mV share of Section 3.5 of the plan, checked below
@@ -1115,7 +1116,13 @@ tests/predict.test holds the model's output pole at the same point against a
 hand calculation, Rx (Cout + Ct) with Ct taken as a plain capacitor, within
 5 %. ``make bench-size`` builds the tables and the sizing from nothing; on
 this machine it took 72.3 s for the tables and 97.2 s for the sizing, with 36
-and 22 ngspice processes.
+and 22 ngspice processes, before the tables reached each device's rated
+voltage. They now sweep VGS to 1.8 V (nfet_01v8), 5.0 V (nfet_05v0_nvt) and
+5.5 V (the 5 V devices) at six or seven values of VDS up to the same voltage,
+over every length of the template, and a lookup interpolates between the two
+sweeps of VDS around the one asked. ``bin/rimtune gmid -jobs 2`` on two cores
+took 86.8 s for them, and ``make size`` at nine corners 104.9 s, on the
+working tree of the first part of the specification family.
 
 10 Second review on the first sizing
 ====================================

@@ -172,7 +172,8 @@ proc ::rimtune::size::divider {spec rules} {
 proc ::rimtune::size::pass_floor {spec rules gmid} {
     set vsg [expr {[dict get $spec vin_min] - [dict get $rules pass_gate_floor]}]
     set length [dict get $rules pass_length]
-    set density [::rimtune::gmid::lookup pfet_g5v0d10v5 ss -40 $length vgs $vsg id_w -dir $gmid]
+    set dropout [expr {[dict get $spec vin_min] - [dict get $spec vout]}]
+    set density [::rimtune::gmid::lookup pfet_g5v0d10v5 ss -40 $length vgs $vsg id_w -dir $gmid -vds $dropout]
     set floor [expr {[dict get $rules pass_margin] * [dict get $spec iload_max] / $density}]
     say "pass floor: %.2f uA/um at VSG %.2f V, ss, -40 C, so at least %.1f um" \
         [expr {$density * 1e6}] $vsg $floor
