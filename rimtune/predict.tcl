@@ -28,7 +28,6 @@ namespace eval ::rimtune::predict {
     # largest phase error of a one-zero, two-pole fit whose poles are judged, deg
     variable fit_limit 10
 
-    variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_cold_rclow ff_hot_rchigh}
     variable views   {schematic extracted}
     variable vins    {1.8 3.3}
     variable loads   {1u 20u 200u}
@@ -45,6 +44,11 @@ namespace eval ::rimtune::predict {
 # ------------------------------------------------------------------------------
 # Points
 # ------------------------------------------------------------------------------
+
+# corners of the phase_margin row, by the names of the sizing
+proc ::rimtune::predict::corners {} {
+    return [lmap {name process temperature passive} [::rimtune::size::corners] {set name}]
+}
 
 # folder name of a point and the key of its pending rows
 proc ::rimtune::predict::points {} {
@@ -124,7 +128,7 @@ proc ::rimtune::predict::number {values vector where} {
         error "prediction: $where has no $vector"
     }
     set value [dict get $values $vector]
-    # a complex value prints as re,im; only the real part of an op value counts
+    # a complex value, printed as re,im, is refused too
     if {![::rimtune::ngspice::number $value]} {
         error "prediction: $where gives '$value' for $vector, which is no number"
     }
@@ -652,8 +656,8 @@ proc ::rimtune::predict::point_rows {sizes cload view_decks schematic_decks wher
 # {view corner point figure model simulated inside measure}, failures the
 # points that could not be judged, curves a dict view,corner,point -> {loop values}.
 proc ::rimtune::predict::evaluate {folder cell} {
-    variable corners
     variable views
+    set corners [corners]
     set sizes [cell_sizes $cell]
     set results {}
     set failures {}
@@ -824,8 +828,8 @@ proc ::rimtune::predict::stamp {} {
 # signoff leaves its own run folders out of the copies that its faults run
 # in, so the results are kept in a folder of their own, VIEW/CORNER.
 proc ::rimtune::predict::measure {folder jobs} {
-    variable corners
     variable views
+    set corners [corners]
     file mkdir $folder
     set stamp [stamp]
     foreach view $views {
@@ -1045,7 +1049,7 @@ proc ::rimtune::predict::report {rows failures commit plot {curves {}}} {
     foreach view $views {
         set title "$section. [string totitle $view]"
         lappend lines $title [string repeat = [string length $title]] ""
-        set table_rows {}
+        set by {}
         foreach row $rows {
             lassign $row row_view corner point figure model simulated ok measure
             if {$row_view ne $view} continue

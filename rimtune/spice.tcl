@@ -134,16 +134,20 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
             }
         }
         # passives at the corner: divider half, Rc and the MiM unit
+        # A copy that carries no current is a broken deck, not a passive to
+        # leave to the kit equations.
         set passives {}
         set divider [expr {abs([dict get [parse $output [list vsns$index#branch]] vsns$index#branch])}]
-        if {$divider > 0} {
-            dict set passives rhalf [expr {[dict get $voltages VOUT] / $divider / 2}]
+        if {$divider == 0} {
+            error "operating_points: no current through the divider at $corner, load $point A"
         }
+        dict set passives rhalf [expr {[dict get $voltages VOUT] / $divider / 2}]
         if {[dict exists $replica rc]} {
             set current [expr {abs([dict get [parse $output {vrcr#branch}] vrcr#branch])}]
-            if {$current > 0} {
-                dict set passives rc [expr {0.1 / $current}]
+            if {$current == 0} {
+                error "operating_points: no current through the copy of Rc at $corner"
             }
+            dict set passives rc [expr {0.1 / $current}]
         }
         if {[dict exists $replica mim]} {
             set vector "@c.xpoint$index.[dict get $replica mim].c1\[capacitance\]"
@@ -341,10 +345,8 @@ proc ::rimtune::spice::replica_of {cell} {
         if {$name eq "XRC" && [llength $words] >= 5} {
             set model [lindex $words 4]
             foreach word [lrange $words 5 end] {
-                regexp -nocase {^(w|l)=(\S+)$} $word -> key value
-                if {[info exists key]} {
+                if {[regexp -nocase {^(w|l)=(\S+)$} $word -> key value]} {
                     dict set result rc_[string tolower $key] $value
-                    unset key
                 }
             }
             if {[dict exists $result rc_w] && [dict exists $result rc_l]} {
