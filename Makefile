@@ -98,5 +98,18 @@ prediction: layout
 check-prediction:
 	bin/rimtune check-prediction -jobs $(PREDICTION_JOBS)
 
+# ------------------------------------------------------------------------------
+# Family
+# ------------------------------------------------------------------------------
+
+# Every member is sized and simulated on its schematic, so the family needs
+# the gm/ID tables and no layout.
+FAMILY_JOBS ?= 2
+
+.PHONY: family
+
+family: $(TABLES)
+	bin/rimtune family -jobs $(FAMILY_JOBS) -commit $$(git rev-parse --short HEAD)
+
 clean:
 	rm -rf build spec

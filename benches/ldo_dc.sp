@@ -3,12 +3,12 @@ LDO operating point
 * ldo_dc.sp  Output voltage and quiescent current of the LDO
 * ==============================================================================
 
-.param iload=0
+.param iload=0 vref=0.6 vout=1.2
 
 * supply, reference and load
 Vin   vin  0  {vdd}
 Ven   en   0  {vdd}
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Vload vout vl   0
 Iload vl   0  {iload}

@@ -2,12 +2,17 @@ LDO enable at full VIN
 * ==============================================================================
 * ldo_enable.sp  EN rising at a settled VIN, from a cold start
 * ==============================================================================
-.param ten=100n
+.param ten=100n vref=0.6 vout=1.2
+
+* 3 % window of VOUT for the control block
+* Control lines can't read a parameter, so the limits are copied into
+* vectors.
+.csparam vout_low={0.97*vout} vout_high={1.03*vout}
 
 * supply, enable after VIN has settled, reference, no load
 Vin   vin  0  pwl(0 0 10u {vdd})
 Ven   en   0  pwl(0 0 50u 0 {50u+ten} {vdd})
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Xdut  vin vout vsns vref en 0 ldo
 
@@ -38,7 +43,7 @@ meas tran vout_end avg v(vout) from=340u to=350u
 meas tran peak     max v(vout) from=50u to=350u
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
-let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
+let bad = (vout_end lt vout_low) | (vout_end gt vout_high)
 foreach node $cell_nodes
   let level = 1e9
   let level = v($node)[last]
@@ -53,7 +58,7 @@ if bad
 end
 
 * first entry into the 3 % window, from the start of the EN edge
-meas tran tcross when v(vout)=1.164 rise=1 from=50u
+meas tran tcross when v(vout)=$&vout_low rise=1 from=50u
 let t_start = (tcross - 50u) * 1e6
 
 echo "peak_v = $&peak"

@@ -3,9 +3,11 @@
 * ==============================================================================
 
 * nodesets against the false operating points, the clamp's nodes in its off state
-.nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.fb)=0.6 v(xdut.gate)={vdd-1} v(xdut.rcc)={vdd-1}
-+ v(xdut.da)={vdd-1} v(xdut.tail)=0.45 v(xdut.dtail)=0.45 v(xdut.kout)={vdd} v(xdut.kmid)={vdd}
-+ v(xdut.ksh)=0 v(xdut.kss)={vdd} v(xdut.kd)={vdd-1.1} v(xdut.ktail)=0.37 v(xdut.kg)=0.85
+* The tail nodes follow VREF, which sets the common mode of the input pairs.
+.nodeset v(vout)={vout} v(vsns)={vout} v(xdut.fb)={vref} v(xdut.gate)={vdd-1}
++ v(xdut.rcc)={vdd-1} v(xdut.da)={vdd-1} v(xdut.tail)={vref-0.15} v(xdut.dtail)={vref-0.15}
++ v(xdut.kout)={vdd} v(xdut.kmid)={vdd} v(xdut.ksh)=0 v(xdut.kss)={vdd} v(xdut.kd)={vdd-1.1}
++ v(xdut.ktail)={vref-0.23} v(xdut.kg)=0.85
 
 * A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
 * overflow its expressions, which voids the run. A 100 GOhm shunt from every
@@ -19,15 +21,18 @@
 * refused when any named node of the cell lies more than 0.1 V outside the
 * rails or fb is more than 50 mV from half of VSNS, and is solved again,
 * with a gmin of 1e-10 S and of 1e-11 S, by source stepping alone, by fixed
-* gmin stepping and by source stepping in finer steps, whose options the
-* later analyses keep.
+* gmin stepping, by source stepping in finer steps and by gmin stepping in
+* finer steps, whose options the later analyses keep.
 * Each solve starts from the state that the one before left.
 * A gmin of 1e-10 S found the point at ff, -40 C, VIN 3.3 V and 1 uA on the
 * schematic of the start-up clamp, where the default solve and the three
 * steppings reached VOUT of -82 V, 0.75 V, 3.30 V and 0.80 V. In the copy
 * with Rc drawn short (tests/faults/rc_shorted.patch) at tt, -40 C, VIN 1.8 V
 * and 200 uA, a gmin of 1e-11 S found the point where every other attempt
-* ended outside the rails or started its transient 0.57 V away. A node that
+* ended outside the rails or started its transient 0.57 V away.
+* Gmin stepping in 1000 steps found the point of the family's 1 mA member at
+* tt, VIN 3.3 V, 100 uA and 100 pF on its schematic, where the six attempts
+* before ended outside the rails or started the transient 2.4 mV away. A node that
 * can't be read counts as outside.
 * Where the steppings fail, ngspice ends with a short transient that can stop
 * before the cell has settled, so a transient of 20 us from the point must
@@ -49,7 +54,7 @@
 option reltol=1e-4 trtol=1
 
 let attempt = 1
-repeat 6
+repeat 7
   if attempt eq 2
     echo "note: operating point rejected, found again with gmin at 1e-10"
     option gmin=1e-10
@@ -72,6 +77,11 @@ repeat 6
     echo "note: operating point rejected, found again by finer source stepping"
     option gminsteps=0
     option srcsteps=1000
+  end
+  if attempt eq 7
+    echo "note: operating point rejected, found again by finer gmin stepping"
+    option srcsteps=1
+    option gminsteps=1000
   end
   op
   set op_plot = $curplot

@@ -3,13 +3,18 @@ LDO line regulation
 * ldo_line.sp  VOUT over a VIN sweep of 1.8 V to 3.3 V
 * ==============================================================================
 
-.param iload=100u
+.param iload=100u vref=0.6 vout=1.2
+
+* VOUT for the control block
+* Control lines can't read a parameter, so it is copied into a vector. The
+* vector needs a name of its own, because vout already names the node.
+.csparam vout_nominal={vout}
 
 * supply ramping from the corner's VIN to 3.3 V, EN tied to it, reference
 * and load
 Vin   vin  0  pwl(0 {vdd} 30u {vdd} 80u 3.3)
 Ven   en   vin 0
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Iload vout 0  {iload}
 Xdut  vin vout vsns vref en 0 ldo
@@ -31,7 +36,7 @@ option reltol=1e-4 trtol=1
 tran 100n 300u 0 1u
 meas tran low  avg v(vout) from=28u to=30u
 meas tran high avg v(vout) from=298u to=300u
-let off = vecmax(abs(v(vout) - 1.2))
+let off = vecmax(abs(v(vout) - vout_nominal))
 if off gt 0.05
   echo "error: VOUT leaves its 50 mV window by $&off V on the ramp"
   quit 1

@@ -3,10 +3,17 @@ LDO load regulation
 * ldo_load.sp  VOUT over a load sweep of 1 uA to 200 uA
 * ==============================================================================
 
+.param vref=0.6 vout=1.2
+
+* VOUT for the control block
+* Control lines can't read a parameter, so it is copied into a vector. The
+* vector needs a name of its own, because vout already names the node.
+.csparam vout_nominal={vout}
+
 * supply, reference and a load ramping from 1 uA to 200 uA
 Vin   vin  0  {vdd}
 Ven   en   0  {vdd}
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Iload vout 0  pwl(0 1u 30u 1u 80u 200u)
 Xdut  vin vout vsns vref en 0 ldo
@@ -28,7 +35,7 @@ option reltol=1e-4 trtol=1
 tran 100n 300u 0 1u
 meas tran light avg v(vout) from=28u to=30u
 meas tran heavy avg v(vout) from=298u to=300u
-let off = vecmax(abs(v(vout) - 1.2))
+let off = vecmax(abs(v(vout) - vout_nominal))
 if off gt 0.05
   echo "error: VOUT leaves its 50 mV window by $&off V on the ramp"
   quit 1

@@ -101,9 +101,12 @@ if {$view eq "schematic"} {
 # Decks
 # ------------------------------------------------------------------------------
 
+# The defaults of vref and vout stand above the header, so that a corner's
+# own values in the header take their place.
 proc common {title folder vin load cload netlist} {
     global root
     return [list $title \
+        ".param vref=0.6 vout=1.2" \
         ".include [file join $folder header_novdd.spice]" \
         ".param vdd=$vin iload=$load cload=$cload" \
         ".include $netlist" \
@@ -121,7 +124,7 @@ proc loop_deck {folder vin load cload} {
     global root env view devices rc_length
     set lines [common "LDO prediction loop" $folder $vin $load $cload $env(SIGNOFF_NETLIST)]
     lappend lines \
-        "Vref   vref 0    0.6" \
+        "Vref   vref 0    {vref}" \
         "Vprobe vsns vout dc 0 ac 1" \
         "Iprobe 0    vout dc 0 ac 0"
     if {$view eq "schematic"} {
@@ -167,9 +170,9 @@ proc stage_deck {folder vin load cload} {
     global root
     set lines [common "LDO prediction stages" $folder $vin $load $cload [file join $folder cc_open.spice]]
     lappend lines \
-        "Vref  vref  0 dc 0.6 ac 0" \
+        "Vref  vref  0 dc {vref} ac 0" \
         "Vsns  vsns  vout 0" \
-        "Vhold vhold 0 dc 1.2 ac 0" \
+        "Vhold vhold 0 dc {vout} ac 0" \
         "Rhold vhold vout 1e12" \
         "Vgate vgate 0 dc 1 ac 0" \
         "Rgate vgate xdut.gate 1e12" \

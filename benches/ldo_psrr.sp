@@ -3,12 +3,12 @@ LDO supply rejection
 * ldo_psrr.sp  Rejection of a VIN ripple at 10 kHz
 * ==============================================================================
 
-.param iload=1u
+.param iload=1u vref=0.6 vout=1.2
 
 * supply with an AC ripple and EN tied to it, reference and load
 Vin   vin  0  dc {vdd} ac 1
 Ven   en   vin 0
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Iload vout 0  {iload}
 Xdut  vin vout vsns vref en 0 ldo

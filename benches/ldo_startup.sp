@@ -3,10 +3,17 @@ LDO start-up from zero
 * ldo_startup.sp  VIN ramp from 0 V with EN tied to VIN
 * ==============================================================================
 
+.param vref=0.6 vout=1.2
+
+* 3 % window of VOUT for the control block
+* Control lines can't read a parameter, so the limits are copied into
+* vectors.
+.csparam vout_low={0.97*vout} vout_high={1.03*vout}
+
 * supply with EN tied to it, reference, no load
 Vin   vin  0  pwl(0 0 10u {vdd})
 Ven   en   vin 0
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Xdut  vin vout vsns vref en 0 ldo
 
@@ -32,14 +39,15 @@ option reltol=1e-4 trtol=1
 tran 100n 250u 0 1u uic
 
 * Figures are read only from a live end state. VOUT must sit within 3 % of
-* 1.2 V over the last 10 us, and every named node of the cell must end within
-* 0.1 V of the rails, because a false transient solution of res_xhigh_po can
-* end with VOUT above VIN and the supply sinking milliamperes.
+* its set value over the last 10 us, and every named node of the cell must
+* end within 0.1 V of the rails, because a false transient solution of
+* res_xhigh_po can end with VOUT above VIN and the supply sinking
+* milliamperes.
 meas tran vout_end avg v(vout) from=240u to=250u
 meas tran peak     max v(vout)
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
-let bad = (vout_end lt 1.164) | (vout_end gt 1.236)
+let bad = (vout_end lt vout_low) | (vout_end gt vout_high)
 foreach node $cell_nodes
   let level = 1e9
   let level = v($node)[last]
@@ -54,7 +62,7 @@ if bad
 end
 
 * first entry into the 3 % window, from the start of the ramp
-meas tran tcross when v(vout)=1.164 rise=1
+meas tran tcross when v(vout)=$&vout_low rise=1
 let t_start = tcross * 1e6
 
 echo "peak_v = $&peak"

@@ -1,16 +1,21 @@
 LDO load step
 * ==============================================================================
-* ldo_step.sp  Load step of 1 uA to 200 uA and back
+* ldo_step.sp  Load step from light to heavy load and back
 * ==============================================================================
 
-.param iload=1u cload=0
+.param iload=1u cload=0 ilight=1u iheavy=200u vref=0.6 vout=1.2
+
+* VOUT for the control block
+* Control lines can't read a parameter, so it is copied into a vector. The
+* vector needs a name of its own, because vout already names the node.
+.csparam vout_nominal={vout}
 
 * supply, reference and load
 Vin   vin  0  {vdd}
 Ven   en   0  {vdd}
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
-Iload vout 0  pwl(0 1u 20u 1u 20.1u 200u 60u 200u 60.1u 1u)
+Iload vout 0  pwl(0 {ilight} 20u {ilight} 20.1u {iheavy} 60u {iheavy} 60.1u {ilight})
 Cload vout 0  {cload}
 Xdut  vin vout vsns vref en 0 ldo
 
@@ -38,7 +43,7 @@ let undershoot = (vlight - vmin) * 1e3
 let overshoot  = (vmax - vend) * 1e3
 
 * settling into 1 % after each edge
-let band = 0.01 * 1.2
+let band = 0.01 * vout_nominal
 let errheavy = abs(v(vout) - vheavy) - band
 let errlight = abs(v(vout) - vend) - band
 meas tran trise when errheavy=0 fall=last from=20u to=60u

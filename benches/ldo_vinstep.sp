@@ -3,14 +3,19 @@ LDO VIN step in regulation
 * ldo_vinstep.sp  VIN rising from 1.8 V to 3.3 V while regulating
 * ==============================================================================
 
-.param slew=1.5 iload=1u
+.param slew=1.5 iload=1u vref=0.6 vout=1.2
+
+* 3 % window of VOUT for the control block
+* Control lines can't read a parameter, so the limits are copied into
+* vectors.
+.csparam vout_low={0.97*vout} vout_high={1.03*vout}
 
 * supply with EN tied to it, reference and load
 * The regulator starts from 0 V on the corner's VIN, the load follows once
 * VOUT is up, and VIN rises to 3.3 V at the set slew in V/us from 250 us.
 Vin   vin  0  pwl(0 0 10u {vdd} 250u {vdd} {250u+(3.3-vdd)*1u/slew} 3.3)
 Ven   en   vin 0
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Iload vout 0  pwl(0 0 100u 0 110u {iload})
 Xdut  vin vout vsns vref en 0 ldo
@@ -42,7 +47,7 @@ meas tran vout_end avg v(vout) from=340u to=350u
 meas tran peak     max v(vout) from=250u to=350u
 let last = length(v(vin)) - 1
 let top = v(vin)[last] + 0.1
-let bad = (vout_end lt 1.164) | (vout_end gt 1.236) | (vbefore lt 1.164) | (vbefore gt 1.236)
+let bad = (vout_end lt vout_low) | (vout_end gt vout_high) | (vbefore lt vout_low) | (vbefore gt vout_high)
 foreach node $cell_nodes
   let level = 1e9
   let level = v($node)[last]

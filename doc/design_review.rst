@@ -394,3 +394,66 @@ signoff/pending. They are listed below with their cause.
        where more than one pole of the cell beyond the model acts and the
        single extra pole px cannot follow.
      - Listed miss. The cause past 5 MHz was not traced further.
+
+4 Findings of the specification family
+======================================
+
+Sizing the six members of Specification Family and running their benches
+on the schematic found the cases below. They are listed with the change
+that each brought.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 20 32 28 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Change
+     - Covered by
+   * - 1
+     - the sizing's operating points miss a true point that the benches find
+     - The wide-VIN member (VOUT 1.0 V, VIN to 3.6 V) at ss_cold_rclow, VIN
+       3.6 V and 1 uA: every attempt from the nodesets of VOUT, VSNS and fb
+       alone ended with VOUT at 0.74 V and the pass gate at 2.55 V, so the
+       sizing stopped. The 1 mA member at 1.8 V reached VOUT 1.485 V at
+       ss, -40 C, VIN 2.5 V and 1 mA the same way.
+     - A refused run of the sizing is solved once more with the benches'
+       nodesets on the inner nodes (LDO Hand Sizing, Section 13.7), and the
+       sizing's own attempts grew from two to six.
+     - tests/spice.test (opread_all_again); both members size in the
+       family run
+   * - 2
+     - the benches' guard finds no point at rest for the 1 mA member
+     - tt, VIN 3.3 V, 100 uA, 100 pF on its schematic: the first five
+       attempts ended with fb near 2.2e8 V or rcc at -65 V, and the sixth
+       started its transient 2.4 mV off the point.
+     - A seventh attempt, gmin stepping alone in 1000 steps (Sign-off Budget,
+       Section 4). It found the point with 92.7 deg of margin.
+     - the family run; no test plants such a point
+   * - 3
+     - the first transient-path rule left two members past their undershoot
+       row
+     - Sense capacitors scaled with (Cc + C_gate) (dVSG - undershoot_max)
+       gave the low-power member 4 squares at a 7.5 um pass device and
+       127.2 mV against 100 mV, and the wide-VIN member 130.0 mV against
+       120 mV (ff_hot, VIN at its minimum, schematic).
+     - The pass device is widened until its VSG change exceeds the
+       undershoot row by no more than the hand sizing's, and the sense
+       capacitors scale with the swing over the undershoot (LDO Hand Sizing,
+       Section 13.4). The members give 98.2 mV and 115.8 mV.
+     - the family run; tests/family.test (family_step_width_*,
+       family_sense_*)
+   * - 4
+     - the guard's fallback options stay on and move a figure
+     - The benches' VREF source became the parameter {vref}, which ngspice
+       reads one ulp below the literal 0.6. At three tt points at 200 uA and
+       VIN 1.8 V the guard's first solve is then accepted where it used to
+       fall back to a gmin of 1e-10 S, which stays set for the bench's own
+       analyses, and the loop's margin moved from 113.73 deg to 113.82 deg.
+       The test step_fall_single, whose falling-edge overshoot read 168.67
+       mV with the gmin left at 1e-10 S and 176.04 mV without it against
+       175.06 mV in the step bench, now passes and left tests/misses.
+     - None. A figure that depends on the attempt that the guard accepted by
+       up to 4 % (the overshoot above) stays a property of the guard.
+     - open; no test holds a figure against the attempt that found it

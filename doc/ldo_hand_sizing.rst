@@ -1025,27 +1025,39 @@ entry of the sign-off configuration holds the committed cell equal to it.
 9.1 Steps
 ---------
 
-The stages run in the order listed below.
+The stages run in the order listed below. Section 13 gives the rules of
+each.
 
 ======================  ===============================================================
 Step                    Rule
 ======================  ===============================================================
+bias                    XRB from a quarter of iq_max at 125 C, and the widths that
+                        carry the bias grown with its current past the hand sizing's
+                        (Section 13.1)
 divider                 shortest half on a 10 um grid that keeps the divider within
-                        a third of iq_max at 125 C, with res_xhigh_po at 0.780
+                        a third of iq_max at 125 C, with res_xhigh_po at 0.780, and
+                        no shorter than its mismatch floor (Section 13.2)
 pass floor              width that carries 1.1 x iload_max at ss, -40 C with VSG =
-                        vin_min - 0.4 V and VSD = vin_min - vout, from the gm/ID
-                        table of pfet_g5v0d10v5
-pass width              narrowest of 20 to 80 um, at or above the floor, whose load
-                        regulation at ss, -40 C and vin_min stays within 4.5 mV, half
-                        of the 9 mV share of Section 3.5 of the plan, checked below
-                        twice the 10 mV width; where every trial width holds 10 mV
-                        there is no such width to check, and where none holds 4.5 mV
-                        the sizing stops with the best width and its figure
-compensation            smallest Cc of 1 to 4 squares, then the longest Rc of 10 to
-                        50 um, whose predicted worst margin is pm_min + 10 deg while
-                        beta G Rc stays at or below 0.6 at every point; where none
-                        does, the sizing stops with the best margin
-other devices           the sizes of Sections 1, 6, 7 and 8, fixed in the code
+                        vin_min - (vref - 0.2 V) and VSD = vin_min - vout, from the
+                        gm/ID table of pfet_g5v0d10v5
+pass width              narrowest trial width at or above the floor whose load
+                        regulation at ss, -40 C and vin_min stays within 0.375 % of
+                        vout (4.5 mV at 1.2 V), checked below twice the 10 mV width;
+                        where every trial width holds 10 mV there is no such width to
+                        check, and where none holds the limit the sizing stops with
+                        the best width and its figure (Section 13.3)
+pair and mirror         widened until the input offset stays within 0.6 % of vref
+                        (Section 13.3)
+quiescent               the sizing stops when the simulated current at ff, 125 C,
+                        vin_max and iload_min, over 0.77, passes iq_max
+compensation            smallest Cc, then the longest Rc, whose predicted worst margin
+                        is pm_min + 10 deg while beta G Rc stays at or below 0.6 at
+                        every point; where none does, the sizing stops with the best
+                        margin (Section 13.6)
+transient path          sense and output capacitors from the gate charge and the load
+                        step (Section 13.4)
+start-up clamp          pull-up and shunt units from Cc and I_b (Section 13.5)
+other devices           the sizes of Sections 1, 6, 7, 8 and 12 (Section 13.8)
 ======================  ===============================================================
 
 The pass width and the compensation read operating points of trial cells,
@@ -1122,7 +1134,10 @@ voltage. They now sweep VGS to 1.8 V (nfet_01v8), 5.0 V (nfet_05v0_nvt) and
 over every length of the template, and a lookup interpolates between the two
 sweeps of VDS around the one asked. ``bin/rimtune gmid -jobs 2`` on two cores
 took 86.8 s for them, and ``make size`` at nine corners 104.9 s, on the
-working tree of the first part of the specification family.
+working tree of the first part of the specification family. Since the
+sizing rules of Section 13 the sizing runs two ngspice processes at once,
+and the default specification took 59 s on two cores in the family run of
+Specification Family.
 
 10 Second review on the first sizing
 ====================================
@@ -1738,3 +1753,204 @@ does not show that no local loop is left, so the ringing check is built as
 the ring bench of the sign-off (Transient Path Study, Section 9.4). Its worst
 swing-back after extraction is 0.0945 at ss_hot, 1 uA, 50 pF and VIN 3.3 V,
 against 0.233 for a 45-degree loop.
+
+13 Sizing rules
+===============
+
+The sizes of Sections 2 to 12 were found for one specification. Since the
+specification family (Specification Family), ``rimtune size`` derives the bias
+current, the current density of every biased device, the pair and mirror, the
+divider, the pass device, the transient path, the output capacitor and the
+start-up clamp from the specification by the rules of this section. Each rule
+scales from the hand sizing's point, so on the default specification every
+rule returns the hand sizing's size, and ``bin/rimtune size
+specs/sensor_node.tcl`` on the working tree of the rules wrote the committed
+cell again, with the same table of predicted margins as before. The rules and
+their constants are held in the rules list of rimtune/size.tcl.
+
+13.1 Bias current and density
+-----------------------------
+
+Every static branch of the cell except the divider is a mirror ratio of the
+beta multiplier's current I_b. Counted from the template's sizes, the two
+core branches, the OTA tail (1.5), the two reset branches (0.125 each), the
+clamp's kg diode (0.0625) and its comparator tail (1) add up to k = 4.8125
+units. These branches together are given a quarter of iq_max at 125 C. At
+that corner I_b has risen with absolute temperature by 398.15 K / 300.15 K =
+1.3265, and in silicon XRB has fallen to 0.780 of its value (Section 2.1), so
+the rule for the current at 27 C and the resistor is the one below.
+
+::
+
+    I_b  = 0.25 iq_max x 0.780 / (k x 1.3265)
+    R_B  = 53.5 mV / I_b                      (dVGS of run O1, Section 2.2)
+
+XRB is drawn on a 5 um grid, at least 5 um long. The default budget of 6 uA
+gives I_b = 183.3 nA and R_B = 291.9 kOhm, which needs 39.6 um and draws the
+hand sizing's 40 um. The divider's third and the bias quarter leave about
+5/12 of the budget for the reserve of rimtune architecture, Section 3.3.
+
+Where I_b exceeds the hand sizing's 181.5 nA, every width that carries a
+share of it grows by the ratio of the two currents, rounded up to a multiple
+of 0.5, so that no device runs at a higher current density or inversion
+level than in the hand sizing and every mirror ratio stays. These are XMB1
+to XMB4 (XMB4 in fingers of 4 um), XMT, XMX1, the pair and mirror, XMP1 to
+XMP3, and the clamp's XMK1 to XMK6, XMK9 to XMK11, XMK15 and XMK16. A
+smaller current keeps the hand sizing's widths, since a lower density only
+lowers the devices' inversion level. Lengths are never changed.
+
+13.2 Divider
+------------
+
+The divider half is the shortest on a 10 um grid that keeps the divider
+within a third of iq_max at 125 C (Section 2.1), but no shorter than the
+length whose mismatch stays within the divider's share of the accuracy
+budget, 2.5 mV sigma at 1.2 V, or 0.208 % of VOUT (rimtune architecture,
+Section 3.5). With the kit's 4.64 % um for res_xhigh_po and the two halves
+drawn 1.41 um wide, that share gives the floor below.
+
+::
+
+    0.5 x sqrt(2) x 4.64 % / sqrt(1.41 x l) <= 0.208 %   so   l >= 176.4 um
+
+The floor binds only for budgets above about 9 uA; the default draws 270 um
+from its share.
+
+13.3 Pass device, pair and mirror
+---------------------------------
+
+The pass floor of Section 9.1 takes the lowest gate that the OTA gives as
+VREF less 0.2 V, the pair's gate-source voltage with body effect at ss,
+-40 C, which is the 0.4 V of the hand sizing. The trial widths are the hand
+sizing's list of 20 um to 80 um, extended to 100 um, 130 um and 160 um,
+scaled by iload_max / 200 uA and rounded up to 0.5 um. The load regulation
+that a trial width must hold at ss, -40 C and vin_min is 0.375 % of VOUT,
+which is the 4.5 mV of Section 9.1 at 1.2 V and half of the share that
+rimtune architecture, Section 3.5 gives line, load and gain in the 3 %
+window.
+
+The input offset of the pair and the mirror is estimated as in Section 2.4,
+with the mirror's gm over the pair's read from the operating point of the
+chosen pass width at ss, -40 C and the lightest load.
+
+::
+
+    sigma = sqrt(2) x sqrt((6.0 / sqrt(W_A L_A))^2 + (g x 12.0 / sqrt(W_L L_L))^2)   mV
+
+It must stay within 0.6 % of VREF, which is the 3.6 mV of rimtune
+architecture, Section 3.5 at 0.6 V. Otherwise the pair and the mirror are
+widened together in steps of half their width until it does. The hand sizing
+gives 3.03 mV at a gm ratio of 0.556.
+
+13.4 Transient path and output capacitor
+----------------------------------------
+
+After the edge of a load step the pass gate must settle lower by the VSG
+change of the pass device while VOUT falls by a share of that change
+(rimtune architecture, Section 3.2, and Transient Path Study, Section 7.4).
+The change is read from the gm/ID table of pfet_g5v0d10v5 at tt, 125 C,
+where the step is worst, at VSD = vin_min - vout, for the pass current at
+iload_min and at iload_max, each with the divider's current, by bisection on
+VSG. Two rules follow from it.
+
+The pass width of Section 13.3 is widened, along the trial widths that hold
+the load regulation, until the VSG change exceeds undershoot_max by no more
+than the hand sizing's does, 416 mV less 150 mV. A narrower device leaves
+weak inversion earlier at the heavy load, so its change grows. The sizing
+stops with the best width where no trial width does.
+
+The sense capacitors of the dynamic tail push the charge that the pair steers
+to the gate while VOUT falls. They scale with the gate's swing past the
+allowed undershoot over that undershoot, and with Cc and the gate together
+where these exceed the hand sizing's, because Rc hides Cc during the 100 ns
+edge and the swing alone sets the charge at a smaller Cc.
+
+::
+
+    s   = max(0, dVSG - undershoot_max) / undershoot_max      (hand sizing 1.77)
+    c   = max(1, (Cc + C_gate) / (Cc + C_gate)_hand)          (hand sizing 2.046 pF)
+    C_D = 6 squares x c x s / 1.77,  at least 1 square
+
+The gate capacitance is cgg at the light-load VSG, 48 fF for the hand
+sizing's 50 um. Because the sense capacitors load VOUT in the model and follow
+Cc, the compensation and C_D are sized in turn, from C_D at the hand sizing's
+Cc, until C_D no longer changes. The sizing stops when they do not agree
+within three rounds.
+
+The two rules came from runs of the step bench on copies of the family's
+low-power member on the schematic (ff_hot, VIN 1.8 V, 0 pF). Its first sizing
+drew 7.5 um and 4 sense squares from the charge (Cc + C_gate) (dVSG -
+undershoot_max) alone and gave 127.2 mV against its 100 mV row. 8 and 12
+squares at 7.5 um gave 107.4 mV and 104.2 mV, 15 um with 3, 6 and 9 squares
+116.9 mV, 99.0 mV and 96.2 mV, and 60 um with 2 squares 115.7 mV, while a
+larger output capacitor changed nothing (127.1 mV at 9 squares). The copies
+are not kept.
+
+The output capacitor alone holds VOUT during the first nanoseconds of the
+step, before the loop and the transient path act, so it scales with the
+step over the undershoot row. The smallest load capacitor counts towards it.
+
+::
+
+    C_O = 6 pF x (iload_max - iload_min) / 199 uA x 0.150 V / undershoot_max - cload_min
+
+It is drawn in whole squares, at least none.
+
+13.5 Start-up clamp
+-------------------
+
+The clamp's pull-up must carry more than the current that Cc needs to
+follow a VIN step at 1.5 V/us, the fastest edge of the vin_step_peak row.
+It is drawn as units of XMB1, each carrying I_b at 27 C, 1.15 times that
+current, on a grid of 5 units. The shunt has half as many units on the same
+grid, and XMK16 mirrors it ten times, as in Section 12.1. The hand sizing's
+Cc of 1.998 pF needs 3.00 uA, or 19.0 units, which draws its 20 units and a
+shunt of 10.
+
+13.6 Compensation
+-----------------
+
+The compensation is chosen as in Section 9.1 from wider lists, Cc of 1 to 24
+squares and Rc of 2 um to 98 um, with the short lengths spaced by 1 um.
+Lengths whose beta G Rc passes 0.6 at any point are not tried, because no Cc
+changes that product, and the sizing stops with the shortest length's figure
+where every length passes it. Cc is tried from the smallest, with each Cc's
+lengths from the longest, and the search ends at the first candidate that
+holds the margin, which is the one the choice of Section 9.1 takes.
+
+13.7 Operating points of the sizing
+-----------------------------------
+
+The trial widths and the 18 corners of the phase_margin row are run in
+parallel, two ngspice processes at once by default (``-jobs``). A run whose
+point is refused is solved once more from nodesets on the inner nodes as the
+benches set them (gate, rcc and da at VIN less 1 V, tail and dtail at VREF
+less 0.15 V, the clamp's nodes in their off state). The family's wide-VIN
+member needed this at ss_cold_rclow, VIN 3.6 V and 1 uA, where every attempt
+from the three nodesets of VOUT, VSNS and fb ended with VOUT at 0.74 V. The
+first run keeps the three nodesets, because the committed cell was sized
+with them.
+
+13.8 Sizes that stay
+--------------------
+
+The sizes that no rule changes are listed below with the reason.
+
+===========================  ==============================================================
+Instances                    Reason
+===========================  ==============================================================
+XMIE1, XMIE2, XMD1, XMD2     enable logic, no static current in regulation
+XMR1 to XMR6, XMH, XMK7      release and hold logic, switched only at start-up
+XMS1, XMSX, XMSE, XMSC       start-up, 1.3 pA in regulation (Section 1)
+XMP4                         reset inverter
+XMC1                         nbias bypass, set against the gate's wiring coupling into nbias
+                             (Section 6.1), which the family's runs on the schematic do not
+                             show
+XMK12                        MOS capacitor lifting kg; the template draws its width and
+                             length as one value
+every length                 set for output resistance, matching and leakage in Sections 2,
+                             7 and 12
+MiM unit, 22.2 um            the layout's array pitch
+ratios 1:4 of XMB4 to XMB3   the beta multiplier's dVGS and the clamp's threshold of
+and of XMK2 to XMK1          n Ut ln 4
+===========================  ==============================================================

@@ -101,7 +101,7 @@ The dc, loop, step, line, load and PSRR benches include the same guard
 cell's named nodes in benches/ldo_nodes.inc. The res_xhigh_po segments have
 false DC solutions, some with VOUT and fb inside the rails and only the inner
 nodes far off them, so the guard judges every named node of the cell. A point
-is solved up to six times at the benches' tolerances (reltol 1e-4), and the
+is solved up to seven times at the benches' tolerances (reltol 1e-4), and the
 options of the accepted attempt stay set for the bench's analyses, which
 solve the same point again. A change of reltol after the guard once let the
 load bench's transient converge on a point with VOUT at -4.3 V.
@@ -116,6 +116,7 @@ Attempt  Solver
          1e-12 S
 5        fixed gmin stepping of 100 steps, then source stepping
 6        source stepping alone in 1000 steps
+7        gmin stepping alone in 1000 steps (srcsteps=1)
 =======  ===============================================================
 
 Attempt 2 came with the start-up clamp. At ff, -40 C, VIN 3.3 V and 1 uA on
@@ -127,7 +128,16 @@ layout at tt, -40 C, VIN 1.8 V and 200 uA, the five other attempts ended
 with nodes outside the rails or with a transient that started 0.57 V from
 the point (source stepping gave VOUT = 1.19886 V, from which the transient's
 own solve moved away), so the loop bench gave no value at two points and the
-fault counted as not caught. A gmin of 1e-11 S found the point.
+fault counted as not caught. A gmin of 1e-11 S found the point. Attempt 7
+came with the specification family (Specification Family). On the schematic
+of its 1 mA member at tt, VIN 3.3 V, 100 uA and 100 pF the first five
+attempts ended with fb near 2.2e8 V or rcc at -65 V, and the sixth started
+its transient 2.4 mV from the point, so the loop bench gave no value. Gmin
+stepping in 1000 steps found the point, with a margin of 92.7 deg (the
+run's deck run again with the seventh attempt). Every point of the
+sign-off run of the sensor node's cell had a figure with six attempts, so
+attempt 7 changes none of its figures; the planted faults' copies were not
+checked for points that only attempt 7 finds.
 
 An attempt is accepted only when every limit below holds.
 

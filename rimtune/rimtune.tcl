@@ -9,7 +9,8 @@ namespace eval ::rimtune {
 }
 
 proc ::rimtune::main {arguments} {
-    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? | rimtune table ?VALUES? -commit ID ?-out FILE? | rimtune prediction -commit ID | rimtune check-prediction"
+    set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? ?-jobs N? | rimtune table ?VALUES? -commit ID ?-out FILE? | rimtune prediction -commit ID | rimtune check-prediction"
+    append usage " | rimtune family ?-members SPECS? ?-jobs N? -commit ID ?-out FILE?"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     switch -- $command {
@@ -23,7 +24,7 @@ proc ::rimtune::main {arguments} {
         }
         size {
             set options {{out.arg build/cells/ldo.spice "sized netlist"} {gmid.arg build/gmid "table folder"}
-                         {work.arg build/size "trial cells and runs"}}
+                         {work.arg build/size "trial cells and runs"} {jobs.arg 2 "ngspice processes at once"}}
             set spec specs/sensor_node.tcl
             if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
                 set spec [lindex $arguments 0]
@@ -34,7 +35,7 @@ proc ::rimtune::main {arguments} {
                 error "rimtune size: unexpected argument '[lindex $arguments 0]'"
             }
             ::rimtune::size::run $spec [file join $::rimtune::root templates ldo.spice] $option(out) \
-                -gmid $option(gmid) -work $option(work)
+                -gmid $option(gmid) -work $option(work) -jobs $option(jobs)
         }
         table {
             set options {{out.arg doc/regulation_table.rst "table file"} {commit.arg "" "commit of the run"}}
@@ -63,6 +64,24 @@ proc ::rimtune::main {arguments} {
             set mode [expr {$command eq "prediction" ? "report" : "check"}]
             set status [::rimtune::predict::run $mode -folder $option(folder) -jobs $option(jobs) \
                 -out $option(out) -plot $option(plot) -commit $option(commit)]
+            if {$status} {
+                exit $status
+            }
+        }
+        family {
+            set options {{members.arg "" "specification files, by default the whole family"}
+                         {jobs.arg 2 "processes at once"} {commit.arg "" "commit of the run"}
+                         {out.arg doc/family.rst "report"}}
+            set command "bin/rimtune family [join $arguments]"
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune family: unexpected argument '[lindex $arguments 0]'"
+            }
+            if {$option(commit) eq ""} {
+                error "rimtune family: -commit names the commit of the run"
+            }
+            set status [::rimtune::family::run -members $option(members) -jobs $option(jobs) \
+                -commit $option(commit) -out $option(out) -command $command -root $::rimtune::root]
             if {$status} {
                 exit $status
             }

@@ -23,9 +23,87 @@ namespace eval ::rimtune::spice {
 # ------------------------------------------------------------------------------
 
 proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
-    variable required
-    variable optional
+    set request [request $cell $process $temp $vdd $points {*}$args]
+    set output [run [dict get $request deck] [dict get $request dir] [dict get $request corner]]
+    return [collect $request $output]
+}
 
+# Operating points of several cells or corners, at most jobs ngspice runs at
+# once. requests is a dict name -> {cell process temp vdd points ?options?},
+# each run keeping its deck and log in the folder of its -dir option. Returns
+# a dict name -> {status value}: 0 and the points, or 1 and the message of a
+# failed run or a rejected point.
+proc ::rimtune::spice::operating_points_all {requests jobs} {
+    set results [batch $requests $jobs]
+
+    # A run whose points were all refused is solved once more from nodesets
+    # on the inner nodes too. They are left out of the first run, because the
+    # committed cell's sizing was made without them.
+    set again {}
+    dict for {name result} $results {
+        lassign $result status message
+        set arguments [dict get $requests $name]
+        if {$status && [string match "*rejected*" $message] && "-inner" ni $arguments} {
+            set folder [lindex $arguments [expr {[lsearch -exact $arguments -dir] + 1}]]
+            set arguments [lreplace $arguments [lsearch -exact $arguments -dir] [lsearch -exact $arguments -dir]+1]
+            dict set again $name [list {*}$arguments -inner -dir ${folder}_inner]
+        }
+    }
+    if {[dict size $again] > 0} {
+        dict for {name result} [batch $again $jobs] {
+            lassign $result status message
+            if {$status} {
+                set message "[lindex [dict get $results $name] 1]; with inner nodesets: $message"
+            }
+            dict set results $name [list $status $message]
+        }
+    }
+    return $results
+}
+
+proc ::rimtune::spice::batch {requests jobs} {
+    set prepared {}
+    set results {}
+    set decks {}
+    dict for {name arguments} $requests {
+        if {[catch {request {*}$arguments} request]} {
+            dict set results $name [list 1 $request]
+            continue
+        }
+        if {[dict get $request dir] eq ""} {
+            dict set results $name [list 1 "operating_points_all: run $name has no -dir folder"]
+            continue
+        }
+        dict set prepared $name $request
+        dict set decks $name [write [dict get $request deck] [dict get $request dir]]
+    }
+    set runs [::rimtune::ngspice::run_all $decks $jobs]
+    dict for {name request} $prepared {
+        lassign [dict get $runs $name] status output
+        set corner [dict get $request corner]
+        set log " (log [file join [dict get $request dir] op.log])"
+        if {[catch {
+            if {$status ne "0"} {
+                set lines [lsearch -all -inline -not [split $output \n] {}]
+                set last [lindex [lsearch -all -inline -regexp -nocase $lines {^\s*error\M}] 0]
+                if {$last eq ""} {
+                    set last [lindex $lines end]
+                }
+                error "ngspice failed at $corner ([lindex [split $status \n] 0]) at '[string trim $last]'$log"
+            }
+            screen $output $corner $log
+            collect $request $output
+        } value]} {
+            dict set results $name [list 1 $value]
+        } else {
+            dict set results $name [list 0 $value]
+        }
+    }
+    return $results
+}
+
+# Checked arguments, the deck and what collect needs to read its output
+proc ::rimtune::spice::request {cell process temp vdd points args} {
     set options [options operating_points args {
         {devices.arg {XMA XMB XML1 XML2 XMP XMT XMX1} "devices whose parameters are read"}
         {nodes.arg   {gate rcc tail dtail da nbias} "internal nodes read besides VOUT and fb"}
@@ -34,6 +112,7 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
         {vref.arg    0.6  "reference voltage"}
         {plain            "plain op, without nodeset, shunt or second pass"}
         {passive.arg typ  "corner of the resistors and capacitors: typ, low or high"}
+        {inner            "nodesets on the inner nodes as well, as the benches have them"}
     }]
     set target [dict get $options vout]
     set vref   [dict get $options vref]
@@ -89,15 +168,24 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
     # Rc copy and MiM unit, so that the model takes them at the corner
     set replica [replica_of $cell]
 
-    # deck and run
     set corner "$process, $temp C, VDD $vdd V"
     if {$passive ne "typ"} {
         set corner "$process, passives $passive, $temp C, VDD $vdd V"
     }
-    set deck [deck $cell $process $temp $vdd $points $models $nodes $target $vref $plain $passive $replica]
-    set output [run $deck [dict get $options dir] $corner]
+    set inner {}
+    if {[dict get $options inner]} {
+        set inner [inner_nodesets $netlist $vdd $vref]
+    }
+    set deck [deck $cell $process $temp $vdd $points $models $nodes $target $vref $plain $passive $replica $inner]
+    return [dict create deck $deck dir [dict get $options dir] corner $corner points $points \
+        models $models nodes $nodes replica $replica vdd $vdd target $target vref $vref]
+}
 
-    # node voltages, checked before any device is read
+# Points of one run's output, each checked before any device is read
+proc ::rimtune::spice::collect {request output} {
+    variable required
+    variable optional
+    dict with request {}
     set result {}
     set index 0
     foreach point $points {
@@ -372,6 +460,23 @@ proc ::rimtune::spice::model_of {netlist cell device} {
     return $model
 }
 
+# Start levels of the inner nodes that the cell has, as the benches set
+# them, with the gate stage near VIN less a volt and the clamp off
+proc ::rimtune::spice::inner_nodesets {netlist vdd vref} {
+    set levels [list \
+        gate  [expr {$vdd - 1}]   rcc   [expr {$vdd - 1}]   da    [expr {$vdd - 1}] \
+        tail  [expr {$vref - 0.15}] dtail [expr {$vref - 0.15}] kout  $vdd \
+        kmid  $vdd                kss   $vdd              ksh   0 \
+        kd    [expr {$vdd - 1.1}] ktail [expr {$vref - 0.23}] kg    0.85]
+    set result {}
+    foreach {node level} $levels {
+        if {$node in [dict get $netlist nodes]} {
+            lappend result $node [format %.6g $level]
+        }
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -418,7 +523,7 @@ proc ::rimtune::spice::library_lines {library process passive} {
     return $lines
 }
 
-proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vref plain {passive typ} {replica {}}} {
+proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vref plain {passive typ} {replica {}} {inner {}}} {
     global env
     variable required
     variable optional
@@ -465,7 +570,11 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
             [format "%-8s %-8s %-8s %-8s %-8s %-8s %-8s %s" Xpoint$index \
                  vin$index vout$index vsns$index vref$index vin$index 0 ldo]
         if {!$plain} {
-            lappend lines ".nodeset v(vout$index)=$target v(vsns$index)=$target v(xpoint$index.fb)=$vref"
+            set line ".nodeset v(vout$index)=$target v(vsns$index)=$target v(xpoint$index.fb)=$vref"
+            foreach {node level} $inner {
+                append line " v(xpoint$index.$node)=$level"
+            }
+            lappend lines $line
         }
     }
 
@@ -477,13 +586,33 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
         lappend lines \
             "* A point off the rails, off its target or off the divider is solved" \
             "* again by source stepping alone, without the Newton start and the gmin" \
-            "* stepping that can reach the false solutions of res_xhigh_po." \
-            "set attempt = 1" \
-            "repeat 2" \
-            "  if \$attempt eq 2" \
+            "* stepping that can reach the false solutions of res_xhigh_po, then" \
+            "* with a larger gmin, by gmin stepping and by finer source stepping." \
+            "* Each solve starts from the state that the one before left." \
+            "let attempt = 1" \
+            "repeat 6" \
+            "  if attempt eq 2" \
             "    echo \"note: operating point rejected, found again by source stepping\"" \
             "    option noopiter" \
             "    option gminsteps=0" \
+            "  end" \
+            "  if attempt eq 3" \
+            "    echo \"note: operating point rejected, found again with gmin at 1e-10\"" \
+            "    option gmin=1e-10" \
+            "  end" \
+            "  if attempt eq 4" \
+            "    echo \"note: operating point rejected, found again with gmin at 1e-11\"" \
+            "    option gmin=1e-11" \
+            "  end" \
+            "  if attempt eq 5" \
+            "    echo \"note: operating point rejected, found again by gmin stepping\"" \
+            "    option gmin=1e-12" \
+            "    option gminsteps=100" \
+            "  end" \
+            "  if attempt eq 6" \
+            "    echo \"note: operating point rejected, found again by finer source stepping\"" \
+            "    option gminsteps=0" \
+            "    option srcsteps=1000" \
             "  end" \
             "  op" \
             "  let bad = 0" \
@@ -502,7 +631,7 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
             "  if bad eq 0" \
             "    break" \
             "  end" \
-            "  set attempt = 2" \
+            "  let attempt = attempt + 1" \
             "end"
     }
 
@@ -541,18 +670,12 @@ proc ::rimtune::spice::deck {cell process temp vdd points models nodes target vr
 # ------------------------------------------------------------------------------
 
 proc ::rimtune::spice::run {deck dir corner} {
-    variable optional
     set keep [expr {$dir ne ""}]
     if {!$keep} {
         set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
         set dir [file join $base rimtune_op_[pid]_[clock clicks]]
     }
-    file mkdir $dir
-
-    ::rimtune::ngspice::spiceinit $dir
-    set handle [open [file join $dir op.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
+    write $deck $dir
 
     set previous [pwd]
     cd $dir
@@ -586,6 +709,24 @@ proc ::rimtune::spice::run {deck dir corner} {
             default     { error "ngspice could not run at $corner: [lindex [split $output \n] 0]" }
         }
     }
+    screen $output $corner $log
+    return $output
+}
+
+# deck and start-up file in a run folder; returns the deck's path
+proc ::rimtune::spice::write {deck dir} {
+    file mkdir $dir
+    ::rimtune::ngspice::spiceinit $dir
+    set path [file join $dir op.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    return $path
+}
+
+# error lines of a run, but for the optional parameters a model may lack
+proc ::rimtune::spice::screen {output corner log} {
+    variable optional
     set tolerated [format {^Error: no such parameter (%s)\.$} [join $optional |]]
     foreach line [split $output \n] {
         set line [string trim $line]
@@ -593,7 +734,6 @@ proc ::rimtune::spice::run {deck dir corner} {
             error "ngspice reports at $corner: $line$log"
         }
     }
-    return $output
 }
 
 # ------------------------------------------------------------------------------

@@ -174,7 +174,7 @@ foreach {name bench vref arguments} {
 proc shifted_run {name} {
     global shifted
     lassign $shifted($name) bench vref arguments
-    set deck [edited_deck $bench shift_$name.sp "Vref  vref 0  0.6\n" "Vref  vref 0  $vref\n"]
+    set deck [edited_deck $bench shift_$name.sp "Vref  vref 0  {vref}\n" "Vref  vref 0  $vref\n"]
     set run [wave_run $name $deck v(vout) {*}$arguments]
     removeFile shift_$name.sp
     return $run

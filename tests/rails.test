@@ -14,6 +14,11 @@ set guard_lines {
 # no level is listed but left out of the cell
 proc run_guard {args} {
     global root
+    set guard $root/benches/ldo_guard.inc
+    if {[lindex $args 0] eq "-guard"} {
+        set guard [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
     set levels [dict merge {vout 1.2 fb 0.6 gate 0.8 rcc 0.8 da 0.8 tail 0.45 dtail {0.45}
         kout 1.8 kmid 1.8 ksh 0 kss 1.8 kd 0.7 ktail 0.37 kg 0.85} $args]
     set nodes {}
@@ -25,7 +30,7 @@ proc run_guard {args} {
     }
     set deck [makeFile [join [list \
         "Operating-point guard on a toy cell" \
-        ".param vdd=1.8" \
+        ".param vdd=1.8 vref=0.6 vout=1.2" \
         "Vin  vin  0 {vdd}" \
         "Vout vout 0 [dict get $levels vout]" \
         "Vsns vsns vout 0" \
@@ -36,7 +41,7 @@ proc run_guard {args} {
         ".control" \
         "set cell_nodes = ( vout vsns $nodes )" \
         ".endc" \
-        ".include $root/benches/ldo_guard.inc" \
+        ".include $guard" \
         ".control" \
         "echo \"vout_v = \$&v(vout)\"" \
         ".endc" \
@@ -122,9 +127,24 @@ test guard_rest_falling {dtail falling 0.21 mV in the last 10 us fails} -body {
     run_guard dtail {pwl(0 0.45 10u 0.45 20u 0.44979)}
 } -result {1 1 0}
 
+# copy of the guard without the nodeset of one node
+proc guard_without {node} {
+    set handle [open benches/ldo_guard.inc]
+    set text [read $handle]
+    close $handle
+    if {![regsub " v\\(xdut\\.$node\\)=\\S+" $text "" text]} { error "the guard sets no nodeset on $node" }
+    return [makeFile $text guard_without_$node.inc]
+}
+
+# ngspice stops on a nodeset whose value is a parameter when the node is
+# missing, before the guard runs, so the guard's own refusal is shown on a
+# copy without the fb nodeset.
 test guard_fb_missing {a cell without the feedback node prints no figure} -body {
-    run_guard fb {}
-} -result {1 1 0}
+    lassign [run_guard fb {}] status - figure
+    list $status $figure {*}[run_guard -guard [guard_without fb] fb {}]
+} -cleanup {
+    removeFile guard_without_fb.inc
+} -result {1 0 1 1 0}
 
 test guard_node_missing {a listed node that the cell lacks prints no figure} -body {
     run_guard pbias {}

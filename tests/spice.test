@@ -65,6 +65,47 @@ test opread_second_pass {a point off target is solved again, then rejected namin
     removeDirectory opread_second
 } -result {1 1 1}
 
+# ------------------------------------------------------------------------------
+# Parallel runs
+# ------------------------------------------------------------------------------
+
+test opread_all_same {a run among others gives the point of a run alone} -setup {
+    set dir [makeDirectory opread_all]
+} -body {
+    set alone [::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6}]
+    set runs [::rimtune::spice::operating_points_all [dict create \
+        good [list cells/ldo.spice tt 27 1.8 {1e-6} -dir [file join $dir good]] \
+        bad  [list cells/ldo.spice tt 27 1.8 {1e-6} -bogus 1]] 2]
+    lassign [dict get $runs good] status point
+    list $status [expr {[dict get $point 1e-6 nodes VOUT] == [dict get $alone 1e-6 nodes VOUT]}] \
+        [lindex [dict get $runs bad] 0]
+} -cleanup {
+    removeDirectory opread_all
+} -result {0 1 1}
+
+test opread_all_no_folder {a run without a folder fails} -body {
+    ::rimtune::spice::operating_points_all [dict create one [list cells/ldo.spice tt 27 1.8 {1e-6}]] 1
+} -result {one {1 {operating_points_all: run one has no -dir folder}}}
+
+test opread_all_again {a refused point is solved again from the inner nodesets, and both refusals are named} -setup {
+    set dir [makeDirectory opread_again]
+} -body {
+    set runs [::rimtune::spice::operating_points_all [dict create \
+        low [list cells/ldo.spice tt 27 1.8 {1e-6} -vout 1.0 -dir [file join $dir low]]] 1]
+    lassign [dict get $runs low] status message
+    set handle [open [file join $dir low_inner op.sp]]
+    set deck [read $handle]
+    close $handle
+    list $status [regexp -all {rejected} $message] [string match "*; with inner nodesets: *" $message] \
+        [regexp -line {^\.nodeset v\(vout1\)=1.0 .* v\(xpoint1\.gate\)=0\.8 .* v\(xpoint1\.tail\)=0\.45 } $deck]
+} -cleanup {
+    removeDirectory opread_again
+} -result {1 2 1 1}
+
+test inner_nodesets {only the nodes of the cell get a start level} -body {
+    ::rimtune::spice::inner_nodesets {nodes {gate tail kout other}} 3.3 0.5
+} -result {gate 2.3 tail 0.35 kout 3.3}
+
 # The typical passives against the kit equations of the sizing, and the
 # high corner's Rc above the typical one
 test opread_passives {Rc, the divider half and the MiM unit at tt against the kit equations} -body {
@@ -89,7 +130,7 @@ test opread_passive_unknown {a passive corner other than typ, low or high fails}
 
 test opread_bad_option {an unknown option fails in one line} -body {
     ::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6} -bogus 1
-} -returnCodes error -result {operating_points: bad option in '-bogus 1', the options are -devices, -nodes, -dir, -vout, -vref, -plain, -passive}
+} -returnCodes error -result {operating_points: bad option in '-bogus 1', the options are -devices, -nodes, -dir, -vout, -vref, -plain, -passive, -inner}
 
 test opread_bad_point {a load point that is no number fails} -body {
     ::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1u}

@@ -10,12 +10,12 @@ LDO clamp transconductance
 * VSNS and of VOUT at 1 Hz with the loop broken, and beta G, the pair's gm
 * times fb / VSNS.
 
-.param iload=1u cload=0
+.param iload=1u cload=0 vref=0.6 vout=1.2
 
 * supply, reference and load
 Vin   vin  0  {vdd}
 Ven   en   0  {vdd}
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Iload vout 0  {iload}
 Cload vout 0  {cload}
 Xdut  vin vout vsns vref en 0 ldo

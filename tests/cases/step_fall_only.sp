@@ -3,13 +3,13 @@ LDO falling load edge alone
 * step_fall_only.sp  Second measurement of the load-step overshoot
 * ==============================================================================
 
-.param vdd=1.8
+.param vdd=1.8 vref=0.6 vout=1.2
 
 * the load held at 200 uA from the operating point, falling to 1 uA at 25 us,
 * after the 20 us rest check of the guard
 Vin   vin  0  {vdd}
 Ven   en   0  {vdd}
-Vref  vref 0  0.6
+Vref  vref 0  {vref}
 Vsns  vout vsns 0
 Iload vout 0  pwl(0 200u 25u 200u 25.1u 1u)
 Xdut  vin vout vsns vref en 0 ldo
