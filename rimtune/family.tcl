@@ -712,31 +712,20 @@ proc ::rimtune::family::sizes {path} {
 # Report
 # ------------------------------------------------------------------------------
 
-# A table with every cell filled; an empty one fails the writer.
+# A table with every cell filled; an empty one fails the writer. The table
+# itself is the prediction report's.
 proc ::rimtune::family::table {caption header rows} {
-    set widths [lmap column $header {string length $column}]
     foreach row $rows {
         if {[llength $row] != [llength $header]} {
             error "family: a row of the table '$caption' holds [llength $row] cells, not [llength $header]"
         }
-        set i 0
-        foreach cell $row {
+        foreach cell $row column $header {
             if {[string trim $cell] eq ""} {
-                error "family: a cell under '[lindex $header $i]' of the table '$caption' is empty"
+                error "family: a cell under '$column' of the table '$caption' is empty"
             }
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
         }
     }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $caption "" $rule]
-    lappend lines [string trimright [join [lmap column $header width $widths {format %-*s $width $column}] "  "]]
-    lappend lines $rule
-    foreach row $rows {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
-    }
-    lappend lines $rule ""
-    return $lines
+    return [::rimtune::predict::table $caption $header $rows]
 }
 
 proc ::rimtune::family::field {record args} {

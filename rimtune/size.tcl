@@ -797,7 +797,12 @@ proc ::rimtune::size::run {spec_path template output args} {
     dict set sizes RD_L [divider $spec $rules]
     set floor [pass_floor $spec $rules $option(-gmid)]
     lassign [pass_width $spec $rules $sizes $template $option(-work) $floor $option(-jobs)] width crossing below holding runs
-    set width [step_width $spec $rules $sizes $option(-gmid) $holding $width]
+    set chosen [step_width $spec $rules $sizes $option(-gmid) $holding $width]
+    if {$chosen != $width && $crossing ne ""} {
+        say "pass: widened to %s um for the load step, %s twice the 10 mV width" [number $chosen] \
+            [expr {$chosen < 2 * $crossing ? "below" : "NOT below"}]
+    }
+    set width $chosen
     set points [lindex [dict get $runs $width] 1]
     dict set sizes MP_W $width
     dict set sizes MP_NF [fingers $rules $width]

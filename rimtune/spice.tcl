@@ -36,8 +36,8 @@ proc ::rimtune::spice::operating_points {cell process temp vdd points args} {
 proc ::rimtune::spice::operating_points_all {requests jobs} {
     set results [batch $requests $jobs]
 
-    # A run whose points were all refused is solved once more from nodesets
-    # on the inner nodes too. They are left out of the first run, because the
+    # A run with a refused point is solved once more from nodesets on the
+    # inner nodes too. They are left out of the first run, because the
     # committed cell's sizing was made without them.
     set again {}
     dict for {name result} $results {
@@ -84,12 +84,7 @@ proc ::rimtune::spice::batch {requests jobs} {
         set log " (log [file join [dict get $request dir] op.log])"
         if {[catch {
             if {$status ne "0"} {
-                set lines [lsearch -all -inline -not [split $output \n] {}]
-                set last [lindex [lsearch -all -inline -regexp -nocase $lines {^\s*error\M}] 0]
-                if {$last eq ""} {
-                    set last [lindex $lines end]
-                }
-                error "ngspice failed at $corner ([lindex [split $status \n] 0]) at '[string trim $last]'$log"
+                error "ngspice failed at $corner ([lindex [split $status \n] 0]) at '[error_line $output]'$log"
             }
             screen $output $corner $log
             collect $request $output
@@ -696,12 +691,7 @@ proc ::rimtune::spice::run {deck dir corner} {
     if {$status} {
         lassign [dict get $details -errorcode] kind - code
         regsub {\n?child (process exited abnormally|killed: .*)$} $output {} output
-        set lines [lsearch -all -inline -not [split $output \n] {}]
-        set last  [lindex [lsearch -all -inline -regexp -nocase $lines {^\s*error\M}] 0]
-        if {$last eq ""} {
-            set last [lindex $lines end]
-        }
-        set last [string trim $last]
+        set last [error_line $output]
         switch -- $kind {
             CHILDSTATUS { error "ngspice failed at $corner with exit status $code at '$last'$log" }
             CHILDKILLED { error "ngspice crashed at $corner on signal $code at '$last'$log" }
@@ -711,6 +701,16 @@ proc ::rimtune::spice::run {deck dir corner} {
     }
     screen $output $corner $log
     return $output
+}
+
+# first error line of a failed run, or its last line
+proc ::rimtune::spice::error_line {output} {
+    set lines [lsearch -all -inline -not [split $output \n] {}]
+    set last [lindex [lsearch -all -inline -regexp -nocase $lines {^\s*error\M}] 0]
+    if {$last eq ""} {
+        set last [lindex $lines end]
+    }
+    return [string trim $last]
 }
 
 # deck and start-up file in a run folder; returns the deck's path
