@@ -596,21 +596,7 @@ proc ::rimtune::family::pending_row {key reason} {
 
 # rimtune:family rows of a pending file: key -> reason
 proc ::rimtune::family::listed {path} {
-    if {![file readable $path]} {
-        error "family: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set result {}
-    foreach line [split $text \n] {
-        if {[regexp {^(rimtune:family:\S+)\s+(\S.*)$} $line -> key reason]} {
-            dict set result $key $reason
-        } elseif {[regexp {^rimtune:family:} $line]} {
-            error "family: the row '$line' of $path gives no reason"
-        }
-    }
-    return $result
+    return [::rimtune::predict::listed $path rimtune:family:]
 }
 
 # Errors of the check. judged holds every key that was decided, misses
@@ -1083,13 +1069,5 @@ proc ::rimtune::family::run {args} {
             puts [pending_row $key $reason]
         }
     }
-    foreach error $errors {
-        puts "FAILED $error"
-    }
-    if {[llength $errors] > 0} {
-        puts "family check: FAILED, [llength $errors] errors"
-        return 1
-    }
-    puts "family check: passed, every miss is listed in $option(-pending)"
-    return 0
+    return [::rimtune::predict::verdict family $errors $option(-pending)]
 }

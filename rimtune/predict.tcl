@@ -726,12 +726,16 @@ proc ::rimtune::predict::key {view corner point figure} {
 }
 
 # rimtune:predict rows of a pending file
-proc ::rimtune::predict::listed {path} {
+proc ::rimtune::predict::listed {path {prefix rimtune:predict:}} {
     set result {}
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^(rimtune:predict:\S+)\s} "$line " -> key]} {
-            dict set result $key [string trim [string range $line [string length $key] end]]
+        if {![string match $prefix* $line]} {
+            continue
         }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "pending: the row '$line' of $path gives no reason"
+        }
+        dict set result $key [string trim $reason]
     }
     return $result
 }
@@ -1178,13 +1182,18 @@ proc ::rimtune::predict::run {mode args} {
     foreach miss [miss_rows $rows] {
         puts "miss: $miss"
     }
+    return [verdict prediction $errors $option(-pending)]
+}
+
+# last lines of a check against signoff/pending, and its exit status
+proc ::rimtune::predict::verdict {name errors pending} {
     foreach error $errors {
         puts "FAILED $error"
     }
     if {[llength $errors] > 0} {
-        puts "prediction check: FAILED, [llength $errors] errors"
+        puts "$name check: FAILED, [llength $errors] errors"
         return 1
     }
-    puts "prediction check: passed, every miss is listed in $option(-pending)"
+    puts "$name check: passed, every miss is listed in $pending"
     return 0
 }

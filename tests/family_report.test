@@ -255,7 +255,7 @@ test family_pending_file {rows of the family are read from a pending file, one w
     set good [makeFile "# pending\nrimtune:datasheet  not built\nrimtune:family:wide_vin/undershoot   undershoot 131.0 mV\n" pending_good]
     set bad [makeFile "rimtune:family:wide_vin/undershoot\n" pending_bad]
     list [::rimtune::family::listed $good] [catch {::rimtune::family::listed $bad} message] $message
-} -result {{rimtune:family:wide_vin/undershoot {undershoot 131.0 mV}} 1 {family: the row 'rimtune:family:wide_vin/undershoot' of */pending_bad gives no reason}} \
+} -result {{rimtune:family:wide_vin/undershoot {undershoot 131.0 mV}} 1 {pending: the row 'rimtune:family:wide_vin/undershoot' of */pending_bad gives no reason}} \
   -match glob
 
 # ------------------------------------------------------------------------------

@@ -102,6 +102,15 @@ test predict_listed_unjudged {a listed point that was not judged fails} -body {
     ::rimtune::predict::judge $rows {} {rimtune:predict:tt/1u_0p_1.8V/schematic/zero x rimtune:predict:ss_hot/1u_0p_1.8V/schematic/pm x}
 } -result {{listed but not judged: rimtune:predict:ss_hot/1u_0p_1.8V/schematic/pm}}
 
+test predict_pending_rows {only rows of the prefix are read, and one without a reason fails} -body {
+    set good [makeFile "# pending\nrimtune:datasheet  not built\nrimtune:predict:tt/1u_0p_1.8V/schematic/zero   zero 3.0x\n" pending_good]
+    set bad [makeFile "rimtune:predict:tt/1u_0p_1.8V/schematic/zero\n" pending_bad]
+    list [::rimtune::predict::listed $good] [catch {::rimtune::predict::listed $bad} message] $message
+} -cleanup {
+    removeFile pending_good
+    removeFile pending_bad
+} -match glob -result {{rimtune:predict:tt/1u_0p_1.8V/schematic/zero {zero 3.0x}} 1 {pending: the row 'rimtune:predict:tt/1u_0p_1.8V/schematic/zero' of */pending_bad gives no reason}}
+
 test predict_missing_point {a point that could not be judged fails} -body {
     ::rimtune::predict::judge {} {{extracted tt 1u_0p_1.8V: no result}} {}
 } -result {{missing: extracted tt 1u_0p_1.8V: no result}}
