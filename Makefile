@@ -111,5 +111,31 @@ FAMILY_JOBS ?= 2
 family: $(TABLES)
 	bin/rimtune family -jobs $(FAMILY_JOBS) -commit $$(git rev-parse --short HEAD)
 
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+
+# Each crossing and bench is one signoff sim of the extracted cell, whose
+# output ends with its exit status: 1 where a row is missed, which the report
+# judges against signoff/pending. The dc bench runs the 40 mismatch samples.
+CROSSINGS      := sf_cold sf_hot fs_cold fs_hot ss_cold_rchigh ss_hot_rchigh ff_cold_rclow ff_hot_rclow
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+
+crossings: layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    for bench in dc loop step; do \
+	        samples=$$(test $$bench = dc || echo "--samples 0"); \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner -j $(CROSSINGS_JOBS) $$samples \
+	            --out build/crossings/$${corner}_$$bench > build/crossings/$${corner}_$$bench.txt 2>&1; \
+	        echo "exit $$?" >> build/crossings/$${corner}_$$bench.txt; \
+	        tail -2 build/crossings/$${corner}_$$bench.txt | head -1; \
+	    done; \
+	done
+	bin/rimtune crossings -folder build/crossings -commit $$(git rev-parse --short HEAD)
+
 clean:
 	rm -rf build spec

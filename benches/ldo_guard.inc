@@ -4,10 +4,14 @@
 
 * nodesets against the false operating points, the clamp's nodes in its off state
 * The tail nodes follow VREF, which sets the common mode of the input pairs.
-.nodeset v(vout)={vout} v(vsns)={vout} v(xdut.fb)={vref} v(xdut.gate)={vdd-1}
-+ v(xdut.rcc)={vdd-1} v(xdut.da)={vdd-1} v(xdut.tail)={vref-0.15} v(xdut.dtail)={vref-0.15}
-+ v(xdut.kout)={vdd} v(xdut.kmid)={vdd} v(xdut.ksh)=0 v(xdut.kss)={vdd} v(xdut.kd)={vdd-1.1}
-+ v(xdut.ktail)={vref-0.23} v(xdut.kg)=0.85
+* The eighth attempt moves these values to the end of a settling transient.
+.param ns_vout={vout} ns_fb={vref} ns_gate={vdd-1} ns_rcc={vdd-1} ns_da={vdd-1}
++ ns_tail={vref-0.15} ns_dtail={vref-0.15} ns_kout={vdd} ns_kmid={vdd} ns_ksh=0
++ ns_kss={vdd} ns_kd={vdd-1.1} ns_ktail={vref-0.23} ns_kg=0.85
+.nodeset v(vout)={ns_vout} v(vsns)={ns_vout} v(xdut.fb)={ns_fb} v(xdut.gate)={ns_gate}
++ v(xdut.rcc)={ns_rcc} v(xdut.da)={ns_da} v(xdut.tail)={ns_tail} v(xdut.dtail)={ns_dtail}
++ v(xdut.kout)={ns_kout} v(xdut.kmid)={ns_kmid} v(xdut.ksh)={ns_ksh} v(xdut.kss)={ns_kss}
++ v(xdut.kd)={ns_kd} v(xdut.ktail)={ns_ktail} v(xdut.kg)={ns_kg}
 
 * A Newton iterate of the res_xhigh_po model can run off to 1e150 V and
 * overflow its expressions, which voids the run. A 100 GOhm shunt from every
@@ -32,7 +36,12 @@
 * ended outside the rails or started its transient 0.57 V away.
 * Gmin stepping in 1000 steps found the point of the family's 1 mA member at
 * tt, VIN 3.3 V, 100 uA and 100 pF on its schematic, where the six attempts
-* before ended outside the rails or started the transient 2.4 mV away. A node that
+* before ended outside the rails or started the transient 2.4 mV away.
+* At the corner crossings some mismatch samples defeat all seven solves, at
+* reltol 1e-4, while the cell powers up to a sound point: sample 10 at ss,
+* -40 C with high passives, VIN 3.3 V and 1 uA on the extracted cell moved
+* VOUT 0.163 V in 20 us from the best of them. The eighth attempt solves
+* from the end of a settling transient (tests/dc.test). A node that
 * can't be read counts as outside.
 * Where the steppings fail, ngspice ends with a short transient that can stop
 * before the cell has settled, so a transient of 20 us from the point must
@@ -54,7 +63,7 @@
 option reltol=1e-4 trtol=1
 
 let attempt = 1
-repeat 7
+repeat 8
   if attempt eq 2
     echo "note: operating point rejected, found again with gmin at 1e-10"
     option gmin=1e-10
@@ -82,6 +91,27 @@ repeat 7
     echo "note: operating point rejected, found again by finer gmin stepping"
     option srcsteps=1
     option gminsteps=1000
+  end
+
+  * settled from the nodesets
+  * Where every solve ends on a false point, the cell settles from the
+  * nodesets for 250 us, as long as the start-up bench, and the nodesets are
+  * moved to its end state. The reset drops the stepping options of the
+  * attempts before and keeps the run's mismatch. The line and load benches
+  * change VIN or the load within the 250 us, so there the end state is only
+  * a start for the solve, which the checks below still judge.
+  if attempt eq 8
+    echo "note: operating point rejected, found again from the end of a settling transient"
+    tran 100n 250u 0 1u uic
+    let last = length(time) - 1
+    let settled = v(vout)[last]
+    alterparam ns_vout = $&settled
+    foreach node fb gate rcc da tail dtail kout kmid ksh kss kd ktail kg
+      let settled = v(xdut.$node)[last]
+      alterparam ns_$node = $&settled
+    end
+    reset
+    option reltol=1e-4 trtol=1
   end
   op
   set op_plot = $curplot

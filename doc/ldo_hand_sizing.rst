@@ -35,7 +35,8 @@ Sections 2 to 5 give the first sizing, which the sign-off run of commit
 29c220d judged. Section 6 gives the second sizing, which changes five devices
 and adds one to meet the undershoot row. Section 7 gives the third sizing,
 which takes the transient path out of the small-signal loop, and Section 8
-the start-up repair on top of it, which cells/ldo.spice now holds.
+the start-up repair on top of it. Section 14 gives the mend for the corner
+crossings, which cells/ldo.spice now holds.
 
 The sized devices of the first sizing are listed below with the subsection that
 sizes each.
@@ -1764,9 +1765,12 @@ divider, the pass device, the transient path, the output capacitor and the
 start-up clamp from the specification by the rules of this section. Each rule
 scales from the hand sizing's point, so on the default specification every
 rule returns the hand sizing's size, and ``bin/rimtune size
-specs/sensor_node.tcl`` on the working tree of the rules wrote the committed
-cell again, with the same table of predicted margins as before. The rules and
-their constants are held in the rules list of rimtune/size.tcl.
+specs/sensor_node.tcl`` on the working tree of the rules wrote the cell of
+commit 5c04e1b again, with the same table of predicted margins as before.
+The crossing and tail rules of Section 14.2 came later and widen the pass
+device and the tail of the default specification, so tests/cases/ldo_hand.spice
+keeps the hand sizing's cell. The rules and their constants are held in the
+rules list of rimtune/size.tcl.
 
 13.1 Bias current and density
 -----------------------------
@@ -1954,3 +1958,139 @@ MiM unit, 22.2 um            the layout's array pitch
 ratios 1:4 of XMB4 to XMB3   the beta multiplier's dVGS and the clamp's threshold of
 and of XMK2 to XMK1          n Ut ln 4
 ===========================  ==============================================================
+
+14 Crossing mend
+================
+
+14.1 Fault
+----------
+
+At sf, -40 C, VIN 1.8 V and 200 uA the cell of commit 77d588c regulates to
+1.1376 V on the schematic, 26 mV below the vout row's 1.164 V (Design Review,
+finding 24, which gives 1.1314 V extracted). In the kit's sf corner the pass
+device is at its weakest and the native pair at its fastest. The pass gate
+must come down to 0.404 V, while the tail, and with it the lowest gate that
+the OTA gives, stands at 0.393 V, so XMB has 11 mV across it and the loop has
+lost its gain.
+
+The headroom of XMB, the pass gate less the tail, is listed below for every
+transistor crossing at 200 uA and VIN 1.8 V. The figures come from
+``signoff sim signoff/crossings.toml dc --schematic --samples 0 --at iload=200u
+--at vdd=1.8`` with a copy of the dc bench that also prints the gate and the
+tail, on the cell of 77d588c and on the mended cell.
+
+The first four figures of each line are those of 77d588c, the last four those
+of the mended cell.
+
+==========  ========  ========  ========  =============  ========  ========  ========  =============
+Corner      VOUT (V)  gate (V)  tail (V)  headroom (mV)  VOUT (V)  gate (V)  tail (V)  headroom (mV)
+==========  ========  ========  ========  =============  ========  ========  ========  =============
+tt_cold     1.1988    0.499     0.378     121            1.1997    0.581     0.362     220
+tt_hot      1.1985    0.713     0.524     189            1.1999    0.821     0.496     325
+ss_cold     1.1979    0.441     0.359     82             1.1996    0.525     0.342     183
+ss_hot      1.1980    0.653     0.504     149            1.1998    0.764     0.476     288
+ff_cold     1.1991    0.558     0.398     160            1.1997    0.638     0.381     257
+ff_hot      1.1988    0.773     0.543     230            1.2000    0.879     0.516     363
+sf_cold     1.1376    0.404     0.393     11             1.1986    0.484     0.402     82
+sf_hot      1.1812    0.615     0.557     58             1.1997    0.723     0.537     186
+fs_cold     1.1992    0.598     0.339     259            1.1998    0.679     0.321     358
+fs_hot      1.1989    0.813     0.484     329            1.2000    0.919     0.455     464
+==========  ========  ========  ========  =============  ========  ========  ========  =============
+
+The pass floor of Section 13.3 holds the hand sizing's 0.4 V floor against
+the pass device at ss, -40 C only, where the mended cell still has 183 mV.
+At sf, -40 C the floor is 34 mV higher and the device needs 37 mV more gate
+drive than at ss, -40 C, so one corner cannot stand for the others.
+
+14.2 Rules
+----------
+
+Two rules of rimtune/size.tcl carry the mend, so that a sizing of any member
+keeps it.
+
+==================  ===========================================================
+Rule                Effect
+==================  ===========================================================
+crossing width      From the width that the load regulation at ss, -40 C gives,
+                    the trial widths that hold it are taken in turn, two to a
+                    round, until one also holds 0.375 % of VOUT from
+                    iload_min to iload_max at vin_min at ss, 125 C and at sf
+                    and fs, -40 C and 125 C. A width whose point is refused
+                    there, as off its target, does not hold it.
+tail width          XMT grows by the pass width over the hand sizing's 50 um,
+                    on a 0.5 um grid, and is never drawn narrower than the
+                    density rule of Section 13.1 gives.
+==================  ===========================================================
+
+On the default specification the crossing rule refuses 50 um (no point
+within 50 mV at sf, -40 C), 60 um (30.85 mV) and 80 um (7.61 mV) and takes
+100 um at 3.32 mV, all at sf, -40 C. The dc bench gives 3.3 mV on a copy of
+the cell of 77d588c with the pass device at 100 um in 20 fingers
+(``signoff sim signoff/crossings.toml dc --schematic --corner sf_cold``,
+1.2008 V at 1 uA and 1.1975 V at 200 uA), which is the comparison of the
+sizing's figure with a second simulation. The tail rule then draws XMT at
+12 um.
+
+The tail rule came from the undershoot. The sizing first drew 100 um with
+the 6 um tail and five sense squares, and the sign-off run of that cell
+missed the undershoot row with 161.13 mV at ff_hot_rchigh, VIN 1.8 V and
+0 pF, against 141.09 mV on its schematic. Deleting the 54 fF of wiring
+capacitance on the pass gate from its extracted netlist gave 141.99 mV, so
+the extra 20 mV is the gate wiring of the wider device, which the tail must
+slew. The trial copies below were extracted and run with ``signoff sim
+signoff/crossings.toml`` (step at VIN 1.8 V and 0 pF, dc at sf_cold, loop at
+ff_hot_rchigh, ss_hot and tt_cold with VIN 3.3 V) and differ from the cell of
+77d588c only as the first column says.
+
+The first three figures are the undershoot in mV at the corner named, VOUT
+is at sf_cold and 200 uA, and the margin is the least of the loop runs.
+
+==========================  =============  ========  ========  ========  ============
+Copy                        ff_hot_rchigh  sf_hot    ss_hot    VOUT (V)  margin (deg)
+==========================  =============  ========  ========  ========  ============
+77d588c (50 um, tail 6 um)  144.19                   140.91
+60 um                       147.25         142.16    143.47    1.1654
+80 um                       153.89         148.85    149.44    1.1918
+100 um, six sense squares   159.71                   155.32
+80 um, pair 5 um x 8 um     203.52         200.14    203.29    1.1980
+60 um, tail 12 um           124.38         119.92    119.50    1.1793    54.62
+60 um, tail 24 um           102.51         98.35     97.56     1.1882    54.40
+50 um, tail 24 um           99.31          100.54    97.30     1.1685    54.54
+100 um, tail 12 um          136.15         132.10    131.04    1.1985    54.23
+100 um, tail 24 um          114.32         109.70    109.35    1.1997    53.67
+sized cell                  135.33         134.36    133.52    1.1985    56.38
+==========================  =============  ========  ========  ========  ============
+
+A longer and narrower pair lowers the tail, but it also slows the dynamic
+tail and adds 50 mV to the undershoot, so the floor is mended with the pass
+width. The doubled tail costs 0.26 uA of quiescent current at sf, -40 C and
+VIN 1.8 V (2.594 uA against 2.334 uA at 200 uA), and the sizing's quiescent
+check at ff, 125 C and VIN 3.3 V gives 3.203 uA simulated and 4.160 uA with
+every res_xhigh_po at 0.77, against 6 uA.
+
+14.3 Sized cell
+---------------
+
+With the doubled tail the OTA's gm doubles, so the compensation of Section
+13.6 takes Cc of 4 squares (3.996 pF) and Rc of 18 um (132.6 kOhm) for a
+predicted worst margin of 58.99 deg, and the transient path of Section 13.4
+draws ten sense squares for Cc and gate 2.00 times the hand sizing's. The
+clamp follows Cc with 40 pull-up units and a shunt of 20. The block grows to
+284.35 um x 194.23 um. The sizing's changes against the cell of 77d588c are
+listed below.
+
+============  ==================  ==================
+Instance      77d588c             mended
+============  ==================  ==================
+XMP           50 um, 10 fingers   100 um, 20 fingers
+XMT           6 um                12 um
+XCC           2 squares           4 squares
+XRC           38 um               18 um
+XCD           6 squares           10 squares
+XMK8          40 um, 20 fingers   80 um, 40 fingers
+XMK13         20 um, 10 fingers   40 um, 20 fingers
+============  ==================  ==================
+
+The cell holds every row of the locked table and of the project at the nine
+locked corners and at sf_cold, which signoff/ldo.toml keeps as a corner
+(LDO Corner Crossings gives the other seven crossings).

@@ -11,6 +11,7 @@ namespace eval ::rimtune {
 proc ::rimtune::main {arguments} {
     set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? ?-jobs N? | rimtune table ?VALUES? -commit ID ?-out FILE? | rimtune prediction -commit ID | rimtune check-prediction"
     append usage " | rimtune family ?-members SPECS? ?-jobs N? -commit ID ?-out FILE?"
+    append usage " | rimtune crossings ?-folder DIR? -commit ID ?-out FILE?"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     switch -- $command {
@@ -82,6 +83,19 @@ proc ::rimtune::main {arguments} {
             }
             set status [::rimtune::family::run -members $option(members) -jobs $option(jobs) \
                 -commit $option(commit) -out $option(out) -command $command -root $::rimtune::root]
+            if {$status} {
+                exit $status
+            }
+        }
+        crossings {
+            set options {{folder.arg build/crossings "outputs of signoff sim"} {commit.arg "" "commit of the runs"}
+                         {out.arg doc/crossings.rst "report"} {pending.arg signoff/pending "pending list"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune crossings: unexpected argument '[lindex $arguments 0]'"
+            }
+            set status [::rimtune::crossings::run -folder $option(folder) -commit $option(commit) \
+                -out $option(out) -pending $option(pending)]
             if {$status} {
                 exit $status
             }

@@ -4,9 +4,10 @@
 
 namespace eval ::rimtune::size {
     # Every size of the hand sizing (um, or a count for the _N and _NF
-    # entries), which cells/ldo.spice holds for the default specification.
-    # The sizing starts from it and the rules below replace what they size;
-    # LDO Hand Sizing, Section 13 lists the sizes that stay and why.
+    # entries), the cell of the default specification before the crossing
+    # rule widened its pass device (tests/cases/ldo_hand.spice). The sizing
+    # starts from it and the rules below replace what they size; LDO Hand
+    # Sizing, Section 13 lists the sizes that stay and why.
     variable hand {
         MIE1_W 1    MIE1_L 0.5  MIE2_W 0.5  MIE2_L 0.5
         MB1_W  2    MB1_L  4    MB3_W  4    MB3_L  2    MB4_W 16   MB4_NF 4
@@ -59,6 +60,7 @@ namespace eval ::rimtune::size {
         pass_finger        5
         pass_regulation    0.00375
         pass_widths        {20 25 30 35 40 50 60 80 100 130 160}
+        pass_crossings     {ss 125 sf -40 sf 125 fs -40 fs 125}
         pass_grid          0.5
         pair_mismatch      6.0
         mirror_mismatch    12.0
@@ -327,6 +329,110 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor jobs} {
             [expr {$below ? "below" : "NOT below"}]
     }
     return [list $width $crossing $below $holding $runs]
+}
+
+# The tail slews the pass gate after a load step, and the gate's charge grows
+# with the pass width, so the tail device widens with the pass device past
+# the hand sizing's width. It is never drawn narrower than the density rule
+# gives (LDO Hand Sizing, Section 13.3).
+proc ::rimtune::size::tail_width {rules sizes width} {
+    variable hand
+    set ratio [expr {max(1.0, double($width) / [dict get $hand MP_W])}]
+    set drawn [number [round_up [expr {[dict get $sizes MT_W] * $ratio}] [dict get $rules pass_grid]]]
+    say "tail: %s um for a %s um pass device, %.2f times the hand sizing's gate" $drawn [number $width] $ratio
+    dict set sizes MT_W $drawn
+    return $sizes
+}
+
+# Narrowest width of holding, from chosen up, that keeps the load
+# regulation at vin_min within the limit at every transistor crossing of
+# pass_crossings as well, two widths to a round. At the kit's sf corner the
+# pass device is at its weakest and the native pair at its fastest, so the
+# OTA's floor there sets the width (LDO Hand Sizing, Section 13.3). Returns
+# the width, its worst crossing and regulation, and the widths refused.
+proc ::rimtune::size::crossing_width {spec rules sizes template work holding chosen jobs} {
+    set points [list [dict get $spec iload_min] [dict get $spec iload_max]]
+    set limit [expr {[dict get $rules pass_regulation] * [dict get $spec vout] * 1e3}]
+    set widths {}
+    foreach width [lsort -real $holding] {
+        if {$width >= $chosen} {
+            lappend widths $width
+        }
+    }
+    set refused {}
+    set best {}
+    for {set index 0} {$index < [llength $widths]} {incr index 2} {
+        set round [lrange $widths $index $index+1]
+        set requests {}
+        foreach width $round {
+            dict set sizes MP_W $width
+            dict set sizes MP_NF [fingers $rules $width]
+            set cell [file join $work crossing_$width.spice]
+            write_cell $cell [fill $template $sizes "* Trial cell of rimtune size, pass width $width um at the crossings"]
+            foreach {process temperature} [dict get $rules pass_crossings] {
+                dict set requests "$width $process $temperature" [list $cell $process $temperature \
+                    [dict get $spec vin_min] $points -vout [dict get $spec vout] -vref [dict get $spec vref] \
+                    -dir [file join $work op_crossing_${width}_${process}_$temperature]]
+            }
+        }
+        set runs [::rimtune::spice::operating_points_all $requests $jobs]
+        foreach width $round {
+            set table {}
+            set failed {}
+            foreach {process temperature} [dict get $rules pass_crossings] {
+                lassign [dict get $runs "$width $process $temperature"] status result
+                if {$status} {
+                    set failed [list $process $temperature [lindex [split $result \n] 0]]
+                    break
+                }
+                set light [dict get $result [lindex $points 0] nodes VOUT]
+                set heavy [dict get $result [lindex $points 1] nodes VOUT]
+                lappend table "$process $temperature" [expr {abs($light - $heavy) * 1e3}]
+            }
+
+            # A point refused as off its target is a width that does not
+            # regulate there, as in pass_width.
+            if {$failed ne ""} {
+                lassign $failed process temperature reason
+                say "pass %5s um: no valid operating point at %s, %s C (%s)" $width $process $temperature $reason
+                lappend refused $width
+                continue
+            }
+            lassign [crossing_worst $table] where regulation
+            say "pass %5s um: load regulation %.2f mV at %s C, the worst crossing" $width $regulation \
+                [join $where ", "]
+            if {$best eq "" || $regulation < [lindex $best 2]} {
+                set best [list $width $where $regulation]
+            }
+            if {$regulation <= $limit} {
+                return [list $width $where $regulation $refused]
+            }
+            lappend refused $width
+        }
+    }
+    if {$best eq ""} {
+        error "size: no trial width from $chosen um up to check at the crossings"
+    }
+    error [format "size: no trial width keeps load regulation within %g mV at every crossing;\
+        the best is %.2f mV at %s um (%s C)" $limit [lindex $best 2] [number [lindex $best 0]] \
+        [join [lindex $best 1] ", "]]
+}
+
+# crossing and regulation of the largest regulation in a table of pairs
+proc ::rimtune::size::crossing_worst {table} {
+    if {[llength $table] == 0 || [llength $table] % 2} {
+        error "size: no crossing to judge"
+    }
+    set worst {}
+    foreach {where regulation} $table {
+        if {![string is double -strict $regulation]} {
+            error "size: regulation '$regulation' at $where is no number"
+        }
+        if {$worst eq "" || $regulation > [lindex $worst 1]} {
+            set worst [list $where $regulation]
+        }
+    }
+    return $worst
 }
 
 # Choice of the pass width from a table of width and load regulation (mV):
@@ -797,8 +903,13 @@ proc ::rimtune::size::run {spec_path template output args} {
     dict set sizes RD_L [divider $spec $rules]
     set floor [pass_floor $spec $rules $option(-gmid)]
     lassign [pass_width $spec $rules $sizes $template $option(-work) $floor $option(-jobs)] width crossing below holding runs
-    set chosen [step_width $spec $rules $sizes $option(-gmid) $holding $width]
-    if {$chosen != $width && $crossing ne ""} {
+    lassign [crossing_width $spec $rules $sizes $template $option(-work) $holding $width $option(-jobs)] wide
+    if {$wide != $width && $crossing ne ""} {
+        say "pass: widened to %s um for the crossings, %s twice the 10 mV width" [number $wide] \
+            [expr {$wide < 2 * $crossing ? "below" : "NOT below"}]
+    }
+    set chosen [step_width $spec $rules $sizes $option(-gmid) $holding $wide]
+    if {$chosen != $wide && $crossing ne ""} {
         say "pass: widened to %s um for the load step, %s twice the 10 mV width" [number $chosen] \
             [expr {$chosen < 2 * $crossing ? "below" : "NOT below"}]
     }
@@ -806,6 +917,7 @@ proc ::rimtune::size::run {spec_path template output args} {
     set points [lindex [dict get $runs $width] 1]
     dict set sizes MP_W $width
     dict set sizes MP_NF [fingers $rules $width]
+    set sizes [tail_width $rules $sizes $width]
 
     # pair and mirror against the offset, at ss, -40 C and the lightest load
     set point [dict get $points [dict get $spec iload_min]]

@@ -44,7 +44,7 @@ test layout_missing_size {a missing width names the device} -body {
 } -result {1 1 {}}
 
 test layout_garbled_size {an unreadable length names the device} -body {
-    draw_fault layout_garbled_size.patch "XRC: unreadable l '3o8'"
+    draw_fault layout_garbled_size.patch "XRC: unreadable l '1o8'"
 } -result {1 1 {}}
 
 test layout_zero_size {a zero width names the device} -body {
@@ -72,7 +72,7 @@ test layout_inf_size {an inf length names the device} -body {
 # ------------------------------------------------------------------------------
 
 test layout_garbled_fingers {an unreadable finger count names the device} -body {
-    draw_fault layout_garbled_fingers.patch "XMP: unreadable nf 'ten'"
+    draw_fault layout_garbled_fingers.patch "XMP: unreadable nf 'twenty'"
 } -result {1 1 {}}
 
 test layout_zero_fingers {nf=0 names the device} -body {

@@ -42,6 +42,45 @@ proc run_deck_on {cell deck corner temp args} {
     return [list $status $output]
 }
 
+# Deck on a cell at one mismatch sample, with the header that signoff writes
+# for a sample: the continuous models with the mismatch switch on and the
+# sample's seed. Returns {status output}.
+proc run_sample_on {cell deck process temp seed args} {
+    global env root
+    set dir [makeDirectory sample_[clock clicks]]
+    set handle [open $deck]
+    set lines [split [string map [list {$ROOT} $root] [read $handle]] \n]
+    close $handle
+    set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
+    set header [list ".param MC_MM_SWITCH=1" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1" \
+        ".include $kit/continuous/parameters_fet_$process.spice" \
+        ".include $kit/continuous/parameters_res_nom.spice" \
+        ".include $kit/continuous/parameters_cap_nom.spice"]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend header ".include $kit/continuous/models_$part.spice"
+    }
+    lappend header ".include $kit/corners/$process.spice" ".include $kit/corners/$process/specialized_cells.spice" \
+        ".include $kit/rescap/res_typical__cap_typical.spice" ".include $kit/rescap/res_typical__cap_typical__lin.spice" \
+        ".option seed=$seed" ".temp $temp" ".include [file normalize $cell]"
+    set body [lrange $lines 1 end]
+    set last [lsearch -regexp -nocase [lreverse $body] {^\s*\.end\s*$}]
+    if {$last < 0} { error "$deck has no .end line" }
+    set last [expr {[llength $body] - 1 - $last}]
+    foreach {name value} $args { set body [linsert $body $last ".param $name=$value"] }
+    set out [file join $dir run.sp]
+    set handle [open $out w]
+    puts $handle [join [concat [lrange $lines 0 0] $header $body] \n]
+    close $handle
+    ::rimtune::ngspice::spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    removeDirectory [file tail $dir]
+    return [list $status $output]
+}
+
 # deck on the committed cell, which must run without an error
 proc run_deck {deck corner temp args} {
     global root

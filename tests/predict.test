@@ -229,7 +229,7 @@ test predict_output_pole_hand {the model's output pole within 5 % of a hand calc
     set devices [dict get $point devices]
     set unit [::rimtune::model::mim 22.2 22.2]
     set rx [expr {1 / ([dict get $devices XMP gds] + 1 / (2 * [::rimtune::model::xhigh 1.41 270]))}]
-    set cout [expr {50e-12 + 6 * $unit + 6 * $unit + [dict get $devices XMP capbd] + [dict get $devices XMP cgdo]
+    set cout [expr {50e-12 + ([dict get $sizes CO_N] + [dict get $sizes CD_N]) * $unit + [dict get $devices XMP capbd] + [dict get $devices XMP cgdo]
                     + [dict get $devices XMP cgd]}]
     near [dict get [::rimtune::model::named_poles $values] output] [expr {1 / (2 * $pi * $rx * $cout)}] 0.05
 } -result ok
@@ -249,7 +249,7 @@ test predict_sections_named {the model names p1, the tail pole, p2, p3 and three
 
 test predict_sizes {the cell's sizes as the model reads them} -body {
     dict get $sizes
-} -result {CC_N 2 CO_N 6 CD_N 6 MIM_W 22.2 RC_L 38 RD_L 270}
+} -result {CC_N 4 CO_N 6 CD_N 10 MIM_W 22.2 RC_L 18 RD_L 270}
 
 test predict_sizes_missing {a cell without Cc fails} -body {
     set path [makeFile "XCO1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2\nXRC gate rcc VSS x w=0.35 l=38\nXR1 a b c x l=270" cell.spice]

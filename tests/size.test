@@ -182,13 +182,30 @@ test size_clamp_grid {a need just past 20 units draws 25, and the shunt 15} -bod
     list [dict get $sizes MK8_NF] [dict get $sizes MK13_NF]
 } -output * -match glob -result {25 15}
 
-test size_hand_cell {the hand sizing types out the committed cell} -body {
+test size_hand_cell {the hand sizing types out its own cell} -body {
     set text [::rimtune::size::fill templates/ldo.spice $::rimtune::size::hand "* test"]
-    set handle [open cells/ldo.spice]
+    set handle [open tests/cases/ldo_hand.spice]
     set committed [read $handle]
     close $handle
     expr {[lrange [split $text \n] 1 end] eq [lrange [split $committed \n] 1 end]}
 } -result 1
+
+test size_tail_width {the tail follows a pass device past 50 um on a 0.5 um grid and never narrows} -body {
+    set hand $::rimtune::size::hand
+    lmap width {100 75 50.5 30} {
+        dict get [::rimtune::size::tail_width $rules $hand $width] MT_W
+    }
+} -output * -match glob -result {12 9 6.5 6}
+
+test size_crossing_worst {the largest regulation is the worst in either order} -body {
+    list [::rimtune::size::crossing_worst {{sf -40} 3.32 {ss 125} 1.1}] \
+        [::rimtune::size::crossing_worst {{ss 125} 1.1 {sf -40} 3.32}]
+} -result {{{sf -40} 3.32} {{sf -40} 3.32}}
+
+test size_crossing_garbled {a garbled regulation and an empty table fail} -body {
+    list [catch {::rimtune::size::crossing_worst {{sf -40} 3.3.2}} message] $message \
+        [catch {::rimtune::size::crossing_worst {}} message] $message
+} -result {1 {size: regulation '3.3.2' at sf -40 is no number} 1 {size: no crossing to judge}}
 
 # ------------------------------------------------------------------------------
 # Template
@@ -226,7 +243,7 @@ test size_worst_empty {no point is an error} -body {
 
 # tt, 27 C, VIN 1.8 V, 1 uA, 50 pF on the committed cell
 set point [dict get [::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6}] 1e-6]
-set sizes $::rimtune::size::hand
+set sizes [::rimtune::predict::cell_sizes cells/ldo.spice]
 set values [::rimtune::model::values $point $sizes 50e-12]
 
 # The model leaves out the start-up clamp, which is cut off at the operating

@@ -113,7 +113,7 @@ test opread_passives {Rc, the divider half and the MiM unit at tt against the ki
     package require rimtune
     set typical [dict get [::rimtune::spice::operating_points cells/ldo.spice tt 27 1.8 {1e-6}] 1e-6 passives]
     set high [dict get [::rimtune::spice::operating_points cells/ldo.spice ff 27 1.8 {1e-6} -passive high] 1e-6 passives]
-    list [expr {abs([dict get $typical rc] / [::rimtune::model::xhigh 0.35 38] - 1) < 0.002}] \
+    list [expr {abs([dict get $typical rc] / [::rimtune::model::xhigh 0.35 18] - 1) < 0.002}] \
         [expr {abs([dict get $typical rhalf] / [::rimtune::model::xhigh 1.41 270] - 1) < 0.002}] \
         [expr {abs([dict get $typical cunit] / [::rimtune::model::mim 22.2 22.2] - 1) < 0.002}] \
         [expr {[dict get $high rc] > 1.05 * [dict get $typical rc]}] \
