@@ -40,8 +40,8 @@
 * At the corner crossings some mismatch samples defeat all seven solves, at
 * reltol 1e-4, while the cell powers up to a sound point: sample 10 at ss,
 * -40 C with high passives, VIN 3.3 V and 1 uA on the extracted cell moved
-* VOUT 0.163 V in 20 us from the best of them. The eighth attempt solves
-* from the end of a settling transient (tests/dc.test). A node that
+* VOUT 0.163 V in 20 us from the best of them. The eighth and ninth
+* attempts solve from the end of a settling transient (tests/dc.test). A node that
 * can't be read counts as outside.
 * Where the steppings fail, ngspice ends with a short transient that can stop
 * before the cell has settled, so a transient of 20 us from the point must
@@ -63,7 +63,7 @@
 option reltol=1e-4 trtol=1
 
 let attempt = 1
-repeat 8
+repeat 9
   if attempt eq 2
     echo "note: operating point rejected, found again with gmin at 1e-10"
     option gmin=1e-10
@@ -93,13 +93,18 @@ repeat 8
     option gminsteps=1000
   end
 
-  * settled from the nodesets
-  * Where every solve ends on a false point, the cell settles from the
-  * nodesets for 250 us, as long as the start-up bench, and the nodesets are
+  * settled state
+  * Where every solve ends on a false point, the cell settles for 250 us
+  * from the nodesets, as long as the start-up bench, and the nodesets are
   * moved to its end state. The reset drops the stepping options of the
-  * attempts before and keeps the run's mismatch. The line and load benches
-  * change VIN or the load within the 250 us, so there the end state is only
-  * a start for the solve, which the checks below still judge.
+  * attempts before and keeps the run's mismatch. Where the solve from those
+  * nodesets still ends on a false point, the ninth attempt settles again,
+  * clears the stepping options, solves from the settled state itself and
+  * rests for 20 us before the solve below. Sample 9 at sf, -40 C, VIN 1.8 V
+  * and 1 uA on the trial cell of tests/dc.test needs the eighth, and sample
+  * 30 at sf, -40 C, VIN 3.3 V and 1 uA on the extracted cell the ninth. The
+  * line and load benches change VIN or the load within the 250 us, so there
+  * the state is only a start for the solve, which the checks still judge.
   if attempt eq 8
     echo "note: operating point rejected, found again from the end of a settling transient"
     tran 100n 250u 0 1u uic
@@ -112,6 +117,15 @@ repeat 8
     end
     reset
     option reltol=1e-4 trtol=1
+  end
+  if attempt eq 9
+    echo "note: operating point rejected, found again from the settled state itself"
+    tran 100n 250u 0 1u uic
+    option gminsteps=0
+    option srcsteps=0
+    option noopiter=0
+    op
+    tran 100n 20u
   end
   op
   set op_plot = $curplot

@@ -101,7 +101,7 @@ The dc, loop, step, line, load and PSRR benches include the same guard
 cell's named nodes in benches/ldo_nodes.inc. The res_xhigh_po segments have
 false DC solutions, some with VOUT and fb inside the rails and only the inner
 nodes far off them, so the guard judges every named node of the cell. A point
-is solved up to eight times at the benches' tolerances (reltol 1e-4), and the
+is solved up to nine times at the benches' tolerances (reltol 1e-4), and the
 options of the accepted attempt stay set for the bench's analyses, which
 solve the same point again. A change of reltol after the guard once let the
 load bench's transient converge on a point with VOUT at -4.3 V.
@@ -117,8 +117,10 @@ Attempt  Solver
 5        fixed gmin stepping of 100 steps, then source stepping
 6        source stepping alone in 1000 steps
 7        gmin stepping alone in 1000 steps (srcsteps=1)
-8        nodesets moved to the end of a 250 us transient from the
-         nodesets (uic), then a reset and op at the default options
+8        nodesets moved to the end of a 250 us transient (uic), then a
+         reset and op at the benches' tolerances
+9        a 250 us transient (uic), the stepping options cleared, an op
+         from its end state and a rest of 20 us, then the op
 =======  ===============================================================
 
 Attempt 2 came with the start-up clamp. At ff, -40 C, VIN 3.3 V and 1 uA on

@@ -17,7 +17,7 @@ The ports are listed in the table below.
 | EN   | input  | enable, VIN domain, active high |
 | VSS  | ground | ground |
 
-The cell is sized by `bin/rimtune size`, the Tcl package in rimtune/, from the specification dict specs/sensor_node.tcl, the template templates/ldo.spice and gm/ID tables that `bin/rimtune gmid` sweeps from the kit (LDO Hand Sizing, Section 9). Every size that carries current follows a rule from the specification's quiescent budget, VIN and load range, load capacitance and undershoot row, and each rule returns the hand sizing's size on the default specification (LDO Hand Sizing, Section 13). The layout is drawn whole by a Magic script from the sizes in the sized netlist. `make cell` copies a new sizing over the committed cells/ldo.spice, which the sign-off holds equal to the rebuilt one.
+The cell is sized by `bin/rimtune size`, the Tcl package in rimtune/, from the specification dict specs/sensor_node.tcl, the template templates/ldo.spice and gm/ID tables that `bin/rimtune gmid` sweeps from the kit (LDO Hand Sizing, Section 9). Every size that carries current follows a rule from the specification's quiescent budget, VIN and load range, load capacitance and undershoot row (LDO Hand Sizing, Section 13). The pass device must hold its load regulation at the transistor crossings too (ss at 125 C, sf and fs at -40 C and 125 C), and the OTA's tail grows with it, so the default specification draws a 100 um pass device and a 12 um tail where the hand sizing drew 50 um and 6 um (LDO Hand Sizing, Section 14). The layout is drawn whole by a Magic script from the sizes in the sized netlist. `make cell` copies a new sizing over the committed cells/ldo.spice, which the sign-off holds equal to the rebuilt one.
 
 The sizing also takes other specifications: VOUT from 1.0 V to 1.8 V with VREF at half of it (the template draws the divider as two equal halves), VIN up to 3.6 V, other load and capacitor ranges and quiescent budgets. The benches take VOUT, VREF and the step's two loads as parameters (`vout`, `vref`, `ilight`, `iheavy`), whose defaults are the sensor node's. `make family` sizes the six specifications of tests/cases/family_*.tcl and the default, runs the dc, loop and step benches on each schematic at tt, ss_cold and ff_hot over its own VIN and load range, and writes Specification Family (doc/family.rst).
 
@@ -39,7 +39,7 @@ Two commands build and test the project:
     make          # gm/ID tables, sizing of specs/sensor_node.tcl into build/cells/ldo.spice, and the LDO's views: build/ldo/ldo.mag, ldo.gds, ldo.lef
     make test     # tcltest cases; the last line reads "N passed, N failed"
 
-`make bench-size` times the tables and the sizing from nothing. `bin/rimtune size SPEC -jobs N` runs N ngspice processes at once (2 by default). `make family` (with `FAMILY_JOBS`, 2 by default) sizes and simulates the family, and fails when a row that a member misses is not listed on signoff/pending or a listed one is met. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3, and the pass-width study of Transient Path Study, Section 11.1. `make check-prediction` holds the model of rimtune/model.tcl against ngspice at every point of the phase_margin row, on the schematic and on the extracted netlist, and fails when a figure outside its target is not on signoff/pending or a listed one is inside; `make prediction` also writes LDO Prediction Report (doc/prediction.rst) and its Bode plot. Both store their runs in build/prediction and run them again only when the cell, the layout or the bench changes. `.ci/run` runs the tests, builds the views from a clean tree, runs the prediction check and the sign-off whole and prints signoff/pending. It does not run the study or write the report.
+`make bench-size` times the tables and the sizing from nothing. `bin/rimtune size SPEC -jobs N` runs N ngspice processes at once (2 by default). `make family` (with `FAMILY_JOBS`, 2 by default) sizes and simulates the family, and fails when a row that a member misses is not listed on signoff/pending or a listed one is met. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3, and the pass-width study of Transient Path Study, Section 11.1. `make crossings` (with `CROSSINGS_JOBS`, 2 by default) runs the dc bench with its 40 mismatch samples and the loop and step benches on the extracted cell at the eight corner crossings of signoff/crossings.toml, one `signoff sim` each, writes LDO Corner Crossings (doc/crossings.rst), and fails when a row missed at a crossing is not listed on signoff/pending as `rimtune:crossings:CORNER/ROW` or a listed one is met. sf_cold is also a corner of signoff/ldo.toml, so the sign-off runs every bench there. `make check-prediction` holds the model of rimtune/model.tcl against ngspice at every point of the phase_margin row, on the schematic and on the extracted netlist, and fails when a figure outside its target is not on signoff/pending or a listed one is inside; `make prediction` also writes LDO Prediction Report (doc/prediction.rst) and its Bode plot. Both store their runs in build/prediction and run them again only when the cell, the layout or the bench changes. `.ci/run` runs the tests, builds the views from a clean tree, runs the prediction check and the sign-off whole and prints signoff/pending. It does not run the study, the family or the crossings, or write the reports.
 
 ## 3. Sign-off
 
@@ -70,3 +70,4 @@ The whole `.ci/run` of that commit, on a clean clone with an empty HOME and rest
 | doc/prediction.rst       | LDO Prediction Report: each pole, zero, crossover and margin of the model beside ngspice, generated by `make prediction` |
 | doc/design_review.rst    | the project's table of the design-review findings and the cases of the second review |
 | doc/family.rst           | Specification Family: each member's sizes and rows against its own limits, generated by `make family` |
+| doc/crossings.rst        | LDO Corner Crossings: each row's worst figure at the eight corner crossings, generated by `make crossings` |
