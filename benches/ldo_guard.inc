@@ -99,10 +99,13 @@ repeat 9
   * moved to its end state. The reset drops the stepping options of the
   * attempts before and keeps the run's mismatch. Where the solve from those
   * nodesets still ends on a false point, the ninth attempt settles again,
-  * clears the stepping options, solves from the settled state itself and
-  * rests for 20 us before the solve below. Sample 9 at sf, -40 C, VIN 1.8 V
-  * and 1 uA on the trial cell of tests/dc.test needs the eighth, and sample
-  * 30 at sf, -40 C, VIN 3.3 V and 1 uA on the extracted cell the ninth. The
+  * clears the stepping options, solves from the settled state itself with
+  * up to 1000 Newton iterations and rests for 20 us before the solve below.
+  * Sample 9 at sf, -40 C, VIN 1.8 V and 1 uA on the trial cell of
+  * tests/dc.test needs the eighth, and sample 30 at sf, -40 C, VIN 3.3 V and
+  * 1 uA on the extracted cell the ninth. At fs, -40 C, VIN 3.3 V the solve
+  * from the settled state left the bias core off after the default 100
+  * iterations (sample 37 at 1 uA) and found the point within 1000. The
   * line and load benches change VIN or the load within the 250 us, so there
   * the state is only a start for the solve, which the checks still judge.
   if attempt eq 8
@@ -124,6 +127,7 @@ repeat 9
     option gminsteps=0
     option srcsteps=0
     option noopiter=0
+    option itl1=1000
     op
     tran 100n 20u
   end
@@ -140,6 +144,21 @@ repeat 9
       echo "note: $node at $&level V, outside the rails"
       let bad = 1
     end
+  end
+
+  * supply
+  * A false point can hold every named node within the rails while an inner
+  * node of a res_xhigh_po segment is off, so the current that the cell
+  * draws from VIN beyond the load (Iload at the point) must be positive and
+  * must come out the same from the solves below. At ss, -40 C with high
+  * passives, VIN 3.3 V and no load, source stepping on the extracted cell
+  * gave VOUT 1.20093 V with 18.3 uA drawn, and a second solve the same VOUT
+  * with 13.4 uA flowing into VIN, where a power-up draws 2.43 uA.
+  let quiescent = -1
+  let quiescent = -i(Vin) - @Iload[current]
+  if quiescent le 0
+    echo "note: the cell draws $&quiescent A from VIN beyond the load"
+    let bad = 1
   end
 
   * rest
@@ -168,12 +187,15 @@ repeat 9
   * solved again
   if bad eq 0
     set point = "$&v(vout)"
+    set drawn = "$&quiescent"
     repeat 2
       op
       let again = 1e9
       let again = abs(v(vout) - $point)
+      let moved = 1e9
+      let moved = abs(-i(Vin) - @Iload[current] - $drawn)
       let rails = v(vin) + 0.1
-      let bad = again gt 0.1m
+      let bad = (again gt 0.1m) | (moved gt 0.1u + 0.01 * abs($drawn))
       foreach node $cell_nodes
         let level = 1e9
         let level = v($node)
@@ -182,7 +204,7 @@ repeat 9
         end
       end
       if bad
-        echo "note: a second solve moved VOUT by $&again V or left a node outside the rails"
+        echo "note: a second solve moved VOUT by $&again V or the current by $&moved A, or left a node outside the rails"
         break
       end
     end

@@ -120,7 +120,8 @@ Attempt  Solver
 8        nodesets moved to the end of a 250 us transient (uic), then a
          reset and op at the benches' tolerances
 9        a 250 us transient (uic), the stepping options cleared, an op
-         from its end state and a rest of 20 us, then the op
+         from its end state with itl1=1000 and a rest of 20 us, then
+         the op
 =======  ===============================================================
 
 Attempt 2 came with the start-up clamp. At ff, -40 C, VIN 3.3 V and 1 uA on

@@ -332,14 +332,14 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor jobs} {
 }
 
 # The tail slews the pass gate after a load step, and the gate's charge grows
-# with the pass width, so the tail device widens with the pass device past
-# the hand sizing's width. It is never drawn narrower than the density rule
-# gives (LDO Hand Sizing, Section 13.3).
-proc ::rimtune::size::tail_width {rules sizes width} {
-    variable hand
-    set ratio [expr {max(1.0, double($width) / [dict get $hand MP_W])}]
+# with the pass width, so where the crossings widen the pass device past the
+# width of the load-regulation choice the tail device widens by the same
+# ratio. It is never drawn narrower than the density rule gives (LDO Hand
+# Sizing, Section 14.2).
+proc ::rimtune::size::tail_width {rules sizes ratio} {
+    set ratio [expr {max(1.0, double($ratio))}]
     set drawn [number [round_up [expr {[dict get $sizes MT_W] * $ratio}] [dict get $rules pass_grid]]]
-    say "tail: %s um for a %s um pass device, %.2f times the hand sizing's gate" $drawn [number $width] $ratio
+    say "tail: %s um, %.2f times the density rule's for the pass device's widening at the crossings" $drawn $ratio
     dict set sizes MT_W $drawn
     return $sizes
 }
@@ -903,6 +903,7 @@ proc ::rimtune::size::run {spec_path template output args} {
     dict set sizes RD_L [divider $spec $rules]
     set floor [pass_floor $spec $rules $option(-gmid)]
     lassign [pass_width $spec $rules $sizes $template $option(-work) $floor $option(-jobs)] width crossing below holding runs
+    set crossing_from $width
     lassign [crossing_width $spec $rules $sizes $template $option(-work) $holding $width $option(-jobs)] wide
     if {$wide != $width && $crossing ne ""} {
         say "pass: widened to %s um for the crossings, %s twice the 10 mV width" [number $wide] \
@@ -917,7 +918,7 @@ proc ::rimtune::size::run {spec_path template output args} {
     set points [lindex [dict get $runs $width] 1]
     dict set sizes MP_W $width
     dict set sizes MP_NF [fingers $rules $width]
-    set sizes [tail_width $rules $sizes $width]
+    set sizes [tail_width $rules $sizes [expr {double($wide) / $crossing_from}]]
 
     # pair and mirror against the offset, at ss, -40 C and the lightest load
     set point [dict get $points [dict get $spec iload_min]]

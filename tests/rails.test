@@ -10,13 +10,19 @@ set guard_lines {
     ".include $ROOT/benches/ldo_guard.inc"
 }
 
-# toy cell whose nodes are held by sources, dtail by a pwl; a node given
-# no level is listed but left out of the cell
+# toy cell whose nodes are held by sources, dtail by a pwl, and which draws
+# 3 uA from VIN through a resistor (-supply gives another) beside a 1 uA
+# load; a node given no level is listed but left out of the cell
 proc run_guard {args} {
     global root
     set guard $root/benches/ldo_guard.inc
     if {[lindex $args 0] eq "-guard"} {
         set guard [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set supply 600k
+    if {[lindex $args 0] eq "-supply"} {
+        set supply [lindex $args 1]
         set args [lrange $args 2 end]
     }
     set levels [dict merge {vout 1.2 fb 0.6 gate 0.8 rcc 0.8 da 0.8 tail 0.45 dtail {0.45}
@@ -34,8 +40,10 @@ proc run_guard {args} {
         "Vin  vin  0 {vdd}" \
         "Vout vout 0 [dict get $levels vout]" \
         "Vsns vsns vout 0" \
+        "Iload vout 0 1u" \
         "Xdut vin ldo_toy" \
         ".subckt ldo_toy vin" \
+        "Rsupply vin 0 $supply" \
         {*}$sources \
         ".ends" \
         ".control" \
@@ -70,6 +78,19 @@ test guard_fb_high {feedback node just above VIN plus 0.1 V fails} -body {
 
 test guard_fb_low {feedback node just below -0.1 V fails} -body {
     run_guard vout 0 fb -0.11
+} -result {1 1 0}
+
+# supply: the current drawn from VIN beyond the load
+test guard_supply_inside {a cell that draws 0.1 uA beyond the load passes} -body {
+    run_guard -supply 1.6364meg
+} -result {0 0 1}
+
+test guard_supply_none {a cell that draws less than its load fails} -body {
+    run_guard -supply 1e13
+} -result {1 1 0}
+
+test guard_supply_reversed {a cell that pushes current into VIN fails} -body {
+    run_guard -supply -600k
 } -result {1 1 0}
 
 # inner nodes, as in the false point of sample 612270194

@@ -190,12 +190,12 @@ test size_hand_cell {the hand sizing types out its own cell} -body {
     expr {[lrange [split $text \n] 1 end] eq [lrange [split $committed \n] 1 end]}
 } -result 1
 
-test size_tail_width {the tail follows a pass device past 50 um on a 0.5 um grid and never narrows} -body {
+test size_tail_width {the tail follows the crossings' widening on a 0.5 um grid and never narrows} -body {
     set hand $::rimtune::size::hand
-    lmap width {100 75 50.5 30} {
-        dict get [::rimtune::size::tail_width $rules $hand $width] MT_W
+    lmap ratio {2 1.5 1.01 1 0.6} {
+        dict get [::rimtune::size::tail_width $rules $hand $ratio] MT_W
     }
-} -output * -match glob -result {12 9 6.5 6}
+} -output * -match glob -result {12 9 6.5 6 6}
 
 test size_crossing_worst {the largest regulation is the worst in either order} -body {
     list [::rimtune::size::crossing_worst {{sf -40} 3.32 {ss 125} 1.1}] \
