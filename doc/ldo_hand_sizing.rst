@@ -2017,8 +2017,10 @@ crossing width      From the width that the load regulation at ss, -40 C gives,
                     iload_min to iload_max at vin_min at ss, 125 C and at sf
                     and fs, -40 C and 125 C. A width whose point is refused
                     there, as off its target, does not hold it.
-tail width          XMT grows by the pass width over the hand sizing's 50 um,
-                    on a 0.5 um grid, and is never drawn narrower than the
+tail width          XMT grows by the ratio of the drawn pass width to the
+                    width that the load-regulation and load-step rules of
+                    Sections 13.3 and 13.4 give without the crossings, on a
+                    0.5 um grid, and is never drawn narrower than the
                     density rule of Section 13.1 gives.
 ==================  ===========================================================
 
@@ -2029,7 +2031,16 @@ the cell of 77d588c with the pass device at 100 um in 20 fingers
 (``signoff sim signoff/crossings.toml dc --schematic --corner sf_cold``,
 1.2008 V at 1 uA and 1.1975 V at 200 uA), which is the comparison of the
 sizing's figure with a second simulation. The tail rule then draws XMT at
-12 um.
+12 um, twice the 6 um of the density rule, because the crossings doubled
+the pass width. A first form of the rule scaled the tail with the pass width
+over the hand sizing's 50 um, which also widened the tail of the family's
+heavier members, whose pass devices are wide for their load and not for the
+crossings. Their doubled gm left no compensation that held the margin, and
+the heavy-load and 1.5 V members stopped in the sizing. A second form took
+the ratio to the width of the load-regulation choice alone, and the
+low-power member, whose load-step rule draws 15 um from a 7.5 um choice
+with or without the crossings, got a doubled tail and 107.6 mV against its
+100 mV undershoot row (ff_hot, VIN 1.8 V, 0 pF, schematic).
 
 The tail rule came from the undershoot. The sizing first drew 100 um with
 the 6 um tail and five sense squares, and the sign-off run of that cell

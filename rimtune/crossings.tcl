@@ -179,8 +179,8 @@ proc ::rimtune::crossings::report {results commit command} {
         "" \
         "The locked corners set the transistors and the passives together. The" \
         "crossings below set the two transistor types against each other and the" \
-        "passives against the transistors, at VIN 1.8 V in the corner and at the" \
-        "VIN of each row's points. The extracted cell of commit $commit was run" \
+        "passives against the transistors, each at the VIN, load and capacitor" \
+        "points of its rows. The extracted cell of commit $commit was run" \
         "with the dc, loop and step benches at each crossing, and the dc bench over" \
         "the 40 fixed-seed mismatch samples of the vout_mismatch row, by" \
         "``$command`` (configuration signoff/crossings.toml, which adds the" \
@@ -193,21 +193,21 @@ proc ::rimtune::crossings::report {results commit command} {
     lappend lines {*}[::rimtune::predict::table "The eight crossings are listed below." {Corner Setting} $rows]
 
     lappend lines "2 Worst figure of each row" "--------------------------" ""
-    lappend lines "Each row's worst figure at each crossing, with its point, is listed below." \
-        "Status is met, missed, or unmeasured where a run gave no value." ""
+    lappend lines "Status is met, missed, or unmeasured where a run gave no value. A row" \
+        "that is not met stands on signoff/pending with its reason." ""
     set rows {}
     dict for {corner judged} $results {
         foreach row $judged {
             if {[dict get $row status] eq "unmeasured"} {
-                lappend rows [list $corner [dict get $row name] "" "" \
-                    "[dict get $row failed] of [dict get $row runs] runs without a value" unmeasured]
+                lappend rows [list $corner [dict get $row name] "none" "" \
+                    "[dict get $row failed] of [dict get $row runs] runs, first [dict get $row where]" unmeasured]
             } else {
                 lappend rows [list $corner [dict get $row name] [dict get $row worst] [dict get $row unit] \
                     [dict get $row where] [dict get $row status]]
             }
         }
     }
-    set caption "The figures are those that signoff sim printed for each run."
+    set caption "Each row's worst figure at each crossing, as signoff sim printed it, is listed below."
     lappend lines {*}[::rimtune::predict::table $caption {Corner Row Worst Unit Where Status} $rows]
 
     lappend lines "3 Worst over the crossings" "--------------------------" ""

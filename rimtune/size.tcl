@@ -333,8 +333,8 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor jobs} {
 
 # The tail slews the pass gate after a load step, and the gate's charge grows
 # with the pass width, so where the crossings widen the pass device past the
-# width of the load-regulation choice the tail device widens by the same
-# ratio. It is never drawn narrower than the density rule gives (LDO Hand
+# width that the load-regulation and load-step rules give without them, the
+# tail device widens by the same ratio. It is never drawn narrower than the density rule gives (LDO Hand
 # Sizing, Section 14.2).
 proc ::rimtune::size::tail_width {rules sizes ratio} {
     set ratio [expr {max(1.0, double($ratio))}]
@@ -903,7 +903,9 @@ proc ::rimtune::size::run {spec_path template output args} {
     dict set sizes RD_L [divider $spec $rules]
     set floor [pass_floor $spec $rules $option(-gmid)]
     lassign [pass_width $spec $rules $sizes $template $option(-work) $floor $option(-jobs)] width crossing below holding runs
-    set crossing_from $width
+    # the load step's width without the crossings, against which the tail
+    # follows the crossings' widening
+    set unwidened [step_width $spec $rules $sizes $option(-gmid) $holding $width]
     lassign [crossing_width $spec $rules $sizes $template $option(-work) $holding $width $option(-jobs)] wide
     if {$wide != $width && $crossing ne ""} {
         say "pass: widened to %s um for the crossings, %s twice the 10 mV width" [number $wide] \
@@ -918,7 +920,7 @@ proc ::rimtune::size::run {spec_path template output args} {
     set points [lindex [dict get $runs $width] 1]
     dict set sizes MP_W $width
     dict set sizes MP_NF [fingers $rules $width]
-    set sizes [tail_width $rules $sizes [expr {double($wide) / $crossing_from}]]
+    set sizes [tail_width $rules $sizes [expr {double($width) / $unwidened}]]
 
     # pair and mirror against the offset, at ss, -40 C and the lightest load
     set point [dict get $points [dict get $spec iload_min]]
