@@ -457,3 +457,60 @@ that each brought.
      - None. A figure that depends on the attempt that the guard accepted by
        up to 4 % (the overshoot above) stays a property of the guard.
      - open; no test holds a figure against the attempt that found it
+
+5 Findings of the corner crossings
+==================================
+
+Findings 24 and 25 of Design review of the architecture plan came from runs
+of the extracted cell of commit 54ad6f2 at eight corners outside the locked
+table. Findings 19 to 23 of the same review concern the oscillator, the
+sequencer and the model, and come with those blocks. Both findings below
+were mended as the table says, and the crossings now run with ``make
+crossings`` (LDO Corner Crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 26 30 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Change
+     - Covered by
+   * - 24
+     - VOUT misses its row at sf, -40 C
+     - VIN 1.8 V and 200 uA: 1.1314 V extracted and 1.1376 V on the
+       schematic of 77d588c, the pass gate at 0.404 V on a tail of 0.393 V,
+       so the OTA had reached its floor; sf, 125 C gave 1.1773 V extracted.
+     - The pass device must hold the sizing's load regulation at ss, 125 C
+       and at sf and fs, -40 C and 125 C, which draws 100 um in place of
+       50 um, and the tail follows that widening, 12 um in place of 6 um
+       (LDO Hand Sizing, Section 14). sf_cold is kept as a corner of
+       signoff/ldo.toml, and the pass_half_width fault now fails the
+       load_regulation row there.
+     - the sign-off run's vout and load_regulation rows at sf_cold; make
+       crossings gives 1.19851 V at sf, -40 C, VIN 1.8 V and 200 uA (LDO
+       Corner Crossings of c37876c)
+   * - 25
+     - mismatch samples at the crossings give no value
+     - The guard refused samples at ss, -40 C with high passives, at sf and
+       at fs, -40 C. Eleven refused samples of the cells of 77d588c, of a
+       trial cell and of the mended cell were powered up by a VIN ramp in
+       their own run folders, and each settles to a point inside the row
+       and holds it to the end of the ramp, so the search was at fault, not
+       the cell. Sample 10 at ss,
+       -40 C with high passives, VIN 3.3 V and 1 uA moved VOUT 0.163 V in
+       20 us from the best of seven solves.
+     - An eighth attempt moves the nodesets to the end of a 250 us settling
+       transient, a ninth solves from the settled state itself with up to
+       1000 iterations, and every point must draw current from VIN beyond
+       the load and the same current on every solve (Sign-off Budget,
+       Section 4). Two samples at ff, -40 C with low passives and VIN 3.3 V
+       (31 at 1 uA, 19 at 200 uA) are still refused, where a VIN ramp gives
+       1.21038 V and 1.18648 V, and at ss, -40 C with high passives, VIN
+       3.3 V and no load the guard accepts a point that draws 18.30 uA,
+       where a ramp draws 2.43 uA. Both stand on signoff/pending.
+     - tests/dc.test (dc_sample_against_powerup, sample 9 of the trial cell
+       at sf, -40 C); tests/rails.test (guard_supply_*); the vout_mismatch
+       row of make crossings, every sample measured at seven of the eight
+       crossings and all but two at ff_cold_rclow

@@ -2102,6 +2102,33 @@ XMK8          40 um, 20 fingers   80 um, 40 fingers
 XMK13         20 um, 10 fingers   40 um, 20 fingers
 ============  ==================  ==================
 
-The cell holds every row of the locked table and of the project at the nine
-locked corners and at sf_cold, which signoff/ldo.toml keeps as a corner
-(LDO Corner Crossings gives the other seven crossings).
+The loop-isolation study of Section 12.3 (``tclsh
+benches/study/loop_isolation.tcl`` at commit 197bc59) now finds a point at
+all 108 points in all three copies. With the transient path and the clamp
+opened the margin rises by up to 12.48 deg (ss_hot, 1 uA, 0 pF, VIN 3.3 V),
+past the criterion's 10 deg, against 9.37 deg for the cell of 77d588c,
+because the ten sense squares load VOUT more than six did. The drawn cell
+keeps 57.24 deg at worst, and with Rc shorted 8 of the 108 points fall below
+45 deg (39.68 deg at worst), so the Rc-shorted fault still fails the
+phase_margin row.
+
+The cell holds every row of the locked table and of the project after
+extraction at the nine locked corners and at sf_cold, which signoff/ldo.toml
+keeps as a corner (sign-off run of commit c37876c, 15 of 15 spec items on two
+cores; LDO Corner Crossings gives the other seven crossings).
+
+14.4 Family
+-----------
+
+With both rules every member of Specification Family sizes again (make
+family at commit 197bc59). The crossings widened the pass devices of the
+sensor node (50 um to 100 um) and of the heavy-load member (from the load
+step's 300 um to 500 um, tail 1.67 times). The 1.5 V and wide-VIN members
+were widened too, to 150 um and 25 um, but their load-step rule draws 200 um
+and 25 um with or without the crossings, so their tails stay. The
+low-power member's tail grew 1.2 times, because the crossings took its pass
+device from the load step's 12.5 um to 15 um. Every row of every
+member is met but one: at ss_cold, VIN 3.3 V and no load the heavy-load
+member gives no figure, because every solve of the guard pushes current
+into VIN, which the guard now refuses, while a VIN ramp draws 8.88 uA. It
+stands on signoff/pending.

@@ -8,7 +8,7 @@ namespace eval ::rimtune::table {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # corners of the table, in its order
-    variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_cold_rclow ff_hot_rchigh}
+    variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_cold_rclow ff_hot_rchigh sf_cold}
 
     # columns: row of values.csv, heading, unit
     variable columns {

@@ -85,9 +85,11 @@ test family_clamp {the clamp pull-up carries 1.15 times Cc at 1.5 V/us on a 5-un
     list [expr {[lindex [dict get $sized XMK8] 2] == $units}] [expr {[lindex [dict get $sized XMK13] 2] * 2 >= $units}]
 } -result {1 1}
 
-test family_widths_kept {a smaller bias current keeps the hand sizing's tail and mirror widths} -body {
+# The load step alone draws 12.5 um and the crossings 15 um, so the tail is
+# drawn 1.2 times the hand sizing's 6 um.
+test family_widths_kept {a smaller bias current keeps the mirror widths, and the tail follows the crossings} -body {
     list [lindex [dict get $sized XMT] 0] [lindex [dict get $sized XMB3] 0] [lindex [dict get $sized XMB4] 2]
-} -result {6 4 4}
+} -result {7.5 4 4}
 
 # ------------------------------------------------------------------------------
 # Schematic bench
