@@ -60,10 +60,7 @@ proc ::rimtune::crossings::read_run {path} {
     if {![file readable $path]} {
         error "crossings: $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines [split [string trimright $text] \n]
+    set lines [split [string trimright [::rimtune::predict::read_text $path]] \n]
     if {![regexp {^exit (\d+)$} [lindex $lines end] -> status]} {
         error "crossings: $path does not end with the exit status of signoff sim"
     }

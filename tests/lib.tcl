@@ -15,42 +15,19 @@ source [file join $root rimtune ngspice.tcl]
 # go last, because ngspice keeps the last value of a parameter and the deck
 # sets its own defaults, and $ROOT names the project as it does under signoff.
 proc run_deck_on {cell deck corner temp args} {
-    global env root
-    set dir [makeDirectory ngspice_[clock clicks]]
-    set handle [open $deck]
-    set lines [split [string map [list {$ROOT} $root] [read $handle]] \n]
-    close $handle
+    global env
     set header [list \
         ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
         ".temp $temp" \
         ".include [file normalize $cell]"]
-    set body [lrange $lines 1 end]
-    set last [lsearch -regexp -nocase [lreverse $body] {^\s*\.end\s*$}]
-    if {$last < 0} { error "$deck has no .end line" }
-    set last [expr {[llength $body] - 1 - $last}]
-    foreach {name value} $args { set body [linsert $body $last ".param $name=$value"] }
-    set out [file join $dir run.sp]
-    set handle [open $out w]
-    puts $handle [join [concat [lrange $lines 0 0] $header $body] \n]
-    close $handle
-    ::rimtune::ngspice::spiceinit $dir
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
-    removeDirectory [file tail $dir]
-    return [list $status $output]
+    return [run_with_header $header $deck $args]
 }
 
 # Deck on a cell at one mismatch sample, with the header that signoff writes
 # for a sample: the continuous models with the mismatch switch on and the
 # sample's seed. Returns {status output}.
 proc run_sample_on {cell deck process temp seed args} {
-    global env root
-    set dir [makeDirectory sample_[clock clicks]]
-    set handle [open $deck]
-    set lines [split [string map [list {$ROOT} $root] [read $handle]] \n]
-    close $handle
+    global env
     set kit $env(PDK_ROOT)/sky130A/libs.tech/combined
     set header [list ".param MC_MM_SWITCH=1" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
         ".param process_mc_factor=1" ".param mismatch_factor=1" \
@@ -63,11 +40,21 @@ proc run_sample_on {cell deck process temp seed args} {
     lappend header ".include $kit/corners/$process.spice" ".include $kit/corners/$process/specialized_cells.spice" \
         ".include $kit/rescap/res_typical__cap_typical.spice" ".include $kit/rescap/res_typical__cap_typical__lin.spice" \
         ".option seed=$seed" ".temp $temp" ".include [file normalize $cell]"
+    return [run_with_header $header $deck $args]
+}
+
+# deck after its title line and the header, with the parameters before .end
+proc run_with_header {header deck parameters} {
+    global root
+    set dir [makeDirectory ngspice_[clock clicks]]
+    set handle [open $deck]
+    set lines [split [string map [list {$ROOT} $root] [read $handle]] \n]
+    close $handle
     set body [lrange $lines 1 end]
     set last [lsearch -regexp -nocase [lreverse $body] {^\s*\.end\s*$}]
     if {$last < 0} { error "$deck has no .end line" }
     set last [expr {[llength $body] - 1 - $last}]
-    foreach {name value} $args { set body [linsert $body $last ".param $name=$value"] }
+    foreach {name value} $parameters { set body [linsert $body $last ".param $name=$value"] }
     set out [file join $dir run.sp]
     set handle [open $out w]
     puts $handle [join [concat [lrange $lines 0 0] $header $body] \n]
