@@ -281,3 +281,26 @@ samples 612270096 (1 uA, 3.3 V) at 1.18968 V against 1.18988 V, 612270165
 (1 uA, 3.3 V) at 1.21674 V against 1.21695 V, 612270103 (200 uA, 1.8 V) at
 1.19972 V against 1.19982 V and 612270130 (200 uA, 3.3 V) at 1.19519 V
 against 1.19535 V. The other 849 runs were not powered up.
+
+5 Kept crossing
+===============
+
+The corner sf_cold (sf, -40 C) is kept in signoff/ldo.toml since the
+crossing mend (LDO Hand Sizing, Section 14), so every bench runs there too.
+Its cost was measured on the run of ``.ci/run`` of commit 0129fbe on a clean
+clone with an empty HOME, on cores 0 and 1, which took 2095 s in all and
+ended SIGNOFF PASS. The table below gives the spec check's share, from
+``tclsh benches/budget.tcl build/signoff/ldo/spec`` and the times of the
+runs at sf_cold.
+
+==================================  ============  ============
+Part                                Runs          Seconds
+==================================  ============  ============
+spec check, wall clock              650           924
+every run, added up                 650           1819
+runs at sf_cold, added up           49            217
+faults check, wall clock            3 faults      186
+==================================  ============  ============
+
+The runs at sf_cold are 12 % of the spec check, about 110 s of its wall
+clock on two cores. The ring bench takes 1056 s of the 1819 s, 8.8 s a run.
