@@ -147,13 +147,15 @@ repeat 9
   end
 
   * supply
-  * A false point can hold every named node within the rails while an inner
-  * node of a res_xhigh_po segment is off, so the current that the cell
-  * draws from VIN beyond the load (Iload at the point) must be positive and
-  * must come out the same from the solves below. At ss, -40 C with high
+  * A false point can hold every node within the rails and VOUT on its
+  * target with a wrong supply current, so the current that the cell draws
+  * from VIN beyond the load (Iload at the point) must be positive and must
+  * come out the same from the solves below. At ss, -40 C with high
   * passives, VIN 3.3 V and no load, source stepping on the extracted cell
   * gave VOUT 1.20093 V with 18.3 uA drawn, and a second solve the same VOUT
-  * with 13.4 uA flowing into VIN, where a power-up draws 2.43 uA.
+  * with 13.4 uA flowing into VIN, where a power-up draws 2.43 uA. A point
+  * that draws too much on every solve still passes, as a later attempt
+  * there does with 18.3 uA (signoff/pending).
   let quiescent = -1
   let quiescent = -i(Vin) - @Iload[current]
   if quiescent le 0

@@ -334,8 +334,8 @@ proc ::rimtune::size::pass_width {spec rules sizes template work floor jobs} {
 # The tail slews the pass gate after a load step, and the gate's charge grows
 # with the pass width, so where the crossings widen the pass device past the
 # width that the load-regulation and load-step rules give without them, the
-# tail device widens by the same ratio. It is never drawn narrower than the density rule gives (LDO Hand
-# Sizing, Section 14.2).
+# tail device widens by the same ratio. It is never drawn narrower than the
+# density rule gives (LDO Hand Sizing, Section 14.2).
 proc ::rimtune::size::tail_width {rules sizes ratio} {
     set ratio [expr {max(1.0, double($ratio))}]
     set drawn [number [round_up [expr {[dict get $sizes MT_W] * $ratio}] [dict get $rules pass_grid]]]
@@ -348,7 +348,7 @@ proc ::rimtune::size::tail_width {rules sizes ratio} {
 # regulation at vin_min within the limit at every transistor crossing of
 # pass_crossings as well, two widths to a round. At the kit's sf corner the
 # pass device is at its weakest and the native pair at its fastest, so the
-# OTA's floor there sets the width (LDO Hand Sizing, Section 13.3). Returns
+# OTA's floor there sets the width (LDO Hand Sizing, Section 14). Returns
 # the width, its worst crossing and regulation, and the widths refused.
 proc ::rimtune::size::crossing_width {spec rules sizes template work holding chosen jobs} {
     set points [list [dict get $spec iload_min] [dict get $spec iload_max]]
@@ -381,6 +381,9 @@ proc ::rimtune::size::crossing_width {spec rules sizes template work holding cho
             set failed {}
             foreach {process temperature} [dict get $rules pass_crossings] {
                 lassign [dict get $runs "$width $process $temperature"] status result
+                if {$status && ![string match "*rejected*" $result]} {
+                    error "size: pass width $width um at $process, $temperature C: [lindex [split $result \n] 0]"
+                }
                 if {$status} {
                     set failed [list $process $temperature [lindex [split $result \n] 0]]
                     break
@@ -390,8 +393,8 @@ proc ::rimtune::size::crossing_width {spec rules sizes template work holding cho
                 lappend table "$process $temperature" [expr {abs($light - $heavy) * 1e3}]
             }
 
-            # A point refused as off its target is a width that does not
-            # regulate there, as in pass_width.
+            # A point refused as off its target or outside the rails is a
+            # width that does not regulate there; any other failure stops.
             if {$failed ne ""} {
                 lassign $failed process temperature reason
                 say "pass %5s um: no valid operating point at %s, %s C (%s)" $width $process $temperature $reason
