@@ -118,7 +118,8 @@ family: $(TABLES)
 # Each crossing and bench is one signoff sim of the extracted cell, whose
 # output ends with its exit status: 1 where a row is missed, which the report
 # judges against signoff/pending. The dc bench runs the 40 mismatch samples.
-CROSSINGS      := sf_cold sf_hot fs_cold fs_hot ss_cold_rchigh ss_hot_rchigh ff_cold_rclow ff_hot_rclow
+# The crossings are those of the report, read when the target runs.
+CROSSINGS       = $(shell echo 'lappend auto_path .; package require rimtune; puts [dict keys $$::rimtune::crossings::crossings]' | tclsh)
 CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
@@ -126,6 +127,7 @@ CROSSINGS_JOBS ?= 2
 crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	test -n "$(CROSSINGS)"
 	for corner in $(CROSSINGS); do \
 	    for bench in dc loop step; do \
 	        samples=$$(test $$bench = dc || echo "--samples 0"); \

@@ -348,8 +348,7 @@ proc ::rimtune::size::tail_width {rules sizes ratio} {
 # regulation at vin_min within the limit at every transistor crossing of
 # pass_crossings as well, two widths to a round. At the kit's sf corner the
 # pass device is at its weakest and the native pair at its fastest, so the
-# OTA's floor there sets the width (LDO Hand Sizing, Section 14). Returns
-# the width, its worst crossing and regulation, and the widths refused.
+# OTA's floor there sets the width (LDO Hand Sizing, Section 14).
 proc ::rimtune::size::crossing_width {spec rules sizes template work holding chosen jobs} {
     set points [list [dict get $spec iload_min] [dict get $spec iload_max]]
     set limit [expr {[dict get $rules pass_regulation] * [dict get $spec vout] * 1e3}]
@@ -359,7 +358,6 @@ proc ::rimtune::size::crossing_width {spec rules sizes template work holding cho
             lappend widths $width
         }
     }
-    set refused {}
     set best {}
     for {set index 0} {$index < [llength $widths]} {incr index 2} {
         set round [lrange $widths $index $index+1]
@@ -390,7 +388,7 @@ proc ::rimtune::size::crossing_width {spec rules sizes template work holding cho
                 }
                 set light [dict get $result [lindex $points 0] nodes VOUT]
                 set heavy [dict get $result [lindex $points 1] nodes VOUT]
-                lappend table "$process $temperature" [expr {abs($light - $heavy) * 1e3}]
+                lappend table [list "$process $temperature" [expr {abs($light - $heavy) * 1e3}]]
             }
 
             # A point refused as off its target or outside the rails is a
@@ -398,44 +396,25 @@ proc ::rimtune::size::crossing_width {spec rules sizes template work holding cho
             if {$failed ne ""} {
                 lassign $failed process temperature reason
                 say "pass %5s um: no valid operating point at %s, %s C (%s)" $width $process $temperature $reason
-                lappend refused $width
                 continue
             }
-            lassign [crossing_worst $table] where regulation
+            lassign [::rimtune::crossings::worst $table max] where regulation
             say "pass %5s um: load regulation %.2f mV at %s C, the worst crossing" $width $regulation \
                 [join $where ", "]
             if {$best eq "" || $regulation < [lindex $best 2]} {
                 set best [list $width $where $regulation]
             }
             if {$regulation <= $limit} {
-                return [list $width $where $regulation $refused]
+                return $width
             }
-            lappend refused $width
         }
     }
     if {$best eq ""} {
-        error "size: no trial width from $chosen um up to check at the crossings"
+        error "size: no trial width from $chosen um up has a valid operating point at every crossing"
     }
     error [format "size: no trial width keeps load regulation within %g mV at every crossing;\
         the best is %.2f mV at %s um (%s C)" $limit [lindex $best 2] [number [lindex $best 0]] \
         [join [lindex $best 1] ", "]]
-}
-
-# crossing and regulation of the largest regulation in a table of pairs
-proc ::rimtune::size::crossing_worst {table} {
-    if {[llength $table] == 0 || [llength $table] % 2} {
-        error "size: no crossing to judge"
-    }
-    set worst {}
-    foreach {where regulation} $table {
-        if {![string is double -strict $regulation]} {
-            error "size: regulation '$regulation' at $where is no number"
-        }
-        if {$worst eq "" || $regulation > [lindex $worst 1]} {
-            set worst [list $where $regulation]
-        }
-    }
-    return $worst
 }
 
 # Choice of the pass width from a table of width and load regulation (mV):
@@ -909,7 +888,7 @@ proc ::rimtune::size::run {spec_path template output args} {
     # the load step's width without the crossings, against which the tail
     # follows the crossings' widening
     set unwidened [step_width $spec $rules $sizes $option(-gmid) $holding $width]
-    lassign [crossing_width $spec $rules $sizes $template $option(-work) $holding $width $option(-jobs)] wide
+    set wide [crossing_width $spec $rules $sizes $template $option(-work) $holding $width $option(-jobs)]
     if {$wide != $width && $crossing ne ""} {
         say "pass: widened to %s um for the crossings, %s twice the 10 mV width" [number $wide] \
             [expr {$wide < 2 * $crossing ? "below" : "NOT below"}]

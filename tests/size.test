@@ -197,16 +197,6 @@ test size_tail_width {the tail follows the crossings' widening on a 0.5 um grid 
     }
 } -output * -match glob -result {12 9 6.5 6 6}
 
-test size_crossing_worst {the largest regulation is the worst in either order} -body {
-    list [::rimtune::size::crossing_worst {{sf -40} 3.32 {ss 125} 1.1}] \
-        [::rimtune::size::crossing_worst {{ss 125} 1.1 {sf -40} 3.32}]
-} -result {{{sf -40} 3.32} {{sf -40} 3.32}}
-
-test size_crossing_garbled {a garbled regulation and an empty table fail} -body {
-    list [catch {::rimtune::size::crossing_worst {{sf -40} 3.3.2}} message] $message \
-        [catch {::rimtune::size::crossing_worst {}} message] $message
-} -result {1 {size: regulation '3.3.2' at sf -40 is no number} 1 {size: no crossing to judge}}
-
 # ------------------------------------------------------------------------------
 # Template
 # ------------------------------------------------------------------------------
