@@ -2129,6 +2129,7 @@ and 25 um with or without the crossings, so their tails stay. The
 low-power member's tail grew 1.2 times, because the crossings took its pass
 device from the load step's 12.5 um to 15 um. Every row of every
 member is met but one: at ss_cold, VIN 3.3 V and no load the heavy-load
-member gives no figure, because every solve of the guard pushes current
-into VIN, which the guard now refuses, while a VIN ramp draws 8.88 uA. It
+member gives no figure, because the guard's attempts end outside the rails,
+off rest, or on points that push current into VIN, which the guard now
+refuses, while a VIN ramp draws 8.88 uA. It
 stands on signoff/pending.
