@@ -139,5 +139,21 @@ crossings: layout
 	done
 	bin/rimtune crossings -folder build/crossings -commit $$(git rev-parse --short HEAD)
 
+# ------------------------------------------------------------------------------
+# Cc trend study
+# ------------------------------------------------------------------------------
+
+# The study runs on the schematic. The check runs its reduced set (tt,
+# VIN 1.8 V, 200 uA) and writes no report.
+CC_TREND_JOBS ?= 2
+
+.PHONY: cc-trend check-cc-trend
+
+cc-trend:
+	bin/rimtune cc-trend -jobs $(CC_TREND_JOBS) -commit $$(git rev-parse --short HEAD)
+
+check-cc-trend:
+	bin/rimtune cc-trend -reduced -jobs $(CC_TREND_JOBS)
+
 clean:
 	rm -rf build spec

@@ -12,6 +12,7 @@ proc ::rimtune::main {arguments} {
     set usage "usage: rimtune gmid ?-out DIR? ?-jobs N? | rimtune size ?SPEC? ?-out CELL? ?-gmid DIR? ?-jobs N? | rimtune table ?VALUES? -commit ID ?-out FILE? | rimtune prediction -commit ID | rimtune check-prediction"
     append usage " | rimtune family ?-members SPECS? ?-jobs N? -commit ID ?-out FILE?"
     append usage " | rimtune crossings ?-folder DIR? -commit ID ?-out FILE?"
+    append usage " | rimtune cc-trend ?-reduced? ?-jobs N? -commit ID ?-out FILE?"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     switch -- $command {
@@ -96,6 +97,22 @@ proc ::rimtune::main {arguments} {
             }
             set status [::rimtune::crossings::run -folder $option(folder) -commit $option(commit) \
                 -out $option(out) -pending $option(pending)]
+            if {$status} {
+                exit $status
+            }
+        }
+        cc-trend {
+            set options {{folder.arg build/cc_trend "runs of the study"} {jobs.arg 2 "corners at once"}
+                         {reduced "the check's reduced set, without the report"} {commit.arg "" "commit of the runs"}
+                         {out.arg doc/cc_trend.rst "report"} {plot.arg doc/cc_trend.png "plot"}
+                         {pending.arg signoff/pending "pending list"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune cc-trend: unexpected argument '[lindex $arguments 0]'"
+            }
+            set status [::rimtune::cc_trend::run -folder $option(folder) -jobs $option(jobs) \
+                -reduced $option(reduced) -commit $option(commit) -out $option(out) -plot $option(plot) \
+                -pending $option(pending)]
             if {$status} {
                 exit $status
             }
