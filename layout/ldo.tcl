@@ -448,16 +448,16 @@ set status [catch {
     set unit_gap  [u 0.6]
     set mim_gap   [u 1.6]
 
-    # common centroid rows
-    set pair_rows {}
-    if {$has_pair} {
-        set device_a [dict get $by_name XMA]
-        set device_b [dict get $by_name XMB]
+    # Common-centroid pair: A B B A over B A A B between dummies, each row
+    # followed by one side of the mirror
+    proc common_centroid_rows {device_a device_b mirror} {
+        global block_gap
         if {[dict get $device_a w] != [dict get $device_b w] ||
             [dict get $device_a l] != [dict get $device_b l] ||
             [dict get $device_a nf] != [dict get $device_b nf]} {
             fail "XMA and XMB must have the same size for the common centroid"
         }
+        set rows {}
         set ground [lindex [dict get $device_a nodes] 3]
         foreach pattern {{A B B A} {B A A B}} mirror_block $mirror {
             set row [list [unit_block $device_a $ground $ground $ground 1]]
@@ -471,13 +471,22 @@ set status [catch {
                 dict set mirror_block space $block_gap
                 lappend row $mirror_block
             }
-            lappend pair_rows $row
+            lappend rows $row
         }
+        return $rows
+    }
+
+    set pair_rows {}
+    if {$has_pair} {
+        set pair_rows [common_centroid_rows [dict get $by_name XMA] [dict get $by_name XMB] $mirror]
     }
 
     # MiM array, two rows facing away from each other
-    set mim_rows {}
-    if {[llength $mims] > 0} {
+    proc mim_array {mims} {
+        set rows {}
+        if {[llength $mims] == 0} {
+            return $rows
+        }
         set columns [expr {int(ceil([llength $mims] / 2.0))}]
         set row {}
         foreach device $mims {
@@ -496,14 +505,17 @@ set status [catch {
                 [expr {[lindex $column 2] + $dx}] column]
             lappend row $block
             if {[llength $row] == $columns} {
-                lappend mim_rows $row
+                lappend rows $row
                 set row {}
             }
         }
         if {[llength $row] > 0} {
-            lappend mim_rows $row
+            lappend rows $row
         }
+        return $rows
     }
+
+    set mim_rows [mim_array $mims]
 
     proc row_width {blocks gap} {
         set width 0
@@ -552,42 +564,48 @@ set status [catch {
     foreach block $pool {
         set target [expr {max($target, [dict get $block width])}]
     }
-    set pool [lsort -integer -decreasing -command {apply {{a b} {
-        expr {[dict get $a height] - [dict get $b height]}}}} $pool]
-    set pool_rows {}
-    set row {}
-    foreach block $pool {
-        if {[llength $row] > 0 && [row_width [concat $row [list $block]] $block_gap] > $target} {
-            lappend pool_rows $row
-            set row {}
+    # Device rows filled up to the target width, tallest blocks first, and
+    # in each row the blocks on a local net first
+    proc device_rows {pool target} {
+        global block_gap local
+        set pool [lsort -integer -decreasing -command {apply {{a b} {
+            expr {[dict get $a height] - [dict get $b height]}}}} $pool]
+        set rows {}
+        set row {}
+        foreach block $pool {
+            if {[llength $row] > 0 && [row_width [concat $row [list $block]] $block_gap] > $target} {
+                lappend rows $row
+                set row {}
+            }
+            lappend row $block
         }
-        lappend row $block
-    }
-    if {[llength $row] > 0} {
-        lappend pool_rows $row
-    }
+        if {[llength $row] > 0} {
+            lappend rows $row
+        }
 
-    # blocks on a local net first in their row
-    set ordered {}
-    foreach row $pool_rows {
-        set near {}
-        set far {}
-        foreach block $row {
-            set on 0
-            foreach pin [dict get $block pins] {
-                if {[lindex $pin 0] in $local} {
-                    set on 1
+        set ordered {}
+        foreach row $rows {
+            set near {}
+            set far {}
+            foreach block $row {
+                set on 0
+                foreach pin [dict get $block pins] {
+                    if {[lindex $pin 0] in $local} {
+                        set on 1
+                    }
+                }
+                if {$on} {
+                    lappend near $block
+                } else {
+                    lappend far $block
                 }
             }
-            if {$on} {
-                lappend near $block
-            } else {
-                lappend far $block
-            }
+            lappend ordered [concat $near $far]
         }
-        lappend ordered [concat $near $far]
+        return $ordered
     }
-    set pool_rows $ordered
+
+    set pool_rows [device_rows $pool $target]
 
     # ------------------------------------------------------------------------------
     # Rows and channels
@@ -696,107 +714,117 @@ set status [catch {
     set track_pitch [u 0.7]
     set track_half  40
     set channel_margin [u 1.2]
-    set channel_pins {}
-    foreach nets $channel_nets {
-        lappend channel_pins {}
-    }
-    set channel_y {}
-
-    set y [u 1.0]
-    set pair_boxes {}
-    set row_index 0
-    foreach row $rows {
-        set kind [dict get $row kind]
-        set target_channel [lindex $row_channel $row_index]
-        set blocks [dict get $row blocks]
-        set height 0
-        foreach block $blocks {
-            set height [expr {max($height, [dict get $block height])}]
+    # Rows placed from the bottom, each with its routing channel above.
+    # Returns the pins of each channel, the channels' heights, the boxes of
+    # the pair rows' blocks and the top edge.
+    proc place_rows {rows row_channel channel_nets} {
+        global left_edge ring_margin spaced track_pitch channel_margin mim_gap
+        set channel_pins {}
+        foreach nets $channel_nets {
+            lappend channel_pins {}
         }
+        set channel_y {}
 
-        # room for the pair guard ring below the first and above the last row
-        set x $left_edge
-        if {$kind eq "pair"} {
-            incr x $ring_margin
-            if {[llength $pair_boxes] == 0} {
+        set y [u 1.0]
+        set pair_boxes {}
+        set row_index 0
+        foreach row $rows {
+            set kind [dict get $row kind]
+            set target_channel [lindex $row_channel $row_index]
+            set blocks [dict get $row blocks]
+            set height 0
+            foreach block $blocks {
+                set height [expr {max($height, [dict get $block height])}]
+            }
+
+            # room for the pair guard ring below the first and above the last row
+            set x $left_edge
+            if {$kind eq "pair"} {
+                incr x $ring_margin
+                if {[llength $pair_boxes] == 0} {
+                    incr y $ring_margin
+                }
+            }
+            set last_pair [expr {$kind eq "pair" && ($row_index + 1 == [llength $rows] ||
+                [dict get [lindex $rows [expr {$row_index + 1}]] kind] ne "pair")}]
+
+            set pins [lindex $channel_pins $target_channel]
+            foreach block $blocks {
+                if {[dict exists $block space]} {
+                    incr x [expr {[dict get $block space] - [dict get $row gap]}]
+                }
+                place_block $block $x $y
+                foreach pin [dict get $block pins] {
+                    lassign $pin net px py
+                    lappend pins [list $net [expr {$x + $px}] [expr {$y + $py}] metal2]
+                }
+                foreach drop [dict get $block drops] {
+                    lassign $drop net dx0 dx1 anchor
+                    lassign [dict get $block $anchor] low high
+                    set from [expr {$kind eq "mim_low" ? $y + $low : $y + $high}]
+                    lappend pins [list $net [expr {$x + $dx0}] $from metal4 [expr {$x + $dx1}]]
+                }
+                if {$kind eq "pair"} {
+                    lappend pair_boxes [list $x $y [expr {$x + [dict get $block width]}] \
+                        [expr {$y + [dict get $block height]}]]
+                }
+                incr x [expr {[dict get $block width] + [dict get $row gap]}]
+            }
+            lset channel_pins $target_channel $pins
+            incr y $height
+
+            if {$last_pair} {
                 incr y $ring_margin
             }
-        }
-        set last_pair [expr {$kind eq "pair" && ($row_index + 1 == [llength $rows] ||
-            [dict get [lindex $rows [expr {$row_index + 1}]] kind] ne "pair")}]
 
-        set pins [lindex $channel_pins $target_channel]
-        foreach block $blocks {
-            if {[dict exists $block space]} {
-                incr x [expr {[dict get $block space] - [dict get $row gap]}]
+            # channel above, except over the lower MiM row
+            if {$target_channel == [llength $channel_y]} {
+                set count [llength [slots [lindex $channel_nets $target_channel] $spaced]]
+                lappend channel_y [expr {$y + $channel_margin}]
+                incr y [expr {2 * $channel_margin + $count * $track_pitch}]
+            } else {
+                incr y $mim_gap
             }
-            place_block $block $x $y
-            foreach pin [dict get $block pins] {
-                lassign $pin net px py
-                lappend pins [list $net [expr {$x + $px}] [expr {$y + $py}] metal2]
-            }
-            foreach drop [dict get $block drops] {
-                lassign $drop net dx0 dx1 anchor
-                lassign [dict get $block $anchor] low high
-                set from [expr {$kind eq "mim_low" ? $y + $low : $y + $high}]
-                lappend pins [list $net [expr {$x + $dx0}] $from metal4 [expr {$x + $dx1}]]
-            }
-            if {$kind eq "pair"} {
-                lappend pair_boxes [list $x $y [expr {$x + [dict get $block width]}] \
-                    [expr {$y + [dict get $block height]}]]
-            }
-            incr x [expr {[dict get $block width] + [dict get $row gap]}]
+            incr row_index
         }
-        lset channel_pins $target_channel $pins
-        incr y $height
-
-        if {$last_pair} {
-            incr y $ring_margin
-        }
-
-        # channel above, except over the lower MiM row
-        if {$target_channel == [llength $channel_y]} {
-            set count [llength [slots [lindex $channel_nets $target_channel] $spaced]]
-            lappend channel_y [expr {$y + $channel_margin}]
-            incr y [expr {2 * $channel_margin + $count * $track_pitch}]
-        } else {
-            incr y $mim_gap
-        }
-        incr row_index
+        return [list $channel_pins $channel_y $pair_boxes $y]
     }
-    set top_edge $y
+
+    lassign [place_rows $rows $row_channel $channel_nets] channel_pins channel_y pair_boxes top_edge
 
     # ------------------------------------------------------------------------------
     # Pair guard ring
     # ------------------------------------------------------------------------------
 
-    if {[llength $pair_boxes] > 0} {
-        set ring_x0 [lindex [lindex $pair_boxes 0] 0]
-        set ring_y0 [lindex [lindex $pair_boxes 0] 1]
-        set ring_x1 $ring_x0
-        set ring_y1 $ring_y0
-        foreach bounds $pair_boxes {
+    # box of a group of blocks grown by an inset
+    proc ring_box {boxes inset} {
+        lassign [lindex $boxes 0] x0 y0 x1 y1
+        foreach bounds $boxes {
             lassign $bounds bx0 by0 bx1 by1
-            set ring_x0 [expr {min($ring_x0, $bx0)}]
-            set ring_y0 [expr {min($ring_y0, $by0)}]
-            set ring_x1 [expr {max($ring_x1, $bx1)}]
-            set ring_y1 [expr {max($ring_y1, $by1)}]
+            set x0 [expr {min($x0, $bx0)}]
+            set y0 [expr {min($y0, $by0)}]
+            set x1 [expr {max($x1, $bx1)}]
+            set y1 [expr {max($y1, $by1)}]
         }
-        set inset [u 1.5]
-        set ring_x0 [expr {$ring_x0 - $inset}]
-        set ring_y0 [expr {$ring_y0 - $inset}]
-        set ring_x1 [expr {$ring_x1 + $inset}]
-        set ring_y1 [expr {$ring_y1 + $inset}]
-        set centre_x [expr {($ring_x0 + $ring_x1) / 2}]
-        set centre_y [expr {($ring_y0 + $ring_y1) / 2}]
+        return [list [expr {$x0 - $inset}] [expr {$y0 - $inset}] [expr {$x1 + $inset}] [expr {$y1 + $inset}]]
+    }
+
+    # p+ tap ring on the centre line of a box, contacted and strapped
+    proc p_ring {x0 y0 x1 y1} {
+        set centre_x [expr {($x0 + $x1) / 2}]
+        set centre_y [expr {($y0 + $y1) / 2}]
         box values $centre_x $centre_y $centre_x $centre_y
-        set ring_parameters [dict merge $sky130::ruleset [dict create \
+        set parameters [dict merge $sky130::ruleset [dict create \
             plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub full_metal 1]]
-        sky130::guard_ring [expr {($ring_x1 - $ring_x0) * 0.005}] \
-            [expr {($ring_y1 - $ring_y0) * 0.005}] $ring_parameters
+        sky130::guard_ring [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}] $parameters
 
         # The ring generator leaves a fixed bounding box on the top cell.
         property FIXED_BBOX ""
+    }
+
+    if {[llength $pair_boxes] > 0} {
+        lassign [ring_box $pair_boxes [u 1.5]] ring_x0 ring_y0 ring_x1 ring_y1
+        p_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
 
         # tie to ground from the top side
         set tie_x [expr {$ring_x0 + [u 0.8]}]
@@ -826,88 +854,105 @@ set status [catch {
         dict set trunk_x $net [tcl::mathfunc::min {*}$xs]
     }
 
-    set track_y [dict create]
-    set channel 0
-    foreach nets $channel_nets pins $channel_pins {
-        set base [lindex $channel_y $channel]
-        set index 0
-        foreach net [slots $nets $spaced] {
-            if {$net ne ""} {
-                dict set track_y $channel $net [expr {$base + $index * $track_pitch + $track_half}]
+    # Channel routes: a metal3 track for each net, metal2 risers from the
+    # pins and metal4 drops from the MiM plates. Returns the track heights.
+    proc route_channels {channel_nets channel_pins channel_y trunk_x} {
+        global spaced track_pitch track_half
+        set track_y [dict create]
+        set channel 0
+        foreach nets $channel_nets pins $channel_pins {
+            set base [lindex $channel_y $channel]
+            set index 0
+            foreach net [slots $nets $spaced] {
+                if {$net ne ""} {
+                    dict set track_y $channel $net [expr {$base + $index * $track_pitch + $track_half}]
+                }
+                incr index
             }
-            incr index
-        }
 
-        # risers and drops
-        set reach [dict create]
-        foreach pin $pins {
-            lassign $pin net px py layer px1
-            set ty [dict get $track_y $channel $net]
-            if {$layer eq "metal2"} {
-                via_at 1 $px $py
-                paint_rect metal2 [expr {$px - 26}] [expr {min($py, $ty)}] \
-                    [expr {$px + 26}] [expr {max($py, $ty)}]
-                via_at 2 $px $ty
-                set centre $px
-            } else {
-                paint_rect metal4 $px [expr {min($py, $ty - 32)}] $px1 [expr {max($py, $ty + 32)}]
-                set centre [expr {($px + $px1) / 2}]
-                via_at 3 $centre $ty
+            # risers and drops
+            set reach [dict create]
+            foreach pin $pins {
+                lassign $pin net px py layer px1
+                set ty [dict get $track_y $channel $net]
+                if {$layer eq "metal2"} {
+                    via_at 1 $px $py
+                    paint_rect metal2 [expr {$px - 26}] [expr {min($py, $ty)}] \
+                        [expr {$px + 26}] [expr {max($py, $ty)}]
+                    via_at 2 $px $ty
+                    set centre $px
+                } else {
+                    paint_rect metal4 $px [expr {min($py, $ty - 32)}] $px1 [expr {max($py, $ty + 32)}]
+                    set centre [expr {($px + $px1) / 2}]
+                    via_at 3 $centre $ty
+                }
+                dict lappend reach $net $centre
             }
-            dict lappend reach $net $centre
-        }
 
-        # tracks
-        foreach net $nets {
-            set ty [dict get $track_y $channel $net]
-            set xs [dict get $reach $net]
-            if {[dict exists $trunk_x $net]} {
-                lappend xs [dict get $trunk_x $net]
+            # tracks
+            foreach net $nets {
+                set ty [dict get $track_y $channel $net]
+                set xs [dict get $reach $net]
+                if {[dict exists $trunk_x $net]} {
+                    lappend xs [dict get $trunk_x $net]
+                }
+                set x0 [expr {[tcl::mathfunc::min {*}$xs] - 50}]
+                set x1 [expr {[tcl::mathfunc::max {*}$xs] + 50}]
+                paint_rect metal3 $x0 [expr {$ty - $track_half}] $x1 [expr {$ty + $track_half}]
+                if {[dict exists $trunk_x $net]} {
+                    via_at 3 [dict get $trunk_x $net] $ty
+                }
             }
-            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 50}]
-            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 50}]
-            paint_rect metal3 $x0 [expr {$ty - $track_half}] $x1 [expr {$ty + $track_half}]
-            if {[dict exists $trunk_x $net]} {
-                via_at 3 [dict get $trunk_x $net] $ty
-            }
+            incr channel
         }
-        incr channel
+        return $track_y
     }
+
+    set track_y [route_channels $channel_nets $channel_pins $channel_y $trunk_x]
 
     # trunks run to the top edge, where the ports are labelled
-    foreach net [dict keys $trunk_x] {
-        set tx [dict get $trunk_x $net]
-        set levels {}
-        dict for {channel tracks} $track_y {
-            if {[dict exists $tracks $net]} {
-                lappend levels [dict get $tracks $net]
+    proc route_trunks {trunk_x track_y ports top_edge} {
+        foreach net [dict keys $trunk_x] {
+            set tx [dict get $trunk_x $net]
+            set levels {}
+            dict for {channel tracks} $track_y {
+                if {[dict exists $tracks $net]} {
+                    lappend levels [dict get $tracks $net]
+                }
             }
+            if {[llength $levels] == 0} {
+                fail "port $net is not connected to any device"
+            }
+            set low  [expr {[tcl::mathfunc::min {*}$levels] - 40}]
+            set high [expr {[tcl::mathfunc::max {*}$levels] + 40}]
+            if {$net in $ports} {
+                set high $top_edge
+            }
+            paint_rect metal4 [expr {$tx - 40}] $low [expr {$tx + 40}] $high
         }
-        if {[llength $levels] == 0} {
-            fail "port $net is not connected to any device"
-        }
-        set low  [expr {[tcl::mathfunc::min {*}$levels] - 40}]
-        set high [expr {[tcl::mathfunc::max {*}$levels] + 40}]
-        if {$net in $ports} {
-            set high $top_edge
-        }
-        paint_rect metal4 [expr {$tx - 40}] $low [expr {$tx + 40}] $high
     }
+
+    route_trunks $trunk_x $track_y $ports $top_edge
 
     # ------------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------------
 
-    set index 1
-    foreach net $ports {
-        set tx [dict get $trunk_x $net]
-        box values [expr {$tx - 40}] [expr {$top_edge - 80}] [expr {$tx + 40}] $top_edge
-        label $net c metal4
-        port make $index
-        port use [expr {$net eq "VSS" ? "ground" : ($net eq "VIN" ? "power" : "signal")}]
-        port class inout
-        incr index
+    # port labels on the trunks' top ends
+    proc label_ports {ports trunk_x top_edge} {
+        set index 1
+        foreach net $ports {
+            set tx [dict get $trunk_x $net]
+            box values [expr {$tx - 40}] [expr {$top_edge - 80}] [expr {$tx + 40}] $top_edge
+            label $net c metal4
+            port make $index
+            port use [expr {$net eq "VSS" ? "ground" : ($net eq "VIN" ? "power" : "signal")}]
+            port class inout
+            incr index
+        }
     }
+
+    label_ports $ports $trunk_x $top_edge
 
     # ------------------------------------------------------------------------------
     # Output
