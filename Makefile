@@ -11,7 +11,7 @@ SPEC     := specs/sensor_node.tcl
 SIZED    := build/cells/ldo.spice
 TABLES   := build/gmid/tables.done
 
-.PHONY: all tables size cell layout test signoff bench-ci bench-size regulation-table study clean \
+.PHONY: all tables size cell layout test check-layout signoff bench-ci bench-size regulation-table study clean \
         prediction check-prediction
 
 all: layout
@@ -63,6 +63,14 @@ $(LDO_DIR)/ldo.gds: $(SIZED) layout/ldo.tcl
 
 test:
 	tclsh tests/all.tcl
+
+# Guard rings of the groups that layout/guarded.txt names, on the built
+# layout. It has no prerequisites, so that the guard-ring fault's copy is
+# judged on the layout that its build drew.
+PYTHON_EXE ?= python3
+
+check-layout:
+	$(PYTHON_EXE) layout/check_guard.py $(LDO_DIR)/ldo.gds layout/guarded.txt
 
 signoff: layout
 	signoff run signoff/ldo.toml

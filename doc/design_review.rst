@@ -514,3 +514,47 @@ crossings`` (LDO Corner Crossings).
        at sf, -40 C); tests/rails.test (guard_supply_*); the vout_mismatch
        row of make crossings, every sample measured at seven of the eight
        crossings and all but two at ff_cold_rclow
+
+6 Guard ring of the input pair
+==============================
+
+The input pair, its dummies and the current mirror sit inside one p+ tap
+ring tied to VSS, and no check of the kit asks for a closed ring. With the
+ring and its tie left out, the layout passes LVS, and DRC reports only the
+pair's n-diffusion lying more than 15 um from a p tap (LU.2), which any tap
+within that distance would clear. The project's own check (layout/check_guard.py,
+``make check-layout``) reads the GDS with KLayout and, for each group that
+layout/guarded.txt names, finds the closed ring of tap diffusion and implant
+whose hole holds every device of the group, traces its net through the
+contacts and metals to the port labels, and measures its li and metal1
+straps and the largest stretch of its centre line without a licon or an
+mcon (at most 1.5 um, about four contact pitches). The file names the pair and its dummies (the cells drawn
+without a ring of their own). The mirror stands inside the same ring, but
+its cell is shared with the start-up capacitor XMSC, so no cell pattern
+names it alone and it is not judged as a group. The ring drawn until
+then was strapped in li alone; it now carries mcon strips on each side and
+metal1 corners, which close the metal1 strap.
+
+The finding is listed below with its check and the planted fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 26 30 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Change
+     - Covered by
+   * - 26
+     - nothing checks the pair's guard ring
+     - layout/ldo.tcl with the ring and its tie left out builds and passes
+       LVS, and DRC reports only LU.2 (tests/faults/guard_ring_deleted.patch,
+       run with ``signoff run --only drc,lvs`` on a copy).
+     - the guard-ring check in ``make check-layout``, run by ``.ci/run`` on
+       the built layout, and the metal1 strap of the ring
+     - tests/guard.test (an intact ring, contact gaps of 1.49 um and
+       1.51 um, a ring one tap short of the pair, a ring on VIN, an open
+       ring, a broken metal1 strap, no ring, an empty, a garbled and a
+       missing file); the guard_ring_deleted [[fault]] of signoff/ldo.toml,
+       whose copy the check fails with no p+ ring

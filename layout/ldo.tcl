@@ -810,16 +810,38 @@ set status [catch {
     }
 
     # p+ tap ring on the centre line of a box, contacted and strapped
+    # The generator's mcon strips run into each other's spacing at the
+    # corners, so they stop 0.3 um short of each end and an L of metal1 at
+    # each corner closes the strap.
     proc p_ring {x0 y0 x1 y1} {
         set centre_x [expr {($x0 + $x1) / 2}]
         set centre_y [expr {($y0 + $y1) / 2}]
+        set width  [expr {($x1 - $x0) * 0.005}]
+        set height [expr {($y1 - $y0) * 0.005}]
+        set across [expr {100.0 * ($width - 0.77) / ($width - 0.17)}]
+        set up     [expr {100.0 * ($height - 0.77) / ($height - 0.17)}]
         box values $centre_x $centre_y $centre_x $centre_y
         set parameters [dict merge $sky130::ruleset [dict create \
-            plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub full_metal 1]]
-        sky130::guard_ring [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}] $parameters
+            plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub full_metal 1 \
+            viagb $across viagt $across viagr $up viagl $up]]
+        sky130::guard_ring $width $height $parameters
 
         # The ring generator leaves a fixed bounding box on the top cell.
         property FIXED_BBOX ""
+
+        # metal1 corners
+        set half [u 0.115]
+        set reach [u 0.45]
+        foreach x [list $x0 $x1] inward {1 -1} {
+            foreach y [list $y0 $y1] upward {1 -1} {
+                set xi [expr {$x + $inward * $reach}]
+                set yi [expr {$y + $upward * $reach}]
+                paint_rect metal1 [expr {min($x - $half, $xi)}] [expr {$y - $half}] \
+                    [expr {max($x + $half, $xi)}] [expr {$y + $half}]
+                paint_rect metal1 [expr {$x - $half}] [expr {min($y - $half, $yi)}] \
+                    [expr {$x + $half}] [expr {max($y + $half, $yi)}]
+            }
+        }
     }
 
     if {[llength $pair_boxes] > 0} {

@@ -4,7 +4,7 @@ rimtune sizes, draws and signs off a capacitor-less LDO for the SkyWater SKY130 
 
 ## 1. Design
 
-The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN and keep the OTA tail off until the bias has started, and a start-up clamp (a comparator on the feedback node, cut off in regulation) pulls the gate up through the Cc node and shunts VOUT once VOUT rises some 70 mV to 130 mV above 1.2 V, on an EN edge at high VIN or a VIN step. The layout keeps the pass gate's tracks short and two free tracks away from other nets, because their wiring capacitance sets the worst undershoot of a load step (Transient Path Study, Section 11).
+The block `ldo` is a single-stage error amplifier with a native NMOS input pair (nfet_05v0_nvt), a PMOS mirror and a beta-multiplier bias, driving a 5 V PMOS pass device. A resistor Rc (res_xhigh_po) in series with a MiM capacitor Cc from the pass gate to VOUT sets the loop's compensation, with Rc carrying the phase margin. A dynamic tail (MiM capacitors from VOUT into the OTA tail, which raise both pair currents while VOUT falls) takes the load step in common mode, outside the small-signal loop, and a 6 pF MiM output capacitor holds VOUT during the first nanoseconds of a step. The feedback divider is drawn 1.41 um wide for matching. EN, a VIN-domain power-on reset and a bias-ready signal hold the pass gate at VIN and keep the OTA tail off until the bias has started, and a start-up clamp (a comparator on the feedback node, cut off in regulation) pulls the gate up through the Cc node and shunts VOUT once VOUT rises some 70 mV to 130 mV above 1.2 V, on an EN edge at high VIN or a VIN step. The layout keeps the pass gate's tracks short and two free tracks away from other nets, because their wiring capacitance sets the worst undershoot of a load step (Transient Path Study, Section 11). The input pair (common centroid with a dummy at each row end) and the mirror sit inside one p+ guard ring tied to VSS and strapped in metal1.
 
 The ports are listed in the table below.
 
@@ -33,17 +33,18 @@ The project needs the tools below on PATH and the sky130A kit in the folder that
 | ngspice | simulation (ngspice-45) |
 | tclsh, tcllib | tests and study scripts |
 | gnuplot | the Bode plot of `make prediction` and the plot of `make cc-trend` only |
+| Python with klayout | the guard-ring check and its tests; the environment variable PYTHON_EXE names it, and `.ci/run` stops when it is not set or lacks the module |
 
 Two commands build and test the project:
 
     make          # gm/ID tables, sizing of specs/sensor_node.tcl into build/cells/ldo.spice, and the LDO's views: build/ldo/ldo.mag, ldo.gds, ldo.lef
     make test     # tcltest cases; the last line reads "N passed, N failed"
 
-`make bench-size` times the tables and the sizing from nothing. `bin/rimtune size SPEC -jobs N` runs N ngspice processes at once (2 by default). `make family` (with `FAMILY_JOBS`, 2 by default) sizes and simulates the family, and fails when a row that a member misses is not listed on signoff/pending or a listed one is met. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3, and the pass-width study of Transient Path Study, Section 11.1. `make crossings` (with `CROSSINGS_JOBS`, 2 by default) runs the dc bench with its 40 mismatch samples and the loop and step benches on the extracted cell at the eight corner crossings of signoff/crossings.toml, one `signoff sim` each, writes LDO Corner Crossings (doc/crossings.rst), and fails when a row missed at a crossing is not listed on signoff/pending as `rimtune:crossings:CORNER/ROW` or a listed one is met. sf_cold is also a corner of signoff/ldo.toml, so the sign-off runs every bench there. `make check-prediction` holds the model of rimtune/model.tcl against ngspice at every point of the phase_margin row, on the schematic and on the extracted netlist, and fails when a figure outside its target is not on signoff/pending or a listed one is inside; `make prediction` also writes LDO Prediction Report (doc/prediction.rst) and its Bode plot. Both store their runs in build/prediction and run them again only when the cell, the layout or the bench changes. `make cc-trend` (with `CC_TREND_JOBS`, 2 by default) repeats the Cc sweep of the R-C compensation paper on copies of the cell's schematic with Rc at 0.5 kOhm and Cc at 1, 10 and 100 pF, at tt, ss_cold and ff_hot, writes LDO Cc Trend Study (doc/cc_trend.rst) and its plot, and fails when a point that breaks the paper's trend (margin not falling, settling time not shrinking as Cc rises) or a model figure outside its target is not listed on signoff/pending as `rimtune:cc_trend:...`, or a listed one is met. `make check-cc-trend` runs the same check on tt, VIN 1.8 V and 200 uA alone, without the report. `.ci/run` runs the tests, builds the views from a clean tree, runs the prediction check, the reduced Cc trend check and the sign-off whole and prints signoff/pending. It does not run the studies, the family, the crossings or the whole Cc trend study, or write the reports.
+`make bench-size` times the tables and the sizing from nothing. `bin/rimtune size SPEC -jobs N` runs N ngspice processes at once (2 by default). `make family` (with `FAMILY_JOBS`, 2 by default) sizes and simulates the family, and fails when a row that a member misses is not listed on signoff/pending or a listed one is met. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3, and the pass-width study of Transient Path Study, Section 11.1. `make crossings` (with `CROSSINGS_JOBS`, 2 by default) runs the dc bench with its 40 mismatch samples and the loop and step benches on the extracted cell at the eight corner crossings of signoff/crossings.toml, one `signoff sim` each, writes LDO Corner Crossings (doc/crossings.rst), and fails when a row missed at a crossing is not listed on signoff/pending as `rimtune:crossings:CORNER/ROW` or a listed one is met. sf_cold is also a corner of signoff/ldo.toml, so the sign-off runs every bench there. `make check-prediction` holds the model of rimtune/model.tcl against ngspice at every point of the phase_margin row, on the schematic and on the extracted netlist, and fails when a figure outside its target is not on signoff/pending or a listed one is inside; `make prediction` also writes LDO Prediction Report (doc/prediction.rst) and its Bode plot. Both store their runs in build/prediction and run them again only when the cell, the layout or the bench changes. `make check-layout` runs the guard-ring check (layout/check_guard.py) on the built GDS: for each device group that layout/guarded.txt names (the input pair and its dummies), it finds the closed p+ tap ring around every device of the group, its net through the metals to the port labels (VSS), its li and metal1 straps and the largest stretch of the ring without a licon or an mcon (at most 1.5 um), and fails on a missing, open or misplaced ring, a ring on another net, an open strap, a longer stretch, or a file it cannot read (Design Review, Section 6). `make cc-trend` (with `CC_TREND_JOBS`, 2 by default) repeats the Cc sweep of the R-C compensation paper on copies of the cell's schematic with Rc at 0.5 kOhm and Cc at 1, 10 and 100 pF, at tt, ss_cold and ff_hot, writes LDO Cc Trend Study (doc/cc_trend.rst) and its plot, and fails when a point that breaks the paper's trend (margin not falling, settling time not shrinking as Cc rises) or a model figure outside its target is not listed on signoff/pending as `rimtune:cc_trend:...`, or a listed one is met. `make check-cc-trend` runs the same check on tt, VIN 1.8 V and 200 uA alone, without the report. `.ci/run` runs the tests, builds the views from a clean tree, runs the prediction check, the reduced Cc trend check, the guard-ring check and the sign-off whole and prints signoff/pending. It does not run the studies, the family, the crossings or the whole Cc trend study, or write the reports.
 
 ## 3. Sign-off
 
-The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. `.ci/run` of commit 0129fbe on a clean clone with an empty HOME took 2095 s on two cores and ended SIGNOFF PASS (Sign-off Budget, Section 5). The sign-off run of commit c37876c (`signoff run signoff/ldo.toml -j 2` on cores 6 and 7, 928 s in the spec check and 708 s in the faults) ends SIGNOFF PASS for the LDO block at the nine locked corners and at sf_cold, with its three planted faults caught (worst phase margin 56.38 deg, worst undershoot 135.36 mV, quiescent current at most 3.283 uA, VOUT at least 1.19851 V, after extraction). signoff/pending still holds the loop-isolation criterion, the two stretch rows that are missed, the 47 misses of the prediction report, two misses of the corner crossings and one of the family, each a point that the operating-point guard cannot settle, and the parts of the specification not built yet, such as the guard-ring check, the Pierce amplifier and the sequencer. The tests of `.ci/run` also size the family's low-power member and run the dc bench on its schematic (tests/family.test, about 70 s on two cores). The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
+The sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. `.ci/run` of commit 0129fbe on a clean clone with an empty HOME took 2095 s on two cores and ended SIGNOFF PASS (Sign-off Budget, Section 5). The sign-off run of commit c37876c (`signoff run signoff/ldo.toml -j 2` on cores 6 and 7, 928 s in the spec check and 708 s in the faults) ends SIGNOFF PASS for the LDO block at the nine locked corners and at sf_cold, with its three planted faults caught (worst phase margin 56.38 deg, worst undershoot 135.36 mV, quiescent current at most 3.283 uA, VOUT at least 1.19851 V, after extraction). signoff/pending still holds the loop-isolation criterion, the two stretch rows that are missed, the 47 misses of the prediction report, two misses of the corner crossings and one of the family, each a point that the operating-point guard cannot settle, and the parts of the specification not built yet, such as the Pierce amplifier and the sequencer. The tests of `.ci/run` also size the family's low-power member and run the dc bench on its schematic (tests/family.test, about 70 s on two cores). The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
 
 `make bench-ci` runs the sign-off on two cores and prints the cost of each bench. The run of the commit that brought the table below (signoff/ldo.toml with the dc, loop, step, startup, enable and vinstep benches, after the layout was built) took 278 s on cores 0 and 1 of this machine, 277 s of it in the spec check. The bench settings are in Sign-off Budget. The ring bench (a small load step at the points of the phase margin row) came later and is not in the table.
 
