@@ -10,11 +10,13 @@ LDO_DIR  := build/ldo
 SPEC     := specs/sensor_node.tcl
 SIZED    := build/cells/ldo.spice
 TABLES   := build/gmid/tables.done
+PIERCE   := build/cells/pierce.spice
+CRYSTAL  := specs/crystal_7pf.tcl
 
-.PHONY: all tables size cell layout test check-layout signoff bench-ci bench-size regulation-table study clean \
+.PHONY: all tables size pierce cell layout test check-layout signoff signoff-pierce pierce-table bench-ci bench-size regulation-table study clean \
         prediction check-prediction
 
-all: layout
+all: layout pierce
 
 # ------------------------------------------------------------------------------
 # Tables and sizing
@@ -31,10 +33,21 @@ size: $(SIZED)
 $(SIZED): $(SPEC) templates/ldo.spice rimtune/*.tcl $(TABLES)
 	bin/rimtune size $(SPEC) -out $@ -gmid build/gmid | tee build/size.txt
 
-# The committed cell is the one that sign-off's LVS reads, and its [[rebuilt]]
-# entry holds it equal to the sized one; this copies a new sizing over it.
-cell: $(SIZED)
+# The Pierce amplifier runs its bench at every corner on each trial cell, so
+# it follows the bench as well as the tool.
+pierce: $(PIERCE)
+
+$(PIERCE): $(CRYSTAL) templates/pierce.spice benches/pierce_osc.sp rimtune/*.tcl $(TABLES)
+	mkdir -p build
+	bin/rimtune pierce $(CRYSTAL) -out $@ > build/pierce.txt 2>&1 || { cat build/pierce.txt; rm -f $@; exit 1; }
+	cat build/pierce.txt
+
+# The committed cells are the ones that sign-off reads, and their [[rebuilt]]
+# entries hold them equal to the sized ones; this copies new sizings over them.
+cell: $(SIZED) $(PIERCE)
 	cp $(SIZED) cells/ldo.spice
+	cp $(PIERCE) cells/pierce.spice
+	cp build/cells/pierce_crystal.inc cells/pierce_crystal.inc
 
 bench-size:
 	rm -rf build/gmid $(SIZED)
@@ -74,6 +87,13 @@ check-layout:
 
 signoff: layout
 	signoff run signoff/ldo.toml
+
+signoff-pierce: pierce
+	signoff run signoff/pierce.toml
+
+# corner table of the Pierce Amplifier document, from the last sign-off run
+pierce-table:
+	bin/rimtune pierce-table -commit $$(git rev-parse --short HEAD)
 
 # sign-off of .ci/run on two cores, with the run count and seconds of each bench
 bench-ci: layout

@@ -13,6 +13,7 @@ proc ::rimtune::main {arguments} {
     append usage " | rimtune family ?-members SPECS? ?-jobs N? -commit ID ?-out FILE?"
     append usage " | rimtune crossings ?-folder DIR? -commit ID ?-out FILE?"
     append usage " | rimtune cc-trend ?-reduced? ?-jobs N? -commit ID ?-out FILE?"
+    append usage " | rimtune pierce ?CRYSTAL? ?-out CELL? ?-gmid DIR? ?-jobs N? | rimtune pierce-table -commit ID ?-out FILE?"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
     switch -- $command {
@@ -100,6 +101,39 @@ proc ::rimtune::main {arguments} {
             if {$status} {
                 exit $status
             }
+        }
+        pierce {
+            set options {{out.arg build/cells/pierce.spice "sized netlist"} {gmid.arg build/gmid "table folder"}
+                         {work.arg build/pierce/size "trial cells and runs"} {jobs.arg 2 "ngspice processes at once"}}
+            set crystal specs/crystal_7pf.tcl
+            if {[llength $arguments] > 0 && [string index [lindex $arguments 0] 0] ne "-"} {
+                set crystal [lindex $arguments 0]
+                set arguments [lrange $arguments 1 end]
+            }
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune pierce: unexpected argument '[lindex $arguments 0]'"
+            }
+            ::rimtune::pierce::run $crystal [file join $::rimtune::root templates pierce.spice] $option(out) \
+                -gmid $option(gmid) -work $option(work) -jobs $option(jobs)
+        }
+        pierce-table {
+            set options {{folder.arg build/signoff/pierce/spec/osc "runs of the osc bench"} {commit.arg "" "commit of the run"}
+                         {out.arg doc/pierce_corners.rst "table"} {crystal.arg specs/crystal_7pf.tcl "crystal"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune pierce-table: unexpected argument '[lindex $arguments 0]'"
+            }
+            if {$option(commit) eq ""} {
+                error "rimtune pierce-table: -commit names the commit of the run"
+            }
+            set crystal [::rimtune::crystal::read $option(crystal)]
+            set text [::rimtune::pierce::corner_table $option(folder) $option(commit) \
+                [list [dict get $crystal vdd_min] [dict get $crystal vdd_max]]]
+            set handle [open $option(out) w]
+            puts $handle $text
+            close $handle
+            puts "pierce-table: wrote $option(out)"
         }
         cc-trend {
             set options {{folder.arg build/cc_trend "runs of the study"} {jobs.arg 2 "corners at once"}
