@@ -558,3 +558,48 @@ The finding is listed below with its check and the planted fault.
        ring, a broken metal1 strap, no ring, an empty, a garbled and a
        missing file); the guard_ring_deleted [[fault]] of signoff/ldo.toml,
        whose copy the check fails with no p+ ring
+
+7 Findings of the oscillator amplifier
+======================================
+
+Findings 20 and 21 of Design review of the architecture plan concern the
+Pierce amplifier (Pierce Amplifier) and came with it, as the table below says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 26 30 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Change
+     - Covered by
+   * - 20
+     - the bias gm follows res_xhigh_po
+     - A beta multiplier sized at nominal R leaves a gain margin of about
+       4.5 at the high resistor corner, and ngspice-45 leaves the
+       resistor's temperature coefficients out of the sign-off's models.
+     - The bias resistor is sized at ff_hot_rchigh, the worst passive
+       corner (gain margin 5.148), and the supply row is held at every
+       corner, ss_cold_rclow included. The mirror is 1:16, which keeps the
+       supply at 469.3 nA at 125 C with the resistors' drift, where 1:8
+       would pass 500 nA. The drift leaves a gain margin of 5.742 at
+       -40 C (Pierce Amplifier, Section 6).
+     - the gain_margin and supply rows of signoff/pierce.toml at
+       ff_hot_rchigh and ss_cold_rclow in the sign-off run of 28ccf84;
+       benches/study/pierce_resistor_tc.tcl on the cell of 28ccf84
+   * - 21
+     - the transient checks cannot resolve what they compare
+     - Trapezoidal steps of 1 us to 0.03 us read the loaded frequency
+       -3,302 to +208 ppm against +211 ppm, Gear adds 2.4 Rm of loss, and
+       an Lm from a series resonance at 32.768 kHz runs 211 ppm high.
+     - Lm is derived so that the loaded resonance is at f, and the crystal
+       reader refuses more than 5 ppm. The crystal decks pin method=trap at
+       30 ns, are checked by a ring-down against 2 Lm / (Rm + Roff) (1.003),
+       and measure frequency over 30 cycles. The transient's frequency sits
+       989 ppm above the bench's steady-state load on the scaled crystal,
+       about +10.6 ppm on the real one, and its time to 90 % is 1.74 times
+       the bench's start-up, which stands on signoff/pending.
+     - tests/crystal.test (the 4.9 ppm, 5.1 ppm and series-resonance
+       cases); benches/study/pierce_transient.tcl on the cell of 28ccf84
+       (Pierce Amplifier, Section 5.2)
