@@ -146,6 +146,23 @@ repeat 9
     end
   end
 
+  * clamp shunt
+  * With the clamp's comparator off, kout sits near VIN and XMK14 feeds the
+  * shunt's mirror nothing, so ksh can only rest near VSS. At ss, -40 C,
+  * VIN 3.3 V and no load, gmin stepping on the extracted cell of commit
+  * 4d8fc5b gave VOUT 1.20085 V and 18.5 uA drawn with ksh at 0.678 V,
+  * where 0.53 nA left ksh through XMK15 and none came in, so the point
+  * breaks the current law at ksh and is no solution of the cell.
+  let kout_level = 0
+  let kout_level = v(xdut.kout)
+  let ksh_level = 1e9
+  let ksh_level = v(xdut.ksh)
+  let kout_off = v(vin) - 0.2
+  if (kout_level gt kout_off) & (ksh_level gt 0.3)
+    echo "note: xdut.ksh at $&ksh_level V with the clamp's comparator off"
+    let bad = 1
+  end
+
   * supply
   * A false point can hold every node within the rails and VOUT on its
   * target with a wrong supply current, so the current that the cell draws
@@ -154,8 +171,9 @@ repeat 9
   * passives, VIN 3.3 V and no load, source stepping on the extracted cell
   * gave VOUT 1.20093 V with 18.3 uA drawn, and a second solve the same VOUT
   * with 13.4 uA flowing into VIN, where a power-up draws 2.43 uA. A point
-  * that draws too much on every solve still passes, as a later attempt
-  * there does with 18.3 uA (signoff/pending).
+  * that draws too much on every solve still passes this check; the one of
+  * 18.3 uA that a later attempt reached there has ksh on with the clamp's
+  * comparator off, which the check above refuses.
   let quiescent = -1
   let quiescent = -i(Vin) - @Iload[current]
   if quiescent le 0

@@ -507,9 +507,14 @@ crossings`` (LDO Corner Crossings).
        the load and the same current on every solve (Sign-off Budget,
        Section 4). Two samples at ff, -40 C with low passives and VIN 3.3 V
        (31 at 1 uA, 19 at 200 uA) are still refused, where a VIN ramp gives
-       1.21038 V and 1.18648 V, and at ss, -40 C with high passives, VIN
-       3.3 V and no load the guard accepts a point that draws 18.30 uA,
-       where a ramp draws 2.43 uA. Both stand on signoff/pending.
+       1.21038 V and 1.18648 V. At ss, -40 C with high passives, VIN
+       3.3 V and no load the guard accepted a point that draws 18.30 uA,
+       where a ramp draws 2.43 uA. That point holds ksh on with the clamp's
+       comparator off, which the guard has refused since the metal1 strap
+       of the guard ring (Sign-off Budget, Section 4): a signoff sim of the
+       dc bench there on the extracted cell of 72c56a1 with the mended guard
+       gives 2.43 uA, but refuses sample 27 at 1 uA on every attempt. The
+       refused samples stand on signoff/pending.
      - tests/dc.test (dc_sample_against_powerup, sample 9 of the trial cell
        at sf, -40 C); tests/rails.test (guard_supply_*); the vout_mismatch
        row of make crossings, every sample measured at seven of the eight

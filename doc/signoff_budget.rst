@@ -151,6 +151,7 @@ Check                                              Limit
 =================================================  ===========
 named node of the cell below VSS or above VIN      0.1 V
 fb against half of VSNS                            50 mV
+ksh while kout is within 0.2 V of VIN              0.3 V
 VOUT at the start of a 20 us transient             1 mV
 VOUT and dtail moved over the 20 us                2 mV
 VOUT and dtail moved over its last 10 us           0.2 mV
@@ -167,6 +168,16 @@ two more solves keep only a point that solves to itself, so the bench's
 analysis starts on it. The guard's accepted point was not compared with the
 solve of the bench's analysis before this check; the runs before the start-up
 clamp that took attempt 2 or later may have measured another point.
+
+The ksh check came with the metal1 strap of the pair's guard ring (Design
+Review, Section 6), which moved the extracted netlist enough that the dc
+bench at ss, -40 C, VIN 3.3 V and no load accepted a point by gmin stepping
+(attempt 5) with VOUT 1.20085 V and 18.5 uA drawn, in the ``.ci/run`` of
+commit 4d8fc5b. There the clamp's comparator was off (kout at 3.256 V) but
+ksh sat at 0.678 V, and 0.53 nA left ksh through XMK15 while none came in
+through XMK14, so the point broke the current law and was no solution of the
+cell. With the check the same deck refuses attempts 4 to 7 on ksh and
+accepts attempt 8, 2.765 uA at 1.20085 V.
 
 The 2 mV is a quarter of the 9 mV that the accuracy budget leaves for line,
 load and gain. A true point drifts by up to about 1.3 mV in the first

@@ -93,6 +93,23 @@ test guard_supply_reversed {a cell that pushes current into VIN fails} -body {
     run_guard -supply -600k
 } -result {1 1 0}
 
+# clamp shunt: ksh must rest below 0.3 V while kout is within 0.2 V of VIN
+test guard_shunt_inside {ksh at 0.29 V with the comparator off passes} -body {
+    run_guard ksh 0.29
+} -result {0 0 1}
+
+test guard_shunt_past {ksh at 0.31 V with the comparator off fails} -body {
+    run_guard ksh 0.31
+} -result {1 1 0}
+
+test guard_shunt_on {ksh at 0.5 V with kout 0.21 V below VIN passes} -body {
+    run_guard kout 1.59 ksh 0.5
+} -result {0 0 1}
+
+test guard_shunt_off {ksh at 0.5 V with kout 0.19 V below VIN fails} -body {
+    run_guard kout 1.61 ksh 0.5
+} -result {1 1 0}
+
 # inner nodes, as in the false point of sample 612270194
 test guard_inner_inside {pass gate at -0.09 V passes} -body {
     run_guard gate -0.09
