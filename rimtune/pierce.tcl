@@ -306,6 +306,15 @@ proc ::rimtune::pierce::run {crystal_path template output args} {
     say "gm_crit %.3f uS; for a gain margin of %s with Rf %.2f MOhm across, %.3f uS" \
         [expr {$bare * 1e6}] $target [expr {$rf / 1e6}] [expr {$gm * 1e6}]
 
+    # Least current that the gm can take at all: gm/ID cannot exceed 1/VT,
+    # 29.1 /V at 125 C, so a crystal beyond the supply is refused before
+    # any table is read.
+    set bound [expr {$gm * 8.617333e-5 * 398.15 * (1 + 2.0 / [dict get $sizes M_N])}]
+    if {$bound > [dict get $crystal supply_max]} {
+        error [format "pierce: the crystal needs gm %.3f uS for a gain margin of %s, which takes at least %.1f nA against the supply row's %.1f nA" \
+            [expr {$gm * 1e6}] $target [expr {$bound * 1e9}] [expr {[dict get $crystal supply_max] * 1e9}]]
+    }
+
     # amplifier at 125 C, and the least current that the gm can take
     lassign [amplifier $gm [dict get $sizes MA_L] $option(-gmid)] width ratio current
     dict set sizes MA_W $width

@@ -108,10 +108,13 @@ test choose_longer_last {the longer resistor is chosen when it comes last} -body
 # Refusals of the sizing
 # ------------------------------------------------------------------------------
 
+# 200 kOhm needs 13.29 uS, which takes at least 13.29 uS x 34.31 mV x 1.125
+# = 513 nA at the weak-inversion limit of gm/ID at 125 C, so the sizing
+# refuses it before it reads any gm/ID table.
 test refuse_heavy {a crystal beyond the supply row is refused and nothing is written} -body {
     set out [file join [makeDirectory pierce_heavy] pierce.spice]
     set status [catch {::rimtune::pierce::run tests/cases/pierce_heavy_crystal.tcl templates/pierce.spice $out \
-        -work [file join [file dirname $out] work]} message]
+        -work [file join [file dirname $out] work] -gmid [file join [file dirname $out] no_tables]} message]
     list $status [file exists $out] [file exists [file rootname $out]_crystal.inc] \
         [regexp {^pierce: the crystal needs gm [0-9.]+ uS for a gain margin of 5, which takes at least [0-9.]+ nA against the supply row's 500.0 nA$} $message]
 } -output * -match glob -result {1 0 0 1}

@@ -1,8 +1,8 @@
 # ==============================================================================
-# pierce_heavy_crystal.tcl  Crystal of 150 kOhm, beyond the supply row
+# pierce_heavy_crystal.tcl  Crystal of 200 kOhm, beyond the supply row
 # ==============================================================================
 
 dict create \
-    f   32768       rm  150e3 \
+    f   32768       rm  200e3 \
     cm  3.5e-15     lm  6743.0358 \
     c0  1.3e-12     cl  7e-12
