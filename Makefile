@@ -13,10 +13,10 @@ TABLES   := build/gmid/tables.done
 PIERCE   := build/cells/pierce.spice
 CRYSTAL  := specs/crystal_7pf.tcl
 
-.PHONY: all tables size pierce cell layout test check-layout signoff signoff-pierce pierce-table bench-ci bench-size regulation-table study clean \
+.PHONY: all tables size pierce cosim-lib cell layout test check-layout signoff signoff-pierce pierce-table datasheet bench-ci bench-size regulation-table study clean \
         prediction check-prediction
 
-all: layout pierce
+all: layout pierce cosim-lib
 
 # ------------------------------------------------------------------------------
 # Tables and sizing
@@ -41,6 +41,15 @@ $(PIERCE): $(CRYSTAL) templates/pierce.spice benches/pierce_osc.sp rimtune/*.tcl
 	mkdir -p build
 	bin/rimtune pierce $(CRYSTAL) -out $@ > build/pierce.txt 2>&1 || { cat build/pierce.txt; rm -f $@; exit 1; }
 	cat build/pierce.txt
+
+# d_cosim library of the sequencer for the system co-simulation, with the
+# shortened parameters of cosim/system.sp
+COSIM_LIB := build/cosim/lib/sequencer.so
+
+cosim-lib: $(COSIM_LIB)
+
+$(COSIM_LIB): rtl/sequencer.v cosim/build.sh
+	cosim/build.sh
 
 # The committed cells are the ones that sign-off reads, and their [[rebuilt]]
 # entries hold them equal to the sized ones; this copies new sizings over them.
@@ -91,6 +100,10 @@ signoff: layout
 signoff-pierce: pierce
 	signoff run signoff/pierce.toml
 
+# datasheet of both blocks from their last sign-off runs, with its plots
+datasheet:
+	bin/rimtune datasheet -commit $$(git rev-parse --short HEAD)
+
 # corner table of the Pierce Amplifier document, from the last sign-off run
 pierce-table:
 	bin/rimtune pierce-table -commit $$(git rev-parse --short HEAD)
@@ -125,6 +138,21 @@ prediction: layout
 
 check-prediction:
 	bin/rimtune check-prediction -jobs $(PREDICTION_JOBS)
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+# The parameter sets come from the stored prediction runs, so the model
+# follows the prediction check; the comparison runs the extracted netlist
+# of those runs beside the model (LDO Model).
+.PHONY: va-model check-model
+
+va-model:
+	bin/rimtune vamodel
+
+check-model:
+	tclsh benches/ldo_model_compare.tcl -corner tt -parameters build/vamodel/ldo_va.spice
 
 # ------------------------------------------------------------------------------
 # Family

@@ -152,7 +152,10 @@ repeat 9
   * VIN 3.3 V and no load, gmin stepping on the extracted cell of commit
   * 4d8fc5b gave VOUT 1.20085 V and 18.5 uA drawn with ksh at 0.678 V,
   * where 0.53 nA left ksh through XMK15 and none came in, so the point
-  * breaks the current law at ksh and is no solution of the cell.
+  * breaks the current law at ksh and is no solution of the cell. The
+  * steppings keep finding such points, and at sf, -40 C, VIN 3.3 V and
+  * 1 uA finer source stepping then fails in ngspice, so a point refused
+  * here goes on to the settling transient of attempt 8.
   let kout_level = 0
   let kout_level = v(xdut.kout)
   let ksh_level = 1e9
@@ -161,6 +164,9 @@ repeat 9
   if (kout_level gt kout_off) & (ksh_level gt 0.3)
     echo "note: xdut.ksh at $&ksh_level V with the clamp's comparator off"
     let bad = 1
+    if attempt lt 8
+      let attempt = 7
+    end
   end
 
   * supply
@@ -234,6 +240,9 @@ repeat 9
     break
   end
   let attempt = attempt + 1
+  if attempt gt 9
+    break
+  end
 end
 if bad
   echo "error: no operating point within the rails and at rest"

@@ -608,3 +608,65 @@ Pierce amplifier (Pierce Amplifier) and came with it, as the table below says.
      - tests/crystal.test (the 4.9 ppm, 5.1 ppm and series-resonance
        cases); benches/study/pierce_transient.tcl on the cell of 28ccf84
        (Pierce Amplifier, Section 5.2)
+
+8 Findings of the system and the model
+======================================
+
+Findings 19 and 22 of Design review of the architecture plan concern the
+co-simulation (System), finding 23 the Verilog-A model (LDO Model), and
+finding 27 came from the model's comparison with the cell. They are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 26 30 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Change
+     - Covered by
+   * - 19
+     - the co-simulation reaches clk_ok with a dead amplifier
+     - A crystal started near its amplitude rings down in 129 ms with the
+       amplifier off, so a shortened count passes on a dead amplifier.
+     - The bench time-scales the crystal by 100 (Lm / 100, Cm x 100),
+       starts it from 1 nA and checks a dead crystal. A crystal of
+       420 kOhm keeps a gain margin of 1.07 to 1.19 on this amplifier and
+       starts, so the dead case is 600 kOhm (0.75 to 0.83).
+     - the rows clk_ok_reached and dead_crystal_faults of signoff/ldo.toml
+       at tt, ss_cold and ff_hot (System, Section 3)
+   * - 22
+     - the co-simulated load step cannot fail
+     - The step's lowest VOUT stays above the 0.9 V falling pg level, so
+       holding osc_en alone cannot fail, nor can the RTL fault that drops
+       osc_en on a pg loss.
+     - The step row counts osc_clk edges over 60 clk_ref cycles around the
+       step against 60 fosc / fref, within one edge, with clk_ok held. A VIN
+       dip in READY loses pg for 200 us, and osc_en must stay high while
+       clk_ok falls and returns.
+     - the rows edges_held, osc_en_held_* and clk_ok_returned_* of
+       signoff/ldo.toml; the sequencer_drop_osc_en [[fault]], which must
+       fail osc_en_held_tt
+   * - 23
+     - a linear model misses the load step
+     - A pass device with one operating point's gp needs 3.3 V or 48 mV of
+       gate swing for the step, so undershoot and settling miss by more
+       than a factor of 2.
+     - The model carries a pass device fitted to the dc sweep over
+       saturation and triode, so gp, g2 and Rop follow the load, an
+       exponential input pair whose tail acts only on a falling VOUT, and
+       the two-node loop of the prediction model. It meets every target at
+       tt, ss_cold and ff_hot, undershoot and settling included.
+     - tests/vamodel.test (VOUT against VREF (R1 + R2) / R2, the parameter
+       file's refusals, and the comparison at tt and 1.8 V); ``make
+       check-model`` in ``.ci/run`` at tt, 1.8 V and 3.3 V
+   * - 27
+     - the disabled LDO draws current
+     - With EN low the cell draws 27.4 uA at VIN 1.8 V and 140.9 uA at
+       3.3 V (tt, 27 C, schematic), because XMSE holds xst at VIN, so XMS1
+       pulls pbias down against XMD2.
+     - None yet. No row of the specification holds the off state, and the
+       system ties EN high. It stands on signoff/pending.
+     - the model's off-state sweep (LDO Model) and an operating point of
+       cells/ldo.spice with EN at 0 V

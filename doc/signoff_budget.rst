@@ -176,8 +176,12 @@ bench at ss, -40 C, VIN 3.3 V and no load accepted a point by gmin stepping
 commit 4d8fc5b. There the clamp's comparator was off (kout at 3.256 V) but
 ksh sat at 0.678 V, and 0.53 nA left ksh through XMK15 while none came in
 through XMK14, so the point broke the current law and was no solution of the
-cell. With the check the same deck refuses attempts 4 to 7 on ksh and
-accepts attempt 8, 2.765 uA at 1.20085 V.
+cell. With the check the same deck refuses attempt 4 on ksh and accepts
+attempt 8, 2.765 uA at 1.20085 V. A point refused on ksh goes straight on to
+the settling transient of attempt 8, because at sf, -40 C, VIN 3.3 V and
+1 uA the steppings after such a refusal ended in an operating point that
+ngspice could not solve, which voids the run; attempt 8 accepts 1.20077 V
+there.
 
 The 2 mV is a quarter of the 9 mV that the accuracy budget leaves for line,
 load and gain. A true point drifts by up to about 1.3 mV in the first

@@ -13,6 +13,7 @@ proc ::rimtune::main {arguments} {
     append usage " | rimtune family ?-members SPECS? ?-jobs N? -commit ID ?-out FILE?"
     append usage " | rimtune crossings ?-folder DIR? -commit ID ?-out FILE?"
     append usage " | rimtune cc-trend ?-reduced? ?-jobs N? -commit ID ?-out FILE?"
+    append usage " | rimtune vamodel ?-out FILE? ?-osdi FILE? ?-jobs N? | rimtune datasheet -commit ID ?-ldo RUN? ?-pierce RUN?"
     append usage " | rimtune pierce ?CRYSTAL? ?-out CELL? ?-gmid DIR? ?-jobs N? | rimtune pierce-table -commit ID ?-out FILE?"
     set command [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
@@ -116,6 +117,28 @@ proc ::rimtune::main {arguments} {
             }
             ::rimtune::pierce::run $crystal [file join $::rimtune::root templates pierce.spice] $option(out) \
                 -gmid $option(gmid) -work $option(work) -jobs $option(jobs)
+        }
+        vamodel {
+            set options {{out.arg build/vamodel/ldo_va.spice "parameter sets"} {osdi.arg build/vamodel/ldo_va.osdi "compiled model"}
+                         {jobs.arg 2 "ngspice processes at once"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune vamodel: unexpected argument '[lindex $arguments 0]'"
+            }
+            ::rimtune::vamodel::compile [file join $::rimtune::root veriloga ldo.va] $option(osdi)
+            ::rimtune::vamodel::run -out $option(out) -jobs $option(jobs)
+            puts "vamodel: wrote $option(out) and $option(osdi)"
+        }
+        datasheet {
+            set options {{commit.arg "" "commit of the runs"} {ldo.arg build/signoff/ldo "sign-off run of the LDO"}
+                         {pierce.arg build/signoff/pierce "sign-off run of the Pierce amplifier"}
+                         {gds.arg build/ldo/ldo.gds "layout of the run"} {jobs.arg 2 "ngspice processes at once"}}
+            array set option [::cmdline::getoptions arguments $options $usage]
+            if {[llength $arguments] > 0} {
+                error "rimtune datasheet: unexpected argument '[lindex $arguments 0]'"
+            }
+            ::rimtune::datasheet::run -commit $option(commit) -ldo $option(ldo) -pierce $option(pierce) \
+                -gds $option(gds) -jobs $option(jobs)
         }
         pierce-table {
             set options {{folder.arg build/signoff/pierce/spec/osc "runs of the osc bench"} {commit.arg "" "commit of the run"}

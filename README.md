@@ -35,7 +35,8 @@ The project needs the tools below on PATH and the sky130A kit in the folder that
 | iverilog, vvp | the sequencer's testbench (Icarus Verilog 13) |
 | verilator | lint of the sequencer |
 | yosys | synthesis of the sequencer, which must infer no latch |
-| gnuplot | the Bode plot of `make prediction` and the plot of `make cc-trend` only |
+| openvaf | compiles the Verilog-A model of the LDO to OSDI (OpenVAF-reloaded); `.ci/run` stops when it is not on PATH |
+| gnuplot | the plots of `make prediction`, `make cc-trend`, `make datasheet` and `cosim/plot.tcl` |
 | Python with klayout | the guard-ring check and its tests; the environment variable PYTHON_EXE names it, and `.ci/run` stops when it is not set or lacks the module |
 
 Two commands build and test the project:
@@ -45,11 +46,13 @@ Two commands build and test the project:
 
 The sequencer of the oscillator (rtl/sequencer.v, Sequencer) is tested in `make test` by tests/sequencer.test, which runs its self-checking Icarus testbench verif/sequencer_tb.v (18 cases, under 0.1 s of vvp), `verilator --lint-only -Wall` and a Yosys `synth`, which must infer no latch and gives 212 cells at the default parameters, and which applies the two planted RTL faults of tests/faults/ to copies, each of which the testbench must fail. Its parameters default to OSC_COUNT = 4096 oscillator cycles (125 ms of growth after the squarer starts to toggle, 1.5 to 2.7 growth time constants at the slowest corner of the Pierce amplifier), DEGLITCH = 8 clk_ref cycles (80 us at the fastest assumed clk_ref of 100 kHz, ten times the LDO's longest load-step settling) and TIMEOUT = 200000 clk_ref cycles (2.0 s at 100 kHz, above the 1.29 s of the worst start-up on the time-scaled transient and the count), with clk_ref assumed between 10 kHz and 100 kHz (Sequencer, Section 4).
 
-`make bench-size` times the tables and the sizing from nothing. `bin/rimtune size SPEC -jobs N` runs N ngspice processes at once (2 by default). `make family` (with `FAMILY_JOBS`, 2 by default) sizes and simulates the family, and fails when a row that a member misses is not listed on signoff/pending or a listed one is met. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3, and the pass-width study of Transient Path Study, Section 11.1. `make crossings` (with `CROSSINGS_JOBS`, 2 by default) runs the dc bench with its 40 mismatch samples and the loop and step benches on the extracted cell at the eight corner crossings of signoff/crossings.toml, one `signoff sim` each, writes LDO Corner Crossings (doc/crossings.rst), and fails when a row missed at a crossing is not listed on signoff/pending as `rimtune:crossings:CORNER/ROW` or a listed one is met. sf_cold is also a corner of signoff/ldo.toml, so the sign-off runs every bench there. `make check-prediction` holds the model of rimtune/model.tcl against ngspice at every point of the phase_margin row, on the schematic and on the extracted netlist, and fails when a figure outside its target is not on signoff/pending or a listed one is inside; `make prediction` also writes LDO Prediction Report (doc/prediction.rst) and its Bode plot. Both store their runs in build/prediction and run them again only when the cell, the layout or the bench changes. `make check-layout` runs the guard-ring check (layout/check_guard.py) on the built GDS: for each device group that layout/guarded.txt names (the input pair and its dummies), it finds the closed p+ tap ring around every device of the group, its net through the metals to the port labels (VSS), its li and metal1 straps and the largest stretch of the ring without a licon or an mcon (at most 1.5 um), and fails on a missing, open or misplaced ring, a ring on another net, an open strap, a longer stretch, or a file it cannot read (Design Review, Section 6). `make pierce` sizes the Pierce amplifier from the crystal dict specs/crystal_7pf.tcl into build/cells/pierce.spice and its crystal parameters (Pierce Amplifier, Section 2), `make signoff-pierce` runs `signoff run signoff/pierce.toml` on the committed cell, and `make pierce-table` writes the corner table of the Pierce Amplifier document from that run. `tclsh benches/study/pierce_transient.tcl`, `pierce_resistor_tc.tcl` and `pierce_bias_startup.tcl` run the amplifier's time-scaled transient, its figures with the resistors' temperature drift and the start-up of its bias; CI runs none of them. `make cc-trend` (with `CC_TREND_JOBS`, 2 by default) repeats the Cc sweep of the R-C compensation paper on copies of the cell's schematic with Rc at 0.5 kOhm and Cc at 1, 10 and 100 pF, at tt, ss_cold and ff_hot, writes LDO Cc Trend Study (doc/cc_trend.rst) and its plot, and fails when a point that breaks the paper's trend (margin not falling, settling time not shrinking as Cc rises) or a model figure outside its target is not listed on signoff/pending as `rimtune:cc_trend:...`, or a listed one is met. `make check-cc-trend` runs the same check on tt, VIN 1.8 V and 200 uA alone, without the report. `.ci/run` runs the tests, builds the views from a clean tree, runs the prediction check, the reduced Cc trend check, the guard-ring check and both sign-offs whole and prints signoff/pending. It does not run the studies, the family, the crossings or the whole Cc trend study, or write the reports.
+The system co-simulation (cosim/system.sp, System) runs the extracted LDO, the Pierce amplifier with its time-scaled crystal and the sequencer through d_cosim from a VIN ramp to clk_ok, as the system bench of signoff/ldo.toml at tt, ss_cold and ff_hot; `make cosim-lib` builds the sequencer's d_cosim library with vlnggen (Verilator), and `tclsh cosim/run.tcl` runs its cases on the schematic outside the sign-off. `make va-model` writes the parameter sets of the Verilog-A model of the LDO (veriloga/ldo.va, LDO Model) from the stored prediction runs and compiles it with OpenVAF, and `make check-model` holds it against the extracted netlist at tt, VIN 1.8 V and 3.3 V. `make datasheet` writes the Datasheet of both blocks (doc/datasheet.rst and its plots) from their last sign-off runs.
+
+`make bench-size` times the tables and the sizing from nothing. `bin/rimtune size SPEC -jobs N` runs N ngspice processes at once (2 by default). `make family` (with `FAMILY_JOBS`, 2 by default) sizes and simulates the family, and fails when a row that a member misses is not listed on signoff/pending or a listed one is met. `make signoff` runs `signoff run signoff/ldo.toml` on the built views, and `make study` runs the transient-path study of the LDO (Transient Path Study) the loop-isolation and clamp studies of LDO Hand Sizing, Section 12.3, and the pass-width study of Transient Path Study, Section 11.1. `make crossings` (with `CROSSINGS_JOBS`, 2 by default) runs the dc bench with its 40 mismatch samples and the loop and step benches on the extracted cell at the eight corner crossings of signoff/crossings.toml, one `signoff sim` each, writes LDO Corner Crossings (doc/crossings.rst), and fails when a row missed at a crossing is not listed on signoff/pending as `rimtune:crossings:CORNER/ROW` or a listed one is met. sf_cold is also a corner of signoff/ldo.toml, so the sign-off runs every bench there. `make check-prediction` holds the model of rimtune/model.tcl against ngspice at every point of the phase_margin row, on the schematic and on the extracted netlist, and fails when a figure outside its target is not on signoff/pending or a listed one is inside; `make prediction` also writes LDO Prediction Report (doc/prediction.rst) and its Bode plot. Both store their runs in build/prediction and run them again only when the cell, the layout or the bench changes. `make check-layout` runs the guard-ring check (layout/check_guard.py) on the built GDS: for each device group that layout/guarded.txt names (the input pair and its dummies), it finds the closed p+ tap ring around every device of the group, its net through the metals to the port labels (VSS), its li and metal1 straps and the largest stretch of the ring without a licon or an mcon (at most 1.5 um), and fails on a missing, open or misplaced ring, a ring on another net, an open strap, a longer stretch, or a file it cannot read (Design Review, Section 6). `make pierce` sizes the Pierce amplifier from the crystal dict specs/crystal_7pf.tcl into build/cells/pierce.spice and its crystal parameters (Pierce Amplifier, Section 2), `make signoff-pierce` runs `signoff run signoff/pierce.toml` on the committed cell, and `make pierce-table` writes the corner table of the Pierce Amplifier document from that run. `tclsh benches/study/pierce_transient.tcl`, `pierce_resistor_tc.tcl` and `pierce_bias_startup.tcl` run the amplifier's time-scaled transient, its figures with the resistors' temperature drift and the start-up of its bias; CI runs none of them. `make cc-trend` (with `CC_TREND_JOBS`, 2 by default) repeats the Cc sweep of the R-C compensation paper on copies of the cell's schematic with Rc at 0.5 kOhm and Cc at 1, 10 and 100 pF, at tt, ss_cold and ff_hot, writes LDO Cc Trend Study (doc/cc_trend.rst) and its plot, and fails when a point that breaks the paper's trend (margin not falling, settling time not shrinking as Cc rises) or a model figure outside its target is not listed on signoff/pending as `rimtune:cc_trend:...`, or a listed one is met. `make check-cc-trend` runs the same check on tt, VIN 1.8 V and 200 uA alone, without the report. `.ci/run` runs the tests, builds the views from a clean tree, runs the prediction check, writes and compiles the Verilog-A model, runs the tests (after the build, because the model's tests read the prediction runs), the model's comparison, the reduced Cc trend check, the guard-ring check and both sign-offs whole, and prints signoff/pending. It does not run the studies, the family, the crossings or the whole Cc trend study, or write the reports.
 
 ## 3. Sign-off
 
-The LDO's sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. `.ci/run` of commit 0129fbe on a clean clone with an empty HOME took 2095 s on two cores and ended SIGNOFF PASS (Sign-off Budget, Section 5). The sign-off run of commit c37876c (`signoff run signoff/ldo.toml -j 2` on cores 6 and 7, 928 s in the spec check and 708 s in the faults) ends SIGNOFF PASS for the LDO block at the nine locked corners and at sf_cold, with its three planted faults caught (worst phase margin 56.38 deg, worst undershoot 135.36 mV, quiescent current at most 3.283 uA, VOUT at least 1.19851 V, after extraction). signoff/pending still holds the loop-isolation criterion, the two stretch rows that are missed, the 47 misses of the prediction report, two misses of the corner crossings and one of the family, each a point that the operating-point guard cannot settle, and the parts of the specification not built yet, such as the co-simulation and the Verilog-A model. The Pierce amplifier's sign-off is `signoff run signoff/pierce.toml`. Its run of commit 28ccf84 (8 s in the spec check) ends SIGNOFF OPEN, because the cell has no layout yet and its binding row (a gain margin above 1) holds the schematic, which stands on signoff/pending. Every stretch row is met on the schematic, the gain margin at 5.148 at worst (ff_hot_rchigh, 1.164 V), the supply at 412.8 nA at most (ff_hot, 1.236 V) and the start-up at 668.3 ms at most, and signoff/pending notes that a time-scaled transient takes 1.74 times the bench's start-up (Pierce Amplifier, Section 5.2). The tests of `.ci/run` also size the family's low-power member and run the dc bench on its schematic (tests/family.test, about 70 s on two cores). The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
+The LDO's sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. `.ci/run` of commit 0129fbe on a clean clone with an empty HOME took 2095 s on two cores and ended SIGNOFF PASS (Sign-off Budget, Section 5). The sign-off run of commit c37876c (`signoff run signoff/ldo.toml -j 2` on cores 6 and 7, 928 s in the spec check and 708 s in the faults) ends SIGNOFF PASS for the LDO block at the nine locked corners and at sf_cold, with its three planted faults caught (worst phase margin 56.38 deg, worst undershoot 135.36 mV, quiescent current at most 3.283 uA, VOUT at least 1.19851 V, after extraction). signoff/pending still holds the loop-isolation criterion, the two stretch rows that are missed, the 47 misses of the prediction report, two misses of the corner crossings and one of the family, each a point that the operating-point guard cannot settle, and the parts of the specification not built yet, such as the datasheet, the bandgap and the oscillator's layout. The Pierce amplifier's sign-off is `signoff run signoff/pierce.toml`. Its run of commit 28ccf84 (8 s in the spec check) ends SIGNOFF OPEN, because the cell has no layout yet and its binding row (a gain margin above 1) holds the schematic, which stands on signoff/pending. Every stretch row is met on the schematic, the gain margin at 5.148 at worst (ff_hot_rchigh, 1.164 V), the supply at 412.8 nA at most (ff_hot, 1.236 V) and the start-up at 668.3 ms at most, and signoff/pending notes that a time-scaled transient takes 1.74 times the bench's start-up (Pierce Amplifier, Section 5.2). The tests of `.ci/run` also size the family's low-power member and run the dc bench on its schematic (tests/family.test, about 70 s on two cores). The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
 
 `make bench-ci` runs the sign-off on two cores and prints the cost of each bench. The run of the commit that brought the table below (signoff/ldo.toml with the dc, loop, step, startup, enable and vinstep benches, after the layout was built) took 278 s on cores 0 and 1 of this machine, 277 s of it in the spec check. The bench settings are in Sign-off Budget. The ring bench (a small load step at the points of the phase margin row) came later and is not in the table.
 
@@ -79,5 +82,8 @@ The whole `.ci/run` of that commit, on a clean clone with an empty HOME and rest
 | doc/crossings.rst        | LDO Corner Crossings: each row's worst figure at the eight corner crossings, generated by `make crossings` |
 | doc/cc_trend.rst         | LDO Cc Trend Study: margin and settling time against Cc beside the paper and the model, generated by `make cc-trend` |
 | doc/crystal_assumptions.rst | Crystal Assumptions: the BVD model of the 32.768 kHz crystal and where each value comes from |
+| doc/system.rst           | System: the chain from VIN to clk_ok and its co-simulation |
+| doc/ldo_model.rst        | LDO Model: the Verilog-A model's equations, parameters and its comparison with the extracted netlist |
+| doc/datasheet.rst        | Datasheet: electrical characteristics of both blocks and their curves, generated by `make datasheet` |
 | doc/sequencer.rst        | Sequencer: ports, states, parameters, clock crossings and the testbench's cases |
 | doc/pierce.rst           | Pierce Amplifier: the design, its sizing from gm_crit, the sign-off figures and the second calculations; its corner table doc/pierce_corners.rst is generated by `make pierce-table` |
