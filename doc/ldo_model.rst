@@ -318,7 +318,7 @@ its level at VIN 1.8 V, read on a ramp of VIN from 1.8 V to 1.3 V in 1 ms at
 4.1 tt, 27 C
 ------------
 
-The figures at tt come from the run of the current tree,
+The figures at tt come from a run on the cell and extracted netlist of commit 37d61c4,
 ``taskset -c 4,5 tclsh benches/ldo_model_compare.tcl``. Every targeted figure
 is inside its target (20 of 20).
 
@@ -360,7 +360,7 @@ crossover.
 4.2 ss_cold, -40 C
 ------------------
 
-The extreme corner ss_cold comes from the run of the current tree,
+The extreme corner ss_cold comes from a run on the cell and extracted netlist of commit 37d61c4,
 ``taskset -c 4,5 tclsh benches/ldo_model_compare.tcl -corner ss_cold``. Every
 targeted figure is inside its target (20 of 20).
 
@@ -466,5 +466,5 @@ another tool, a missing or garbled prediction run and an unknown corner must
 each fail with a message. The comparison of Section 4 at tt and VIN 1.8 V is
 run once, and each of its ten targeted figures is a case of its own. A missing
 openvaf fails the compilation, both operating-point cases and every case of
-the comparison. The run of the current tree,
+the comparison. A run on the tree of commit 37d61c4,
 ``taskset -c 4,5 tclsh tests/vamodel.test``, passed all 22 cases in 26 s.

@@ -319,3 +319,29 @@ faults check, wall clock            3 faults      186
 
 The runs at sf_cold are 12 % of the spec check, about 110 s of its wall
 clock on two cores. The ring bench takes 1056 s of the 1819 s, 8.8 s a run.
+
+6 Checks of this release
+========================
+
+The ``.ci/run`` of commit 37d61c4 on a clean clone with an empty HOME, on
+cores 0 and 1, took 2592 s and ended SIGNOFF PASS for the LDO and SIGNOFF
+OPEN for the Pierce amplifier, whose rows hold its schematic. The parts that
+this release added are listed below with their cost, from that run where it
+prints one and otherwise from separate runs on two cores of the same
+commit's tree.
+
+==========================================  ==========  =====================================
+Part                                        Seconds     Source
+==========================================  ==========  =====================================
+system bench, 15 runs added up              555         benches/budget.tcl on the run
+LDO spec check, wall clock                  1254        the run (945 s at 4141ce0)
+LDO faults check, five faults               193         the run (187 s for three at 4141ce0)
+Pierce sizing in ``make``                   47          ``make pierce`` on cores 6 and 7
+Pierce sign-off                             8           ``signoff run signoff/pierce.toml``
+tests/cc_trend.test                         18          tclsh on cores 6 and 7
+``make check-cc-trend``                     4           the same
+tests/guard.test, ``make check-layout``     2, 0.2      the same
+tests/pierce.test, tests/crystal.test       3.7, 0.7    the same
+tests/sequencer.test                        0.7         the testbench alone 0.05 s
+tests/vamodel.test                          26          taskset on cores 4 and 5
+==========================================  ==========  =====================================

@@ -105,6 +105,8 @@ namespace eval ::rimtune::datasheet {
             "The co-simulation of the sequencer with the LDO and the amplifier at transistor level is not built yet."}
         rimtune:verilog_a_model {LDO
             "The Verilog-A model of the LDO is not built yet."}
+        rimtune:ldo_off_current {LDO
+            "With EN low the LDO draws 27.4 uA at VIN 1.8 V and 140.9 uA at 3.3 V, because its start-up device holds the bias core against the disable switch (Design Review, finding 27). No row of the specification holds the off state, and the system ties EN high."}
         rimtune:bandgap {LDO
             "The bandgap reference comes with the next release. Every figure of the LDO is taken with an ideal 0.6 V source at VREF."}
         rimtune:oscillator_layout {amplifier
@@ -591,10 +593,13 @@ proc ::rimtune::datasheet::row_figures {config row values source} {
         }
     }
 
-    # typical: tt at the worst point, the mean over the samples of a sampled row
+    # Typical: tt at the worst point, the mean over the samples of a sampled
+    # row. A row that names its corners without tt has none.
     lassign $worst - - corner point
     if {$corner eq ""} {
         set typical [lindex $worst 1]
+    } elseif {"tt" ni [row_corners $config $row]} {
+        set typical ""
     } else {
         set sum 0.0
         set count 0
@@ -808,7 +813,8 @@ proc ::rimtune::datasheet::characteristics {block origin supply caption} {
     foreach row [dict get $block rows] {
         if {[dict get $row origin] ne $origin} continue
         lappend rows [list [dict get $row name] [conditions $row $supply] \
-            [figure [dict get $row least]] [figure [dict get $row typical]] [figure [dict get $row greatest]] \
+            [figure [dict get $row least]] [expr {[dict get $row typical] eq "" ? "not at tt" : [figure [dict get $row typical]]}] \
+            [figure [dict get $row greatest]] \
             [unit $row] [limit $row] [place $row] [dict get $row status]]
     }
     if {[llength $rows] == 0} {

@@ -52,7 +52,7 @@ The system co-simulation (cosim/system.sp, System) runs the extracted LDO, the P
 
 ## 3. Sign-off
 
-The LDO's sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. `.ci/run` of commit 0129fbe on a clean clone with an empty HOME took 2095 s on two cores and ended SIGNOFF PASS (Sign-off Budget, Section 5). The sign-off run of commit c37876c (`signoff run signoff/ldo.toml -j 2` on cores 6 and 7, 928 s in the spec check and 708 s in the faults) ends SIGNOFF PASS for the LDO block at the nine locked corners and at sf_cold, with its three planted faults caught (worst phase margin 56.38 deg, worst undershoot 135.36 mV, quiescent current at most 3.283 uA, VOUT at least 1.19851 V, after extraction). signoff/pending still holds the loop-isolation criterion, the two stretch rows that are missed, the 47 misses of the prediction report, two misses of the corner crossings and one of the family, each a point that the operating-point guard cannot settle, and the parts of the specification not built yet, such as the datasheet, the bandgap and the oscillator's layout. The Pierce amplifier's sign-off is `signoff run signoff/pierce.toml`. Its run of commit 28ccf84 (8 s in the spec check) ends SIGNOFF OPEN, because the cell has no layout yet and its binding row (a gain margin above 1) holds the schematic, which stands on signoff/pending. Every stretch row is met on the schematic, the gain margin at 5.148 at worst (ff_hot_rchigh, 1.164 V), the supply at 412.8 nA at most (ff_hot, 1.236 V) and the start-up at 668.3 ms at most, and signoff/pending notes that a time-scaled transient takes 1.74 times the bench's start-up (Pierce Amplifier, Section 5.2). The tests of `.ci/run` also size the family's low-power member and run the dc bench on its schematic (tests/family.test, about 70 s on two cores). The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
+The LDO's sign-off is `signoff run signoff/ldo.toml`. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, which lists each unmet figure of the specification and each part not built yet, so no release is cut while it holds a row. `.ci/run` of commit 37d61c4 on a clean clone with an empty HOME took 2592 s on two cores and ended SIGNOFF PASS for the LDO, with its five planted faults caught (Rc shorted, pass device at half width, swapped poles, guard ring deleted and the sequencer's dropped osc_en) and the co-simulation's rows met at tt, ss_cold and ff_hot, and SIGNOFF OPEN for the Pierce amplifier (Sign-off Budget, Section 6). The sign-off run of commit c37876c (`signoff run signoff/ldo.toml -j 2` on cores 6 and 7, 928 s in the spec check and 708 s in the faults) ends SIGNOFF PASS for the LDO block at the nine locked corners and at sf_cold, with its three planted faults caught (worst phase margin 56.38 deg, worst undershoot 135.36 mV, quiescent current at most 3.283 uA, VOUT at least 1.19851 V, after extraction). signoff/pending still holds the loop-isolation criterion, the two stretch rows that are missed, the 47 misses of the prediction report, two misses of the corner crossings and one of the family, each a point that the operating-point guard cannot settle, and the parts of the specification not built yet, such as the datasheet, the bandgap and the oscillator's layout. The Pierce amplifier's sign-off is `signoff run signoff/pierce.toml`. Its run of commit 28ccf84 (8 s in the spec check) ends SIGNOFF OPEN, because the cell has no layout yet and its binding row (a gain margin above 1) holds the schematic, which stands on signoff/pending. Every stretch row is met on the schematic, the gain margin at 5.148 at worst (ff_hot_rchigh, 1.164 V), the supply at 412.8 nA at most (ff_hot, 1.236 V) and the start-up at 668.3 ms at most, and signoff/pending notes that a time-scaled transient takes 1.74 times the bench's start-up (Pierce Amplifier, Section 5.2). The tests of `.ci/run` also size the family's low-power member and run the dc bench on its schematic (tests/family.test, about 70 s on two cores). The specification tables under signoff/*.limits.toml are locked copies and are never edited here.
 
 `make bench-ci` runs the sign-off on two cores and prints the cost of each bench. The run of the commit that brought the table below (signoff/ldo.toml with the dc, loop, step, startup, enable and vinstep benches, after the layout was built) took 278 s on cores 0 and 1 of this machine, 277 s of it in the spec check. The bench settings are in Sign-off Budget. The ring bench (a small load step at the points of the phase margin row) came later and is not in the table.
 
