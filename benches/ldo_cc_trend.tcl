@@ -215,32 +215,7 @@ set results [::rimtune::ngspice::run_all $decks 1]
 # Results
 # ------------------------------------------------------------------------------
 
-# ngspice can end with status 0 after a failed measure or a bad model range
-set hazards {{(?i)^\s*(error|fatal)\M} {(?i)timestep too small} {out of range for \^} {(?i)no such vector}}
-set report {}
-set failures 0
-dict for {name deck} $decks {
-    lassign [dict get $results $name] status output
-    set bad [expr {$status != 0}]
-    foreach line [split $output \n] {
-        foreach hazard $hazards {
-            if {[regexp $hazard $line]} {
-                set bad 1
-            }
-        }
-    }
-    if {$bad} {
-        lappend report "$name failed $name/deck.log"
-        incr failures
-        continue
-    }
-    lappend report "$name ok"
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> vector value]} {
-            lappend report "$name value [string tolower $vector] $value"
-        }
-    }
-}
+lassign [::rimtune::ngspice::report $decks $results $folder] report failures
 write_text [file join $folder cc_trend.txt] "# $corner [join $option(-ccs)] pF\n[join $report \n]\n"
 puts "cc_trend_runs = [dict size $decks]"
 puts "cc_trend_failures = $failures"

@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package provide rimtune::crystal 0.1
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] spec.tcl]
 
 namespace eval ::rimtune::crystal {
     variable keys {f rm cm lm c0 cl}
@@ -36,18 +37,8 @@ namespace eval ::rimtune::crystal {
         startup_max  >  0
     }
 
-    variable wording {
-        >=  {at least}
-        >   {above}
-        <=  {at most}
-        <   {below}
-    }
-
     # largest error of the loaded resonance against f
     variable ppm_tolerance 5
-
-    # A crystal file that loops is stopped after this many seconds.
-    variable seconds 5
 }
 
 # ------------------------------------------------------------------------------
@@ -55,32 +46,11 @@ namespace eval ::rimtune::crystal {
 # ------------------------------------------------------------------------------
 
 proc ::rimtune::crystal::read {path} {
-    variable seconds
-    if {![file isfile $path] || ![file readable $path]} {
-        error "crystal file $path is missing or unreadable"
+    set crystal [::rimtune::spec::evaluate $path crystal]
+    if {[catch {check $crystal} message]} {
+        error "crystal file $path: $message"
     }
-    if {[catch {
-        set handle [open $path]
-        set text [::read $handle]
-        close $handle
-    } message]} {
-        error "crystal file $path cannot be read: [first_line $message]"
-    }
-
-    # The file runs in a safe child, so it can build the dict but cannot
-    # open files, run programs or touch the tool.
-    set child [interp create -safe]
-    interp limit $child time -seconds [expr {[clock seconds] + $seconds}]
-    set status [catch {interp eval $child $text} result]
-    interp delete $child
-    if {$status} {
-        error "crystal file $path fails: [first_line $result]"
-    }
-
-    if {[catch {check $result} crystal]} {
-        error "crystal file $path: $crystal"
-    }
-    return $crystal
+    return $message
 }
 
 # ------------------------------------------------------------------------------
@@ -91,69 +61,10 @@ proc ::rimtune::crystal::check {crystal} {
     variable keys
     variable defaults
     variable limits
-    variable wording
     variable ppm_tolerance
 
-    # shape
-    if {[catch {dict size $crystal} size]} {
-        error "crystal is no dict: [first_line [string range $crystal 0 60]]"
-    }
-    if {2 * $size != [llength $crystal]} {
-        set seen {}
-        foreach {key value} $crystal {
-            if {$key in $seen} {
-                error "key $key is given twice, last as $key = $value"
-            }
-            lappend seen $key
-        }
-    }
-
-    # keys
-    set missing {}
-    foreach key $keys {
-        if {![dict exists $crystal $key]} {
-            lappend missing $key
-        }
-    }
-    if {[llength $missing] == 1} {
-        error "key [lindex $missing 0] is missing"
-    } elseif {[llength $missing] > 1} {
-        error "keys [join $missing {, }] are missing"
-    }
-    dict for {key value} $crystal {
-        if {$key ni $keys && ![dict exists $defaults $key]} {
-            error "unknown key $key = $value"
-        }
-    }
-
-    # defaults
-    dict for {key value} $defaults {
-        if {![dict exists $crystal $key]} {
-            dict set crystal $key $value
-        }
-    }
-
-    # numbers
-    dict for {key value} $crystal {
-        if {![::rimtune::ngspice::number $value]} {
-            error "$key = $value is no plain number"
-        }
-    }
-
-    # physical ranges
-    foreach {key relation bound} $limits {
-        set value [dict get $crystal $key]
-        if {[dict exists $crystal $bound]} {
-            set limit [dict get $crystal $bound]
-            set named "$bound = $limit"
-        } else {
-            set limit $bound
-            set named $bound
-        }
-        if {![::tcl::mathop::$relation $value $limit]} {
-            error "$key = $value must be [dict get $wording $relation] $named"
-        }
-    }
+    set crystal [::rimtune::spec::check_dict $crystal $keys $defaults crystal]
+    ::rimtune::spec::check_limits $crystal $limits
 
     # A watch crystal is rated at its load, so lm and cm must put the loaded
     # resonance, not the series resonance, at f.
@@ -167,9 +78,6 @@ proc ::rimtune::crystal::check {crystal} {
     return $crystal
 }
 
-proc ::rimtune::crystal::first_line {text} {
-    lindex [split [string trim $text] \n] 0
-}
 
 # ------------------------------------------------------------------------------
 # Figures

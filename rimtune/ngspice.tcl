@@ -107,3 +107,45 @@ proc ::rimtune::ngspice::collect {name channel jobs} {
         set ::rimtune::ngspice::finished 1
     }
 }
+
+# ------------------------------------------------------------------------------
+# Report of a batch
+# ------------------------------------------------------------------------------
+
+# Lines of a batch of run_all: "NAME ok" and "NAME value VECTOR VALUE" for
+# each printed figure, or "NAME failed LOG" with the log's path below
+# folder. ngspice can end with status 0 after a failed measure or a bad
+# model range, so such a line fails its run too. Returns {lines failures}.
+proc ::rimtune::ngspice::report {decks results folder} {
+    set hazards {{(?i)^\s*(error|fatal)\M} {(?i)timestep too small} {out of range for \^} {(?i)no such vector}}
+    set lines {}
+    set failures 0
+    set prefix [file normalize $folder]/
+    dict for {name deck} $decks {
+        lassign [dict get $results $name] status output
+        set bad [expr {$status != 0}]
+        foreach line [split $output \n] {
+            foreach hazard $hazards {
+                if {[regexp $hazard $line]} {
+                    set bad 1
+                }
+            }
+        }
+        if {$bad} {
+            set log [file normalize [file rootname $deck].log]
+            if {[string first $prefix $log] == 0} {
+                set log [string range $log [string length $prefix] end]
+            }
+            lappend lines "$name failed $log"
+            incr failures
+            continue
+        }
+        lappend lines "$name ok"
+        foreach line [split $output \n] {
+            if {[regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> vector value]} {
+                lappend lines "$name value [string tolower $vector] $value"
+            }
+        }
+    }
+    return [list $lines $failures]
+}

@@ -52,30 +52,34 @@ namespace eval ::rimtune::spec {
 # ------------------------------------------------------------------------------
 
 proc ::rimtune::spec::read {path} {
+    set spec [evaluate $path spec]
+    if {[catch {check $spec} message]} {
+        error "spec file $path: $message"
+    }
+    return $spec
+}
+
+# Value of a dict file of the tool, what naming the file in messages. The
+# file runs in a safe child, so it can build the dict but cannot open files,
+# run programs or touch the tool.
+proc ::rimtune::spec::evaluate {path what} {
     variable seconds
     if {![file isfile $path] || ![file readable $path]} {
-        error "spec file $path is missing or unreadable"
+        error "$what file $path is missing or unreadable"
     }
     if {[catch {
         set handle [open $path]
         set text [::read $handle]
         close $handle
     } message]} {
-        error "spec file $path cannot be read: [first_line $message]"
+        error "$what file $path cannot be read: [first_line $message]"
     }
-
-    # The file runs in a safe child, so it can build the dict but cannot
-    # open files, run programs or touch the tool.
     set child [interp create -safe]
     interp limit $child time -seconds [expr {[clock seconds] + $seconds}]
     set status [catch {interp eval $child $text} result]
     interp delete $child
     if {$status} {
-        error "spec file $path fails: [first_line $result]"
-    }
-
-    if {[catch {check $result} message]} {
-        error "spec file $path: $message"
+        error "$what file $path fails: [first_line $result]"
     }
     return $result
 }
@@ -87,61 +91,8 @@ proc ::rimtune::spec::read {path} {
 proc ::rimtune::spec::check {spec} {
     variable keys
     variable limits
-    variable wording
-
-    # shape
-    if {[catch {dict size $spec} size]} {
-        error "specification is no dict: [first_line [string range $spec 0 60]]"
-    }
-    if {2 * $size != [llength $spec]} {
-        set seen {}
-        foreach {key value} $spec {
-            if {$key in $seen} {
-                error "key $key is given twice, last as $key = $value"
-            }
-            lappend seen $key
-        }
-    }
-
-    # keys
-    set missing {}
-    foreach key $keys {
-        if {![dict exists $spec $key]} {
-            lappend missing $key
-        }
-    }
-    if {[llength $missing] == 1} {
-        error "key [lindex $missing 0] is missing"
-    } elseif {[llength $missing] > 1} {
-        error "keys [join $missing {, }] are missing"
-    }
-    dict for {key value} $spec {
-        if {$key ni $keys} {
-            error "unknown key $key = $value"
-        }
-    }
-
-    # numbers
-    dict for {key value} $spec {
-        if {![::rimtune::ngspice::number $value]} {
-            error "$key = $value is no plain number"
-        }
-    }
-
-    # physical ranges
-    foreach {key relation bound} $limits {
-        set value [dict get $spec $key]
-        if {[dict exists $spec $bound]} {
-            set limit [dict get $spec $bound]
-            set named "$bound = $limit"
-        } else {
-            set limit $bound
-            set named $bound
-        }
-        if {![::tcl::mathop::$relation $value $limit]} {
-            error "$key = $value must be [dict get $wording $relation] $named"
-        }
-    }
+    set spec [check_dict $spec $keys {} specification]
+    check_limits $spec $limits
 
     # The template draws the divider as two equal halves.
     variable ratio_tolerance
@@ -151,6 +102,72 @@ proc ::rimtune::spec::check {spec} {
             [dict get $spec vref] [dict get $spec vout] $ratio]
     }
     return $spec
+}
+
+# Shape, keys and numbers of a dict: every key of keys present, a key of
+# the defaults dict optional and filled in when absent, every value a plain
+# number. Returns the dict with its defaults.
+proc ::rimtune::spec::check_dict {value keys defaults what} {
+    if {[catch {dict size $value} size]} {
+        error "$what is no dict: [first_line [string range $value 0 60]]"
+    }
+    if {2 * $size != [llength $value]} {
+        set seen {}
+        foreach {key item} $value {
+            if {$key in $seen} {
+                error "key $key is given twice, last as $key = $item"
+            }
+            lappend seen $key
+        }
+    }
+
+    set missing {}
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            lappend missing $key
+        }
+    }
+    if {[llength $missing] == 1} {
+        error "key [lindex $missing 0] is missing"
+    } elseif {[llength $missing] > 1} {
+        error "keys [join $missing {, }] are missing"
+    }
+    dict for {key item} $value {
+        if {$key ni $keys && ![dict exists $defaults $key]} {
+            error "unknown key $key = $item"
+        }
+    }
+    dict for {key item} $defaults {
+        if {![dict exists $value $key]} {
+            dict set value $key $item
+        }
+    }
+
+    dict for {key item} $value {
+        if {![::rimtune::ngspice::number $item]} {
+            error "$key = $item is no plain number"
+        }
+    }
+    return $value
+}
+
+# Physical ranges. Each row of limits holds a key, a relation and a bound,
+# which is a number or the name of another key; rows are checked in order.
+proc ::rimtune::spec::check_limits {value limits} {
+    variable wording
+    foreach {key relation bound} $limits {
+        set item [dict get $value $key]
+        if {[dict exists $value $bound]} {
+            set limit [dict get $value $bound]
+            set named "$bound = $limit"
+        } else {
+            set limit $bound
+            set named $bound
+        }
+        if {![::tcl::mathop::$relation $item $limit]} {
+            error "$key = $item must be [dict get $wording $relation] $named"
+        }
+    }
 }
 
 proc ::rimtune::spec::first_line {text} {

@@ -67,13 +67,13 @@ test crystal_no_commands {a crystal file cannot open a file} -body {
 } -result {{crystal file tests/cases/crystal_command.tcl fails: invalid command name "open"} 0}
 
 test crystal_loop {a crystal file that loops is stopped} -setup {
-    set seconds $::rimtune::crystal::seconds
-    set ::rimtune::crystal::seconds 1
+    set seconds $::rimtune::spec::seconds
+    set ::rimtune::spec::seconds 1
     set path [makeFile "while 1 {}" crystal_loop.tcl]
 } -body {
     refusal {::rimtune::crystal::read $path}
 } -cleanup {
-    set ::rimtune::crystal::seconds $seconds
+    set ::rimtune::spec::seconds $seconds
     removeFile crystal_loop.tcl
 } -match glob -result {crystal file * fails: time limit exceeded}
 
