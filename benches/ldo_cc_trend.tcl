@@ -63,12 +63,7 @@ proc write_text {path text} {
 }
 
 # header without its supply parameter, which each deck sets itself
-set header {}
-foreach line [split [read_text $env(SIGNOFF_HEADER)] \n] {
-    if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} continue
-    lappend header $line
-}
-write_text [file join $folder header_novdd.spice] [join $header \n]\n
+::rimtune::ngspice::header_without_vdd $env(SIGNOFF_HEADER) [file join $folder header_novdd.spice]
 
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 foreach cc $option(-ccs) {

@@ -109,6 +109,27 @@ proc ::rimtune::ngspice::collect {name channel jobs} {
 }
 
 # ------------------------------------------------------------------------------
+# Headers
+# ------------------------------------------------------------------------------
+
+# Copy of a sign-off header without its .param vdd, for decks that set the
+# supply themselves
+proc ::rimtune::ngspice::header_without_vdd {header path} {
+    set handle [open $header]
+    set kept {}
+    foreach line [split [read $handle] \n] {
+        if {![regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            lappend kept $line
+        }
+    }
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [join $kept \n]\n
+    close $handle
+    return $path
+}
+
+# ------------------------------------------------------------------------------
 # Report of a batch
 # ------------------------------------------------------------------------------
 

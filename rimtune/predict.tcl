@@ -304,6 +304,30 @@ proc ::rimtune::predict::cost {residual} {
     return $sum
 }
 
+# Normal equations of a least-squares step from the columns of the
+# Jacobian and the residual: {J'J, -J'r}
+proc ::rimtune::predict::normal_equations {columns residual} {
+    set normal {}
+    set gradient {}
+    foreach column $columns {
+        set row {}
+        foreach other $columns {
+            set sum 0.0
+            foreach a $column b $other {
+                set sum [expr {$sum + $a * $b}]
+            }
+            lappend row $sum
+        }
+        lappend normal $row
+        set sum 0.0
+        foreach a $column r $residual {
+            set sum [expr {$sum - $a * $r}]
+        }
+        lappend gradient $sum
+    }
+    return [list $normal $gradient]
+}
+
 # Fit of a product form to a curve by Levenberg-Marquardt, started from the
 # model's sections so that each fitted singularity keeps its name. Only the
 # sections named in free move; a zero's u may change sign, so the fit finds
@@ -327,24 +351,7 @@ proc ::rimtune::predict::fit {curve start {free {gain p1 p2 p3 z}}} {
             set shifted [residuals [pack $start $free $moved] $curve]
             lappend columns [lmap a $shifted b $residual {expr {($a - $b) / 1e-6}}]
         }
-        set normal {}
-        set gradient {}
-        for {set i 0} {$i < $size} {incr i} {
-            set row {}
-            for {set j 0} {$j < $size} {incr j} {
-                set sum 0.0
-                foreach a [lindex $columns $i] b [lindex $columns $j] {
-                    set sum [expr {$sum + $a * $b}]
-                }
-                lappend row $sum
-            }
-            lappend normal $row
-            set sum 0.0
-            foreach a [lindex $columns $i] r $residual {
-                set sum [expr {$sum - $a * $r}]
-            }
-            lappend gradient $sum
-        }
+        lassign [::rimtune::predict::normal_equations $columns $residual] normal gradient
         set improved 0
         set drop 0.0
         while {$damping < 1e9} {

@@ -257,24 +257,7 @@ proc ::rimtune::vamodel::fit_pass {points ut start h k} {
             }
             lappend columns [lmap a $shifted b $residual {expr {($a - $b) / 1e-6}}]
         }
-        set normal {}
-        set gradient {}
-        for {set i 0} {$i < $size} {incr i} {
-            set row {}
-            for {set j 0} {$j < $size} {incr j} {
-                set sum 0.0
-                foreach a [lindex $columns $i] b [lindex $columns $j] {
-                    set sum [expr {$sum + $a * $b}]
-                }
-                lappend row $sum
-            }
-            lappend normal $row
-            set sum 0.0
-            foreach a [lindex $columns $i] r $residual {
-                set sum [expr {$sum - $a * $r}]
-            }
-            lappend gradient $sum
-        }
+        lassign [::rimtune::predict::normal_equations $columns $residual] normal gradient
         set improved 0
         set drop 0.0
         while {$damping < 1e10} {
